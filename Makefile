@@ -1,0 +1,55 @@
+CELLS := pa_bias pa_match_in pa_driver pa_interstage pa_core pa_match_out
+SCH := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(CELLS))))
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
+XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+TCLSH ?= tclsh
+PDK_ROOT ?= /opt/pdk
+CONFIG := signoff/poppy_vband.toml
+
+.PHONY: all netlists test check psat base-ac unit-dc clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlisting $< gave no .subckt $*"; rm -f $@; exit 1; }
+
+# AM-AM at typical, its table and its plot
+psat: netlists
+	signoff sim $(CONFIG) psat --corner tt | tee build/psat_tt.txt
+	$(TCLSH) scripts/plot_psat.tcl build/signoff/poppy_vband.sim.psat/spec/psat/tt/run.log doc/psat_tt.png "poppy_vband, schematic, tt (signoff sim psat --corner tt)"
+
+# BLOCK BENCHES
+# plain ngspice at the typical corner, run from build/blocks, results in build/blocks/BENCH.log
+KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
+build/blocks/corner_tt.spice:
+	@mkdir -p $(@D)
+	printf '%s\n' '.lib $(KIT_MODELS)/cornerMOSlv.lib mos_tt' '.lib $(KIT_MODELS)/cornerMOShv.lib mos_tt' \
+	  '.lib $(KIT_MODELS)/cornerHBT.lib hbt_typ' '.lib $(KIT_MODELS)/cornerCAP.lib cap_typ' \
+	  '.lib $(KIT_MODELS)/cornerRES.lib res_typ' > $@
+
+build/blocks/.spiceinit:
+	@mkdir -p $(@D)
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' $(foreach osdi,$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi),'osdi $(osdi)') > $@
+
+block-%: netlists build/blocks/corner_tt.spice build/blocks/.spiceinit
+	cd build/blocks && ngspice -b ../../benches/blocks/$*.sp > $*.log 2>&1; status=$$?; \
+	  grep -E '^[a-z_0-9]+ += ' $*.log; exit $$status
+
+unit-dc: block-unit_dc
+
+base-ac: block-base_ac
+
+test:
+	$(TCLSH) tests/run.tcl
+
+check: netlists test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+* stability: mu factor 1 to 200 GHz enabled with no drive, then a kick into the cascode base node
+.include spice/poppy_vband.spice
+.param f0=60g
+.param en0=1 en1=1 en2=1 ten1=1n ten2=2n
+.include benches/fixture.inc
+
+* PORTS
+* each port carries its own 50 ohm, in the transient too, so the fixture's load is lifted
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+* KICK
+* 20 fC into the shared cascode base node at 3 ns, for the transient
+ikick 0 xdut.xcore.casb pulse(0 2m 3n 5p 5p 5p 1)
+
+.control
+alter rload 1g
+sp dec 40 1g 200g
+let s11 = s_1_1
+let s12 = s_1_2
+let s21 = s_2_1
+let s22 = s_2_2
+let delta = s11*s22 - s12*s21
+let mu = (1 - mag(s11)^2) / (mag(s22 - conj(s11)*delta) + mag(s12*s21))
+let mu_min = vecmin(mu)
+print mu_min
+
+tran 0.25p 8n 0 0.25p
+let vk = v(xdut.xcore.casb)
+meas tran vk_final avg vk from=7n to=8n
+let dev = abs(vk - vk_final)
+meas tran dev_max max dev from=3n to=8n
+let thr = 0.1 * dev_max
+meas tran t_last when dev=thr fall=last
+let kick_decay_ns = (t_last - 3n) * 1e9
+print kick_decay_ns
+.endc
+.end

@@ -1,0 +1,40 @@
+* wakeup: EN rises and falls with drive present, at -10 and +6 dBm
+.include spice/poppy_vband.spice
+.param f0=60g pdrive=-10
+.param en0=0 en1=1 en2=0 ten1=1n ten2=25n
+.include benches/fixture.inc
+
+* RF SOURCE
+brf rf_emf 0 v = sqrt(0.4*pwr(10, pdrive/10)) * sin(2*3.14159265358979*f0*time)
+rsrc rf_emf rfin 50
+
+.control
+save rfout en xdut.xdrv.col xdut.drv_vee xdut.top xdut.core_vee
++ xdut.xcore.mid1 xdut.xcore.mid2 xdut.xcore.mid3 xdut.xcore.mid4
+set wr_singlescale
+set wr_vecnames
+
+* BACKED-OFF, THEN SATURATED DRIVE
+set runs = 0
+foreach level lo hi
+  if $runs > 0
+    alterparam pdrive=6
+    reset
+  end
+  tran 0.2604166667p 30n 0 0.2604166667p
+  linearize
+  let vout = v(rfout)
+  let vce_drv = v(xdut.xdrv.col) - v(xdut.drv_vee)
+  let vce_sw1 = v(xdut.xcore.mid1) - v(xdut.core_vee)
+  let vce_sw2 = v(xdut.xcore.mid2) - v(xdut.core_vee)
+  let vce_sw3 = v(xdut.xcore.mid3) - v(xdut.core_vee)
+  let vce_sw4 = v(xdut.xcore.mid4) - v(xdut.core_vee)
+  let vce_cas1 = v(xdut.top) - v(xdut.xcore.mid1)
+  let vce_cas2 = v(xdut.top) - v(xdut.xcore.mid2)
+  let vce_cas3 = v(xdut.top) - v(xdut.xcore.mid3)
+  let vce_cas4 = v(xdut.top) - v(xdut.xcore.mid4)
+  wrdata wakeup_{$level}.txt en vout vce_drv vce_sw1 vce_sw2 vce_sw3 vce_sw4 vce_cas1 vce_cas2 vce_cas3 vce_cas4
+  set runs = 1
+end
+.endc
+.end

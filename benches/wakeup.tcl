@@ -1,0 +1,109 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require rfmeas
+
+# Time from the EN rising edge until the output stays within 1 dB of its final power, ns
+proc wakeup_time {table samples periods} {
+    set path [dict get $table path]
+    set step [dict get $table step]
+    set en [rfmeas::table_column $table en]
+    set vout [rfmeas::table_column $table vout]
+
+    # EN edges
+    set low [rfmeas::extreme min $en]
+    set high [rfmeas::extreme max $en]
+    if {$high <= $low} {
+        error "EN never moves in $path"
+    }
+    set rise ""
+    set fall ""
+    foreach crossing [rfmeas::crossings $en [expr {0.5 * ($low + $high)}]] {
+        lassign $crossing position direction
+        if {$rise eq "" && $direction eq "rising"} {
+            set rise $position
+        } elseif {$rise ne "" && $direction eq "falling"} {
+            set fall $position
+            break
+        }
+    }
+    if {$rise eq "" || $fall eq ""} {
+        error "EN does not rise and then fall in $path"
+    }
+
+    # final power over the periods before EN falls
+    set first_period [expr {int(floor($rise / $samples))}]
+    set last_period [expr {int(floor($fall / $samples)) - 1}]
+    set final_first [expr {$last_period - $periods + 1}]
+    if {$final_first <= $first_period} {
+        error "$path holds too few whole periods between the EN edges for a final window of $periods"
+    }
+    set powers [rfmeas::envelope [lrange $vout 0 [expr {($last_period + 1) * $samples - 1}]] $samples]
+    set final [rfmeas::mean [lrange $powers $final_first $last_period]]
+    if {$final <= 0.0} {
+        error "no output power before EN falls in $path"
+    }
+    set lower [expr {$final * pow(10.0, -0.1)}]
+    set upper [expr {$final * pow(10.0, 0.1)}]
+
+    # last period outside the band
+    set outside ""
+    for {set period $last_period} {$period >= $first_period} {incr period -1} {
+        set power [lindex $powers $period]
+        if {$power < $lower || $power > $upper} {
+            set outside $period
+            break
+        }
+    }
+    if {$outside eq ""} {
+        return 0.0
+    }
+    if {$outside >= $final_first} {
+        error "output of $path never settles within 1 dB before EN falls"
+    }
+    return [expr {1e9 * (($outside + 1) * $samples - $rise) * $step}]
+}
+
+proc measure {arguments} {
+    switch [llength $arguments] {
+        2 {lassign [list wakeup_lo.txt wakeup_hi.txt {*}$arguments] file_lo file_hi frequency periods}
+        4 {lassign $arguments file_lo file_hi frequency periods}
+        default {error "usage: tclsh benches/wakeup.tcl ?FILE_LO FILE_HI? F0 W"}
+    }
+    rfmeas::check_arguments $frequency $periods
+
+    set times {}
+    set peaks {}
+    foreach drive {lo hi} file [list $file_lo $file_hi] {
+        set table [rfmeas::table_read [rfmeas::run_file $file]]
+        set path [dict get $table path]
+        set samples [rfmeas::samples_per_period [dict get $table step] $frequency]
+        foreach name {en vout} {
+            if {$name ni [dict get $table names]} {
+                error "$path has no column $name"
+            }
+        }
+        set groups [lsearch -all -inline -glob [dict get $table names] vce_*]
+        if {![llength $groups]} {
+            error "$path has no vce_ column"
+        }
+        foreach group $groups {
+            lappend peaks $drive.$group [rfmeas::extreme max [rfmeas::table_column $table $group]]
+        }
+        set t_on($drive) [wakeup_time $table $samples $periods]
+        lappend times $drive $t_on($drive)
+        unset table
+    }
+
+    set lines {}
+    foreach {name value} [list t_on_lo_ns $t_on(lo) t_on_hi_ns $t_on(hi) \
+            t_on_ns [lindex [rfmeas::worst $times max] 1] \
+            vce_peak_v [lindex [rfmeas::worst $peaks max] 1]] {
+        lappend lines [format "%s = %.4f" $name $value]
+    }
+    return $lines
+}
+
+if {[catch {measure $argv} lines]} {
+    puts "error: $lines"
+    exit 1
+}
+puts [join $lines \n]

@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below was worked as a concrete case,
+and the fix went into the plan before any circuit was drawn. The last column
+names the bench figure or make target that shows the fix holds. A row whose
+check is not yet built stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A cascode base fed through a resistor from a 1.08 to 1.32 V rail can
+       never average above that rail. The on-phase needs it near
+       V_mid,on + Vbe, so the base barely swings and the cascode takes 1.8
+       to 2.2 V. At slow_cold the stack stops switching.
+     - blocks vce_peak, psat, gain
+     - VBIAS (3.0 to 3.6 V) feeds sg13_hv followers. The cascode reference
+       is two npn13G2 diodes on a mirrored IREF, so it tracks Vbe.
+     - ``psat.vce_peak_v`` and ``psat.vce_peak_<group>_v`` at every corner,
+       ``psat.cas_headroom_v``
+   * - R2
+     - With 40 emitters a device and a 1.0 dB network the power chain does
+       not close (8.3 dBm at tt, 6.8 dBm at slow_hot). More emitters add at
+       least 1.4 fF each at the top node.
+     - blocks psat at the slow corners
+     - Emitters chosen from both bounds. Finite-DC-feed Class-E load whose
+       shunt allowance absorbs the devices' capacitance. Budgets redone.
+     - ``psat.eff_stage_pct`` and ``psat.net_loss_db`` at slow_hot and
+       slow_cold, ``benches/blocks/unit_dc.sp`` (stack on-voltage)
+   * - R3
+     - A plain mirror charges the switch base net (about 1.5 pC) from
+       100 uA in 15 ns, so wake-up misses 10 ns.
+     - blocks wakeup
+     - sg13_hv source followers from VBIAS charge every bias node through a
+       few hundred ohms.
+     - ``wakeup.t_on_ns`` at -10 and +6 dBm, every corner
+   * - R4
+     - Emitter ballast costs 1.5 dB of Psat, and the worst unit over about
+       40 draws is near 18% with the planned spread.
+     - blocks psat, risks share
+     - No ballast. 2x2 units with six or more separate instances per device
+       per unit.
+     - ``share.dev_pct`` over 10 seeds at tt
+   * - R5
+     - At 10 minutes a staircase CI needs about 60 minutes.
+     - breaks the CI aim
+     - Off bench at a 10 ps step, capped bench lengths, ``minutes`` set on
+       every bench from measured times.
+     - bench times in the README, read from the logs of a whole run
+   * - R6
+     - The shared cascode base with 50 to 80 pH of bus inductance shows
+       negative resistance near 74 to 96 GHz, which the port mu factor cannot
+       see.
+     - risks stability and every large-signal row
+     - A series resistor in each unit's cascode base. Base and collector
+       buses carried as ind_q15 sections in the top level.
+     - ``stability.kick_decay_ns``, ``psat.spur_dbc`` (f0/2 included)
+   * - R7
+     - Both enable edges sweep the cascode base DC while drive is present,
+       and the falling edge was never run.
+     - risks vce_peak_wakeup
+     - Both devices stay at or below 1.40 V over the whole range of base DC
+       in which the stack switches. The wakeup bench raises and lowers EN.
+     - ``wakeup.vce_peak_v`` over both edges at every corner
+   * - R8
+     - At fast_cold the MIM is 10% low and the ideal peak ratio rises to
+       3.73, which puts 1.49 V on each device.
+     - risks vce_peak
+     - The load is set from the fast_cold peak, and k is a ratio of two MIMs.
+     - ``psat.vce_peak_v`` at fast_cold, crossing runs recorded outside CI
+   * - R9
+     - A driver carrying almost no 3f0 current cannot flatten the wave on a
+       0.5 pF base, and the bases short its 3f0 tank through the DC block.
+     - risks gain and pae_peak
+     - The 3f0 tank sits in series between the driver collector and the
+       interstage.
+     - ``psat.h3_drv_db``, ``psat.edge_pct``, ``psat.vdrv_min_v``; the
+       driver bench with the tank detuned
+   * - R10
+     - On a 2 dB staircase the gain at Psat - 1 dB can read 1.4 dB low.
+     - risks gain
+     - rfmeas interpolates the drive at Psat - 1 dB in dB between the
+       bracketing levels.
+     - rfmeas tests: curves 0.1 dB either side of a grid level, both orders,
+       and a staircase already past Psat - 1 dB, which must fail
+   * - R11
+     - A 2 pF rfcmim bypass carries 14 to 25 pH and resonates the base node
+       at 45 to 54 GHz.
+     - risks psat, gain, stability
+     - Every RF-path capacitor is cap_rfcmim; cap_cmim only for supply
+       decoupling.
+     - ``stability.mu_min`` at every corner, and the AC run of the switch
+       base node (``make base-ac``)
+   * - R12
+     - 0.5 ohm of bench supply and the feed coil's resistance cost 0.3 to
+       0.45 dB at the slow corners.
+     - costs margin
+     - The bench supply is 0.3 nH and 0.1 ohm. ind_q15 states its DC
+       resistance.
+     - ``psat.vpa_pin_v``
+   * - R13
+     - The rectified base currents (70 uA at tt, 147 uA at slow_hot for the
+       switches) sag a plain mirror and halve the stage current.
+     - risks psat, gain at slow_hot
+     - Each follower has its own mirrored sink sized for four times its
+       node's worst base current.
+     - ``psat.vb_shift_mv`` and the six ``psat.vb_*`` levels
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. Each was checked on the
+schematic at the corner it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The cascode reference is two Vbe, so it falls about 0.14 V from
+       -20 to 85 C and the cascode peak rises with it. Fast devices at
+       VPA 0.80 V and 85 C are allowed by the specification, and no locked
+       row runs there.
+     - risks vce_peak
+     - Project rows ``vce_peak_fast_hot`` and ``vce_peak_wakeup_fast_hot``
+       run psat and wakeup at the fast corner's process and supplies at
+       85 C.
+     - ``psat.vce_peak_v`` and ``wakeup.vce_peak_v`` at fast_cold, 85 C
+   * - S2
+     - The switch and driver emitters returned to an ideal ground, so the
+       series feedback of the emitter bus was missing from every run.
+     - overstates gain and Psat
+     - The top level returns the core's emitters through 3 pH and the
+       driver's through 4 pH of ind_q15 with wire resistance, in every
+       bench. Both values are estimates until the core is drawn.
+     - every psat, wakeup, stability and share run
+   * - S3
+     - A steady f0/2 tone under drive passes every locked row, and the kick
+       response was only printed.
+     - risks every large-signal row
+     - Project rows ``spur`` (at most -30 dBc at every corner, over every
+       drive level) and ``kick_decay`` (at most 2 ns, failing when the
+       ringing never falls below 10%).
+     - ``psat.spur_dbc``, ``stability.kick_decay_ns``
+   * - S4
+     - The disabled current seemed to be judged only at slow_hot, the least
+       leaky hot corner.
+     - none
+     - The locked row's ``at = {temp = [85]}`` runs the off bench at 85 C at
+       every corner, fast_cold's process and supplies (VPA 0.80 V,
+       VBIAS 3.6 V) included, so the case was already covered.
+     - ``off.idd_ua`` at fast_cold, 85 C

@@ -1,0 +1,35 @@
+* poppy_vband top level
+.subckt poppy_vband RFIN RFOUT VPA VDRV VBIAS IREF EN GND
+
+* BIAS
+xbias IREF EN VBIAS vb_drv vb_sw vb_cas GND pa_bias
+
+* INPUT AND DRIVER
+xlin RFIN rfin_m GND line_q15 len=30
+xin rfin_m drv_b GND pa_match_in
+xdrv drv_b drv_out vb_drv VDRV drv_vee GND pa_driver
+xldee drv_vee GND ind_q15 l=4p rdc=0.02
+
+* INTERSTAGE
+xlis drv_out is_in GND line_q15 len=40
+xis is_in swb_bus vb_sw GND pa_interstage
+
+* CORE BUSES
+* base and collector buses of the 2x2 array, and the emitter return to the RF ground
+xlbb swb_bus swb ind_q15 l=6p rdc=0.02
+xcore swb vb_cas top core_vee GND pa_core
+xlcb top top_bus ind_q15 l=6p rdc=0.02
+xlcee core_vee GND ind_q15 l=3p rdc=0.01
+
+* OUTPUT
+xout top_bus out_m VPA GND pa_match_out
+xlout out_m RFOUT GND line_q15 len=30
+.ends poppy_vband
+
+* LINE SECTION
+* top-metal line over 20 um, about 0.4 pH and 0.1 fF per um, its capacitance split at both ends
+.subckt line_q15 a b ref len=30
+xl a b ind_q15 l={len*0.4p} rdc={len*0.01}
+xca a ref cparasitic c={len*0.05f}
+xcb b ref cparasitic c={len*0.05f}
+.ends line_q15

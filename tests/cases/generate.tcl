@@ -1,0 +1,219 @@
+# This script generated the synthetic tables in this folder (tclsh tests/cases/generate.tcl).
+# They follow the wrdata layout of the decks (wr_vecnames, wr_singlescale) with 16 samples a
+# period at 60 GHz to keep them small.
+
+set folder [file dirname [file normalize [info script]]]
+set pi [expr {acos(-1.0)}]
+set frequency 60e9
+set samples 16
+set step [expr {1.0 / ($samples * $frequency)}]
+
+# WRITERS
+
+proc write_table {name names rows} {
+    set channel [open [file join $::folder $name] w]
+    set header " "
+    foreach column $names {
+        append header [format %-16s $column]
+    }
+    puts $channel $header
+    foreach row $rows {
+        set line " "
+        foreach value $row {
+            append line [format "% .8e " $value]
+        }
+        puts $channel $line
+    }
+    close $channel
+}
+
+proc amplitude_of {dbm} {
+    return [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
+}
+
+# PSAT
+
+set psat_names {time pav vout vpa ipa vdrv idrv vbias ibias vdrvc vtop itop isw vcasb
+    vmid1 vmid2 vmid3 vmid4 vbdrv vbsw vbcas vce_drv vce_sw1 vce_cas1}
+
+# isw over one period: rise over 4 samples, fall over 6
+set switch_shape {0 0 0 0 0 0.25 0.5 0.75 1 1}
+for {set j 10} {$j < 16} {incr j} {
+    lappend switch_shape [expr {(15 - $j) / 6.0}]
+}
+set middle_on {0.30 0.45 0.35 0.40}
+
+# Each level is {pav pout options}, periods per level include one start-up period
+proc psat_rows {levels periods skip} {
+    global pi samples step switch_shape middle_on
+    set rows {}
+    set row 0
+    set saturated [lindex $levels end 0]
+    foreach level $levels {
+        lassign $level pav pout options
+        set options [dict merge {settle 0.0 spur {} sat 0 spike {}} $options]
+        set amplitude [amplitude_of $pout]
+        for {set index 0} {$index < $periods * $samples} {incr index} {
+            set period [expr {$index / $samples}]
+            set j [expr {$index % $samples}]
+            set theta [expr {2.0 * $pi * $j / $samples}]
+            set sat [dict get $options sat]
+
+            # output, with a step between the windows or a tone at f0/2
+            set a $amplitude
+            if {$period <= ($periods - 1) / 2} {
+                set a [expr {$amplitude * pow(10.0, -[dict get $options settle] / 20.0)}]
+            }
+            set vout [expr {$a * cos($theta)}]
+            if {[dict get $options spur] ne ""} {
+                set tone [expr {$amplitude * pow(10.0, [dict get $options spur] / 20.0)}]
+                set vout [expr {$vout + $tone * cos($pi * $index / $samples)}]
+            }
+
+            # supplies
+            set vpa [expr {0.76 + 0.01 * cos($theta)}]
+            set ipa [expr {0.04 + 0.004 * cos($theta)}]
+            set idrv [expr {0.03 + 0.005 * cos(2.0 * $theta)}]
+
+            # driver, top node and switch
+            set vdrvc [expr {0.65 - 0.5 * cos($theta) - 0.1 * cos(3.0 * $theta)}]
+            set vtop [expr {0.76 + 1.2 * cos($theta)}]
+            set itop [expr {0.03 + 0.04 * cos($theta - 0.3)}]
+            set isw [expr {0.1 * [lindex $switch_shape $j]}]
+            set middles {}
+            foreach value $middle_on {
+                lappend middles [expr {$j >= 6 && $j <= 12 ? $value : 1.3}]
+            }
+
+            # bias nodes move at the Psat level only
+            set vbdrv [expr {$sat ? 0.86 : 0.85}]
+            set vbsw [expr {$sat ? 0.785 : 0.80}]
+            set vbcas [expr {$sat ? 1.404 : 1.40}]
+
+            # stress, with a start-up spike outside the windows
+            set vce_drv [expr {0.65 + 0.6 * cos($theta)}]
+            set vce_sw1 [expr {0.4 + ($sat ? 0.55 : 0.5) * cos($theta)}]
+            set vce_cas1 [expr {0.7 + ($sat ? 0.6 : 0.5) * cos($theta)}]
+            if {$period == 0 && $j == 3 && [dict get $options spike] ne ""} {
+                set vce_cas1 [dict get $options spike]
+            }
+
+            set values [list [expr {$row * $step}] $pav $vout $vpa $ipa 0.65 $idrv 3.3 0.0005 \
+                $vdrvc $vtop $itop $isw 1.4 {*}$middles $vbdrv $vbsw $vbcas $vce_drv $vce_sw1 $vce_cas1]
+            if {$skip ne ""} {
+                set values [lreplace $values $skip $skip]
+            }
+            lappend rows $values
+            incr row
+        }
+    }
+    return $rows
+}
+
+set small {
+    {-10 1.0 {spike 2.0}}
+    {-4 7.0 {}}
+    {0 10.2 {}}
+    {2 10.8 {spur -35.0}}
+    {4 11.6 {settle 0.03}}
+    {6 12.0 {sat 1 spike 1.8}}
+}
+write_table psat_small.txt $psat_names [psat_rows $small 5 ""]
+
+set past {
+    {-10 11.5 {}}
+    {-5 12.0 {}}
+    {0 11.8 {sat 1}}
+}
+write_table psat_past.txt $psat_names [psat_rows $past 3 ""]
+write_table psat_novout.txt [lreplace $psat_names 2 2] [psat_rows $past 3 2]
+
+# WAKEUP
+
+# en rises over period 3 and falls over period 34, vout follows a per-period amplitude
+proc wakeup_rows {shape peak_period peak_group} {
+    global pi samples step
+    set amplitude [amplitude_of 0.0]
+    set rows {}
+    for {set row 0} {$row < 40 * $samples} {incr row} {
+        set period [expr {$row / $samples}]
+        set theta [expr {2.0 * $pi * ($row % $samples) / $samples}]
+        if {$row <= 48} {
+            set en 0.0
+        } elseif {$row < 64} {
+            set en [expr {3.3 * ($row - 48) / 16.0}]
+        } elseif {$row <= 544} {
+            set en 3.3
+        } elseif {$row < 560} {
+            set en [expr {3.3 * (560 - $row) / 16.0}]
+        } else {
+            set en 0.0
+        }
+        set scale [apply $shape $period]
+        set vce_drv [expr {0.6 + 0.5 * cos($theta)}]
+        set vce_sw1 [expr {0.5 + 0.6 * cos($theta)}]
+        set vce_cas1 [expr {0.6 + 0.6 * cos($theta)}]
+        if {$period == $peak_period && $row % $samples == 0} {
+            set $peak_group [expr {[set $peak_group] + 0.22}]
+        }
+        lappend rows [list [expr {$row * $step}] $en [expr {$scale * $amplitude * cos($theta)}] \
+            $vce_drv $vce_sw1 $vce_cas1]
+    }
+    return $rows
+}
+
+set wakeup_names {time en vout vce_drv vce_sw1 vce_cas1}
+write_table wakeup_lo.txt $wakeup_names [wakeup_rows {{period} {
+    expr {$period < 4 ? 0.01 : $period < 7 ? 0.5 : $period < 9 ? 0.85 : $period < 11 ? 0.9 : $period < 35 ? 1.0 : 0.01}
+}} 20 vce_cas1]
+write_table wakeup_hi.txt $wakeup_names [wakeup_rows {{period} {
+    expr {$period < 4 ? 0.01 : $period < 9 ? 0.5 : $period < 14 ? 1.15 : $period < 35 ? 1.0 : 0.01}
+}} 36 vce_sw1]
+write_table wakeup_drift.txt $wakeup_names [wakeup_rows {{period} {
+    expr {$period < 4 ? 0.01 : $period < 11 ? 0.5 : $period < 35 ? pow(10.0, ($period % 2 ? 1.2 : -1.2) / 20.0) : 0.01}
+}} 20 vce_drv]
+
+# SHARE
+
+set rows {}
+for {set row 0} {$row < 6 * $samples} {incr row} {
+    set theta [expr {2.0 * $pi * ($row % $samples) / $samples}]
+    set ic1 [expr {$row < 2 * $samples ? 0.05 : 0.010 + 0.004 * cos($theta)}]
+    lappend rows [list [expr {$row * $step}] $ic1 [expr {0.011 + 0.003 * cos(2.0 * $theta)}] 0.0095 \
+        [expr {0.0098 + 0.001 * sin($theta)}]]
+}
+write_table share_small.txt {time ic1 ic2 ic3 ic4} $rows
+
+# SMALL TABLES
+
+set rows {}
+for {set row 0} {$row < 32} {incr row} {
+    set theta [expr {2.0 * $pi * $row / $samples}]
+    lappend rows [list [expr {$row * $step}] [expr {0.5 * cos($theta)}] [expr {1.0 + 0.1 * $row}]]
+}
+write_table table_good.txt {time a b} $rows
+
+set channel [open [file join $folder table_good.txt]]
+set good [split [string trimright [read $channel] \n] \n]
+close $channel
+
+proc write_lines {name lines} {
+    set channel [open [file join $::folder $name] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# each garbled table breaks one rule of the layout
+write_lines table_truncated.txt [lreplace $good end end [string range [lindex $good end] 0 24]]
+write_lines table_ragged.txt [lreplace $good 10 10 "[lindex $good 10] 1.00000000e+00"]
+write_lines table_garbled.txt [lreplace $good 12 12 [string map {e-01 e-0x} [lindex $good 12]]]
+write_lines table_nan.txt [lreplace $good 7 7 [regsub {^(\s*\S+\s+)\S+} [lindex $good 7] {\1nan}]]
+write_lines table_blank.txt [linsert $good 15 ""]
+write_lines table_noheader.txt [lrange $good 1 end]
+proc move_time {lines index time} {
+    return [lreplace $lines $index $index [regsub {^\s*\S+} [lindex $lines $index] [format " % .8e" $time]]]
+}
+write_lines table_backwards.txt [move_time $good 10 [expr {7 * $step}]]
+write_lines table_nonuniform.txt [move_time $good 21 [expr {20.1 * $step}]]
+write_lines table_header_only.txt [lrange $good 0 0]
+close [open [file join $folder table_empty.txt] w]

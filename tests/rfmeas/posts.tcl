@@ -1,0 +1,119 @@
+# PSAT
+
+test psat_post_small_staircase {
+    lassign [post psat.tcl psat_small.txt 60e9 2] code figures lines
+    same $code 0 "exit code"
+    set pdc [expr {0.76 * 0.04 + 0.01 * 0.004 / 2 + 0.65 * 0.03 + 3.3 * 0.0005}]
+    set stage [expr {0.76 * 0.04 + 0.01 * 0.004 / 2}]
+    set top [expr {0.5 * 1.2 * 0.04 * cos(0.3)}]
+    set pae_sat [expr {100.0 * ([rfmeas::watts 12.0] - [rfmeas::watts 6.0]) / $pdc}]
+    set pae_peak [expr {100.0 * ([rfmeas::watts 11.6] - [rfmeas::watts 4.0]) / $pdc}]
+    foreach {name expected tolerance} [list \
+            psat_dbm 12.0 0.001 gain_db 8.5 0.001 pae_peak_pct $pae_peak 0.001 \
+            pae_sat_pct $pae_sat 0.001 pdc_mw [expr {1e3 * $pdc}] 0.001 \
+            vce_peak_v 1.3 0.0001 vce_peak_drv_v 1.25 0.0001 vce_peak_sw1_v 0.95 0.0001 \
+            vce_peak_cas1_v 1.3 0.0001 settle_db 0.03 0.0002 spur_dbc -35.0 0.01 \
+            h3_drv_db [expr {20.0 * log10(0.2)}] 0.001 edge_pct 20.0 0.001 vdrv_min_v 0.05 0.0001 \
+            eff_stage_pct [expr {100.0 * $top / $stage}] 0.001 \
+            net_loss_db [expr {10.0 * log10($top / [rfmeas::watts 12.0])}] 0.001 \
+            cas_headroom_v 0.95 0.0001 vb_drv_low_v 0.85 0.0001 vb_drv_sat_v 0.86 0.0001 \
+            vb_sw_low_v 0.80 0.0001 vb_sw_sat_v 0.785 0.0001 vb_cas_low_v 1.40 0.0001 \
+            vb_cas_sat_v 1.404 0.0001 vb_shift_mv 15.0 0.001 vpa_pin_v 0.76 0.0001] {
+        if {![dict exists $figures $name]} {
+            error "psat printed no $name"
+        }
+        near [dict get $figures $name] $expected $tolerance $name
+    }
+    same [llength [lsearch -all $lines "#*"]] 8 "AM-AM comment lines"
+}
+
+test psat_post_run_folder_default {
+    global root cases
+    set here [pwd]
+    cd $cases
+    set code [catch {exec [info nameofexecutable] [file join $root benches psat.tcl] psat_small.txt 60e9 2} output]
+    cd $here
+    same $code 0 "exit code from the current folder"
+    if {![string match "*psat_dbm = 12.0000*" $output]} {
+        error "no psat_dbm from the current folder"
+    }
+}
+
+test psat_post_past_at_first_level_fails {
+    post_fails psat.tcl psat_past.txt 60e9 1
+}
+
+test psat_post_missing_column_fails {
+    set line [post_fails psat.tcl psat_novout.txt 60e9 1]
+    if {![string match "*no column vout*" $line]} {
+        error "unexpected message: $line"
+    }
+}
+
+test psat_post_too_few_periods_fails {
+    post_fails psat.tcl psat_small.txt 60e9 3
+}
+
+test psat_post_wrong_carrier_fails {
+    post_fails psat.tcl psat_small.txt 61e9 2
+}
+
+test psat_post_missing_file_fails {
+    post_fails psat.tcl no_such_run.txt 60e9 2
+}
+
+test psat_post_garbled_fails {
+    post_fails psat.tcl table_garbled.txt 60e9 1
+    post_fails psat.tcl table_truncated.txt 60e9 1
+}
+
+test psat_post_bad_arguments_fail {
+    post_fails psat.tcl psat_small.txt 60e9
+    post_fails psat.tcl psat_small.txt 60e9 two
+}
+
+# WAKEUP
+
+test wakeup_post_both_drives {
+    lassign [post wakeup.tcl 60e9 4] code figures lines
+    same $code 0 "exit code"
+    set period [expr {1e9 / 60e9}]
+    near [dict get $figures t_on_lo_ns] [expr {5.5 * $period}] 0.0001 t_on_lo_ns
+    near [dict get $figures t_on_hi_ns] [expr {10.5 * $period}] 0.0001 t_on_hi_ns
+    near [dict get $figures t_on_ns] [expr {10.5 * $period}] 0.0001 t_on_ns
+    near [dict get $figures vce_peak_v] 1.42 0.0001 vce_peak_v
+}
+
+test wakeup_post_worst_in_both_orders {
+    lassign [post wakeup.tcl wakeup_hi.txt wakeup_lo.txt 60e9 4] code figures lines
+    same $code 0 "exit code"
+    near [dict get $figures t_on_ns] [expr {10.5 / 60.0}] 0.0001 t_on_ns
+}
+
+test wakeup_post_never_settles_fails {
+    set line [post_fails wakeup.tcl wakeup_drift.txt wakeup_hi.txt 60e9 4]
+    if {![string match "*never settles*" $line]} {
+        error "unexpected message: $line"
+    }
+}
+
+test wakeup_post_missing_file_fails {
+    post_fails wakeup.tcl wakeup_lo.txt no_such_run.txt 60e9 4
+}
+
+# SHARE
+
+test share_post_units {
+    lassign [post share.tcl share_small.txt 60e9 4] code figures lines
+    same $code 0 "exit code"
+    set average [expr {(0.010 + 0.011 + 0.0095 + 0.0098) / 4}]
+    near [dict get $figures dev_pct] [expr {100.0 * (0.011 - $average) / $average}] 0.0001 dev_pct
+}
+
+test share_post_too_few_periods_fails {
+    post_fails share.tcl share_small.txt 60e9 7
+}
+
+test share_post_nan_fails {
+    post_fails share.tcl table_nan.txt 60e9 1
+}
