@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/poppy_vband.toml
 
-.PHONY: all netlists test check psat base-ac unit-dc clean
+.PHONY: all netlists test check psat results base-ac unit-dc clean
 
 all: netlists
 
@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # AM-AM at typical, its table and its plot
 psat: netlists
 	signoff sim $(CONFIG) psat --corner tt | tee build/psat_tt.txt
-	$(TCLSH) scripts/plot_psat.tcl build/signoff/poppy_vband.sim.psat/spec/psat/tt/run.log doc/psat_tt.png "poppy_vband, schematic, tt (signoff sim psat --corner tt)"
+	$(TCLSH) scripts/plot_psat.tcl build/signoff/poppy_vband.sim.psat/spec/psat/tt/post.log doc/psat_tt.png "poppy_vband, schematic, tt (signoff sim psat --corner tt)"
 
 # BLOCK BENCHES
 # plain ngspice at the typical corner, run from build/blocks, results in build/blocks/BENCH.log
@@ -44,6 +44,10 @@ block-%: netlists build/blocks/corner_tt.spice build/blocks/.spiceinit
 unit-dc: block-unit_dc
 
 base-ac: block-base_ac
+
+# README table from the last whole run
+results:
+	$(TCLSH) scripts/results_table.tcl build/signoff/poppy_vband/spec/values.csv
 
 test:
 	$(TCLSH) tests/run.tcl

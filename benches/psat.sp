@@ -31,6 +31,7 @@ save pav rfout vpa vdrv vbias vpa_src#branch vdrv_src#branch vbias_src#branch
 + @q.xdut.xcore.xqs3_5.qnpn13g2[ic] @q.xdut.xcore.xqs3_6.qnpn13g2[ic] @q.xdut.xcore.xqs4_1.qnpn13g2[ic] @q.xdut.xcore.xqs4_2.qnpn13g2[ic]
 + @q.xdut.xcore.xqs4_3.qnpn13g2[ic] @q.xdut.xcore.xqs4_4.qnpn13g2[ic] @q.xdut.xcore.xqs4_5.qnpn13g2[ic] @q.xdut.xcore.xqs4_6.qnpn13g2[ic]
 run
+rusage time
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -6,12 +6,8 @@ proc columns_like {names pattern} {
 }
 
 proc measure {arguments} {
-    switch [llength $arguments] {
-        2 {lassign [list psat.txt {*}$arguments] file frequency periods}
-        3 {lassign $arguments file frequency periods}
-        default {error "usage: tclsh benches/psat.tcl ?FILE? F0 W"}
-    }
-    rfmeas::check_arguments $frequency $periods
+    lassign [rfmeas::post_arguments $arguments psat.txt "tclsh benches/psat.tcl ?FILE? F0 W"] \
+        file frequency periods
     set path [rfmeas::run_file $file]
 
     # LEVELS
@@ -166,14 +162,7 @@ proc measure {arguments} {
         lappend lines [format "# %9.3f %9.3f %9.3f %9.3f %9.3f" $pav $pout_of($pav) \
             [expr {$pout_of($pav) - $pav}] $pae_of($pav) [expr {1e3 * $pdc_of($pav)}]]
     }
-    foreach {name value} $figures {
-        lappend lines [format "%s = %.4f" $name $value]
-    }
-    return $lines
+    return [concat $lines [rfmeas::figure_lines $figures]]
 }
 
-if {[catch {measure $argv} lines]} {
-    puts "error: $lines"
-    exit 1
-}
-puts [join $lines \n]
+rfmeas::post_main {measure $argv}

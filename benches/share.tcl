@@ -2,12 +2,8 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require rfmeas
 
 proc measure {arguments} {
-    switch [llength $arguments] {
-        2 {lassign [list share.txt {*}$arguments] file frequency periods}
-        3 {lassign $arguments file frequency periods}
-        default {error "usage: tclsh benches/share.tcl ?FILE? F0 W"}
-    }
-    rfmeas::check_arguments $frequency $periods
+    lassign [rfmeas::post_arguments $arguments share.txt "tclsh benches/share.tcl ?FILE? F0 W"] \
+        file frequency periods
 
     set table [rfmeas::table_read [rfmeas::run_file $file]]
     set path [dict get $table path]
@@ -35,11 +31,7 @@ proc measure {arguments} {
     foreach unit $units current $means {
         lappend deviations $unit [expr {100.0 * abs($current - $average) / $average}]
     }
-    return [list [format "dev_pct = %.4f" [lindex [rfmeas::worst $deviations max] 1]]]
+    return [rfmeas::figure_lines [list dev_pct [lindex [rfmeas::worst $deviations max] 1]]]
 }
 
-if {[catch {measure $argv} lines]} {
-    puts "error: $lines"
-    exit 1
-}
-puts [join $lines \n]
+rfmeas::post_main {measure $argv}

@@ -22,6 +22,7 @@ foreach level lo hi
     reset
   end
   tran 0.2604166667p 30n 0 0.2604166667p
+  rusage time
   linearize
   let vout = v(rfout)
   let vce_drv = v(xdut.xdrv.col) - v(xdut.drv_vee)

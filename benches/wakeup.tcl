@@ -63,12 +63,8 @@ proc wakeup_time {table samples periods} {
 }
 
 proc measure {arguments} {
-    switch [llength $arguments] {
-        2 {lassign [list wakeup_lo.txt wakeup_hi.txt {*}$arguments] file_lo file_hi frequency periods}
-        4 {lassign $arguments file_lo file_hi frequency periods}
-        default {error "usage: tclsh benches/wakeup.tcl ?FILE_LO FILE_HI? F0 W"}
-    }
-    rfmeas::check_arguments $frequency $periods
+    lassign [rfmeas::post_arguments $arguments {wakeup_lo.txt wakeup_hi.txt} \
+        "tclsh benches/wakeup.tcl ?FILE_LO FILE_HI? F0 W"] file_lo file_hi frequency periods
 
     set times {}
     set peaks {}
@@ -93,17 +89,9 @@ proc measure {arguments} {
         unset table
     }
 
-    set lines {}
-    foreach {name value} [list t_on_lo_ns $t_on(lo) t_on_hi_ns $t_on(hi) \
-            t_on_ns [lindex [rfmeas::worst $times max] 1] \
-            vce_peak_v [lindex [rfmeas::worst $peaks max] 1]] {
-        lappend lines [format "%s = %.4f" $name $value]
-    }
-    return $lines
+    return [rfmeas::figure_lines [list t_on_lo_ns $t_on(lo) t_on_hi_ns $t_on(hi) \
+        t_on_ns [lindex [rfmeas::worst $times max] 1] \
+        vce_peak_v [lindex [rfmeas::worst $peaks max] 1]]]
 }
 
-if {[catch {measure $argv} lines]} {
-    puts "error: $lines"
-    exit 1
-}
-puts [join $lines \n]
+rfmeas::post_main {measure $argv}

@@ -114,6 +114,27 @@ check is not yet built stands in ``signoff/pending``.
        node's worst base current.
      - ``psat.vb_shift_mv`` and the six ``psat.vb_*`` levels
 
+Where the fixes stand
+---------------------
+
+The whole ``signoff run`` on the schematic shows the following. Every open
+item stands in ``signoff/pending``.
+
+- R1, R7, R8: every device stays at or below 1.37 V over the drive sweep at
+  every corner. Over the enable edges the driver reaches 1.50 V at fast_cold
+  (open).
+- R2: stage collector efficiency is 31% at tt and 20% at slow_hot, and the
+  network loses 2.0 to 2.1 dB (open, with Psat at the slow corners).
+- R3: wake-up takes at most 8.7 ns.
+- R4: the worst unit departs 5.2% from the mean over 10 samples.
+- R6: the kick rings down within 0.7 ns and no spur is within 62 dB.
+- R9: h3 at the driver collector is -17 dB at tt, but detuning the 3f0 tank
+  moves nothing (open).
+- R11: mu stays above 1 from 1 to 200 GHz, but the switch base node peaks at
+  51.1 GHz in ``make base-ac`` (open).
+- R12: VPA at the pin is 0.754 V at tt.
+- R13: the bias nodes move 85 mV at tt and up to 113 mV (open).
+
 Second review
 -------------
 

@@ -54,9 +54,15 @@ Bias
 
 - **Weak followers.** sg13_hv source followers of 24 um dropped 150 to 440 mV
   when the bases drew 0.4 to 0.8 mA. Wider followers (96 and 200 um) at the
-  replica's density drop about 90 mV. The references are lifted by an I x R
-  offset so that the loaded levels match the chain's needs (0.83, 0.81 and
-  1.51 V at tt).
+  replica's density still dropped about 90 mV, and the stage then idled far
+  too hot (see the last section). The driver and switch levels now come from
+  npn emitter followers. The cascode level keeps a 200 um source follower,
+  because its stack is too tall for an npn follower and its cascode under
+  VBIAS = 3.0 V. I x R offsets in the stacks set the loaded levels the chain
+  needs (0.82, 0.78 and 1.47 V at Psat at tt).
+- **Follower saturation.** The first npn followers took their collector from
+  an nmos cascode of 40 um whose Vgs at 1 mA left them saturated at slow_hot
+  (Vbc +0.36 V). The cascodes are 120 um wide and the headers 60 um.
 
 Measurement
 -----------
@@ -66,3 +72,25 @@ Measurement
   within 1e-6 dB, with a test.
 - **Sample grid.** A wakeup step of 0.260417 ps is 63.99992 samples a period,
   which rfmeas rightly refused. The step is given to ten digits.
+
+Whole circuit at the corners
+----------------------------
+
+- **Slow corners (open).** The first whole run at every corner (``signoff
+  run``, schematic) gave Psat of 7.36 dBm at slow_cold and 5.00 dBm at
+  slow_hot against 9.26 dBm at tt. At slow_cold the bias stacks (two Vbe, the
+  replica nmos and the pmos mirror) run out of headroom under VBIAS = 3.0 V,
+  so VB_SW stays at 0.81 V where it should rise with Vbe to about 0.88 V.
+  At slow_hot the levels track Vbe, but the small-signal gain of the chain
+  falls to about -8 dB, so the deep class-AB stages barely turn on. The bias
+  needs more headroom at the cold end and a slope that holds the stage
+  current at the hot end.
+- **Driver peak during wake-up (open).** At fast_cold with +6 dBm present the
+  driver's Vce reaches 1.50 V at 4.7 ns, while its bias is still rising. Its
+  steady peak is 1.37 V.
+- **Bias from weak followers.** With sg13_hv source followers the stage idled
+  at 125 mA, because a follower's level rose 80 to 100 mV when the rectified
+  base current fell away (psat at tt, 129 mW at -12 dBm). The driver and
+  switch levels now come from npn emitter followers under nmos cascodes, and
+  the DC power at -12 dBm fell from 129 mW to 34 mW (psat at tt, ``signoff
+  sim``).

@@ -42,7 +42,7 @@ foreach row $rows {
 close $channel
 
 set script [string map [list @DATA@ $data @PNG@ $png @TITLE@ $title] {
-set terminal pngcairo size 800,520 font ",10"
+set terminal pngcairo size 800,520 font ",10" noenhanced
 set output "@PNG@"
 set title "@TITLE@"
 set xlabel "available input power (dBm)"

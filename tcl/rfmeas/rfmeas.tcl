@@ -223,6 +223,35 @@ proc rfmeas::check_arguments {frequency periods} {
     }
 }
 
+# Files, then F0 and W. With only F0 and W the defaults name the files.
+proc rfmeas::post_arguments {arguments defaults usage} {
+    set count [llength $arguments]
+    if {$count == 2} {
+        set arguments [concat $defaults $arguments]
+    } elseif {$count != [llength $defaults] + 2} {
+        error "usage: $usage"
+    }
+    rfmeas::check_arguments {*}[lrange $arguments end-1 end]
+    return $arguments
+}
+
+proc rfmeas::figure_lines {pairs} {
+    set lines {}
+    foreach {name value} $pairs {
+        lappend lines [format "%s = %.4f" $name $value]
+    }
+    return $lines
+}
+
+# A post script's last step: its figures, or one error line and exit code 1.
+proc rfmeas::post_main {command} {
+    if {[catch {uplevel #0 $command} lines]} {
+        puts "error: $lines"
+        exit 1
+    }
+    puts [join $lines \n]
+}
+
 # LEVELS AND WINDOWS
 
 # Runs shorter than the given number of rows are ramps between levels and are dropped.

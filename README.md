@@ -25,7 +25,56 @@ with lower supplies so that every device stays below 1.5 V.
 
 ## Results
 
-RESULTS
+Every figure below is from one whole `signoff run signoff/poppy_vband.toml`
+on the schematic netlists of every block, with the whole macro on transistors
+in ngspice. The table is generated from that run's
+`build/signoff/poppy_vband/spec/values.csv` by `make results`
+(`scripts/results_table.tcl`). The share column at tt is the worst of 10
+mismatch samples. No block is drawn yet, so nothing is extracted.
+
+signoff is the project's sign-off, and only its last line SIGNOFF PASS means
+signed off. This design is not signed off: the rows marked pending stand in
+`signoff/pending` with their reasons, and the run ends SIGNOFF OPEN.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| psat_typical | >= 8 dBm | 9.2554 | - | - | - | - | schematic | met |
+| psat | >= 8 dBm | 9.2554 | 4.9979 | 7.3633 | 10.487 | - | schematic | pending |
+| settle | <= 0.1 dB | 0.0024 | 0.0032 | 0.0065 | 0.0048 | - | schematic | met |
+| pae_peak | >= 12 % | 8.3376 | - | - | - | - | schematic | pending |
+| gain | >= 8 dB | 6.5309 | -1.1843 | 1.7684 | 9.6349 | - | schematic | pending |
+| pdc | <= 85 mW | 73.422 | - | - | - | - | schematic | met |
+| vce_peak | <= 1.5 V | 1.1505 | 1.0517 | 1.1129 | 1.3671 | - | schematic | met |
+| vce_peak_wakeup | <= 1.5 V | 1.311 | 1.0614 | 1.1191 | 1.5045 | - | schematic | pending |
+| wakeup | <= 10 ns | 7.1101 | 8.7104 | 7.327 | 6.093 | - | schematic | met |
+| off_current | <= 2 uA, at 85 C | 0.0014939 | 0.0010797 | 0.0010797 | - | 0.0031957 | schematic | met |
+| stability | >= 1 | 1.0004 | 1.0004 | 1.0004 | 1.0004 | - | schematic | met |
+| share | <= 10 % | 5.2354 | - | - | - | - | schematic | met |
+| model | <= 0.5 dB | - | - | - | - | - | - | pending |
+| psat_stretch | >= 10 dBm | 9.2554 | 4.9979 | 7.3633 | 10.487 | - | schematic | stretch, printed only |
+| pae_sat_stretch | >= 10 % | 6.0517 | -1.8134 | 2.8311 | 6.9307 | - | schematic | stretch, printed only |
+| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2922 | schematic | met |
+| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.4005 | schematic | met |
+| spur | <= -30 dBc | -71.809 | -66.683 | -62.928 | -71.93 | - | schematic | met |
+| kick_decay | <= 2 ns | 0.35372 | 0.68698 | 0.36401 | 0.31113 | - | schematic | met |
+
+The AM-AM curve at tt is in `doc/psat_tt.png`, and the datasheet is
+`doc/datasheet.md`.
+
+### Simulation time
+
+| Bench | Circuit time a run | Wall time a run, 8 runs side by side |
+|---|---|---|
+| psat | 66 ns | 12 to 20 minutes |
+| wakeup | 2 x 30 ns | 10 to 19 minutes |
+| share | 12 ns | 4 minutes (10 samples) |
+| stability | S-parameters and 8 ns | 1.5 minutes |
+| off | 200 ns at 10 ps, no carrier | 0.5 minutes |
+
+The whole circuit takes about 12 s of CPU per ns of circuit time at tt when it
+runs alone and about 18 s with eight runs side by side, against the plan's
+4 s, so the aim is missed. A whole signoff run took 38 minutes on 8 cores,
+about 3.4 CPU-hours, and would take about 100 minutes on 2 cores.
 
 ## Commands
 

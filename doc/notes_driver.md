@@ -59,11 +59,11 @@ Coils with rdc = 0 use the model's floor of 0.05 ohm per nH. Every net that will
 
 ## Results
 
-Typical corner (tt, 27 C), netlists from `make -C /work/main build/xschem/CELL.spice` for the five cells. pa_core had its cascode at 4 x 6 x Nx=4 and pa_match_out a 16 pH feed. The failures in the first three rows of the table below were met with the earlier core (cascode Nx=6, 13 pH feed). Command:
+Typical corner (tt, 27 C), schematic netlists of the five cells. pa_core had its cascode at 4 x 6 x Nx=4 and pa_match_out a 16 pH feed. The failures in the first three rows of the table below were met with the earlier core (cascode Nx=6, 13 pH feed). Command:
 
-    cd /tmp/run_chain && ngspice -b /work/main/benches/blocks/chain_tt.sp
+    make block-chain_tt
 
-The folder needs the kit's .spiceinit. The run takes 4.4 minutes on one thread for 38 ns (8 ns at the first level, 3 ns at each other). Every figure is a DFT over the last 60 carrier periods of a level, and PAE counts the available input power, VPA, VDRV and 8 mW for the bias.
+The run takes 4.4 minutes on one thread for 38 ns (8 ns at the first level, 3 ns at each other). Every figure is a DFT over the last 60 carrier periods of a level, and PAE counts the available input power, VPA, VDRV and 8 mW for the bias.
 
 | Pav (dBm) | Pout (dBm) | Gain (dB) | PAE (%) | Driver DC (mW) | Stage DC (mW) | Base drive (dBm) | Into interstage (mW) | h3 (dB) | Vcol min (V) | Return loss (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The same run with the tank replaced by a plain 3.4 pH coil (the same reactance a
 
 benches/blocks/driver_tt.sp runs the driver, the interstage and the lines into a stand-in of the switch array (144 emitters on a 3 pH bus, collectors held at 0.35 V), at the same bias levels. It prints the driver's own figures and reruns with the tank MIM at 1 fF.
 
-    cd /tmp/run_drv2 && ngspice -b /work/main/benches/blocks/driver_tt.sp
+    make block-driver_tt
 
 | Figure | Tank in place | Tank MIM at 1 fF |
 |---|---|---|

@@ -67,10 +67,10 @@ The corner levels are the typical ones moved by the Vbe shift of a diode-connect
 
 ## Results
 
-Command (from a folder that holds the kit's .spiceinit, after `make -C /work/main build/xschem/pa_core.spice build/xschem/pa_match_out.spice`):
+Commands (the Makefile netlists the cells and runs each deck in build/blocks with the kit's models):
 
-    ngspice -b /work/main/benches/blocks/stage_tt.sp
-    ngspice -b /work/main/benches/blocks/stage_kick.sp
+    make block-stage_tt
+    make block-stage_kick
 
 stage_tt.sp at typical (27 C, VPA 0.76 V, 9 dBm available), 12 ns of carrier:
 

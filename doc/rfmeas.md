@@ -24,7 +24,7 @@ The spur search takes a mixed-radix FFT over 2W periods, so the bins are f0 / 2W
 
 ## Drive levels and compression
 
-Consecutive rows with the same `pav` form a level. Runs shorter than one carrier period are taken as ramps between levels and dropped. The last 2W periods of a level are two windows of W periods, and a level shorter than that is refused.
+Consecutive rows whose `pav` agrees within 1e-6 dB form a level, because `linearize` leaves about 1e-10 dB of jitter on a flat PWL. Runs shorter than one carrier period are taken as ramps between levels and dropped. The last 2W periods of a level are two windows of W periods, and a level shorter than that is refused.
 
 The gain is read where the output is Psat - 1 dB. Levels are sorted by drive, the first level at or above Psat - 1 dB is found, and the drive is interpolated in dB between it and the level below. Gain is then (Psat - 1) minus that drive. The order in which levels are given does not matter. A staircase whose lowest level is already at or above Psat - 1 dB has no bracket and is refused.
 
@@ -85,6 +85,9 @@ All procedures raise a Tcl error with a message when their input cannot give a f
 | `rfmeas::table_column table name ?first last?` | the column's values, or rows first to last |
 | `rfmeas::samples_per_period step f0` | whole samples per carrier period |
 | `rfmeas::run_file name` | the path in the run folder |
+| `rfmeas::post_arguments arguments defaults usage` | the files, F0 and W of a post script, the default files when only F0 and W are given |
+| `rfmeas::figure_lines pairs` | `name = number` lines |
+| `rfmeas::post_main command` | prints the command's lines, or one `error:` line and exits 1 |
 | `rfmeas::levels values ?shortest?` | `{value first last}` for each run of equal values |
 | `rfmeas::windows first last length ?count?` | the last count windows of length rows, as `{first last}` |
 | `rfmeas::harmonic values samples ?n?` | amplitude and cosine phase of harmonic n (mean for n = 0) |
