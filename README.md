@@ -63,18 +63,22 @@ The AM-AM curve at tt is in `doc/psat_tt.png`, and the datasheet is
 
 ### Simulation time
 
-| Bench | Circuit time a run | Wall time a run, 8 runs side by side |
-|---|---|---|
-| psat | 66 ns | 12 to 20 minutes |
-| wakeup | 2 x 30 ns | 10 to 19 minutes |
-| share | 12 ns | 4 minutes (10 samples) |
-| stability | S-parameters and 8 ns | 1.5 minutes |
-| off | 200 ns at 10 ps, no carrier | 0.5 minutes |
+Times are read from the logs of the whole run above: ngspice's analysis time
+where the deck prints it (`rusage`), else the run's wall time. Eight runs
+went side by side on 8 cores.
 
-The whole circuit takes about 12 s of CPU per ns of circuit time at tt when it
-runs alone and about 18 s with eight runs side by side, against the plan's
-4 s, so the aim is missed. A whole signoff run took 38 minutes on 8 cores,
-about 3.4 CPU-hours, and would take about 100 minutes on 2 cores.
+| Bench | Circuit time a run | Time a run |
+|---|---|---|
+| psat | 66 ns | 784 to 1332 s of analysis (slow_hot to tt) |
+| wakeup | 2 x 30 ns | 714 to 1301 s wall (slow_hot to slow_cold) |
+| share | 12 ns | 273 to 287 s of analysis, 10 samples |
+| stability | S-parameters and 8 ns | 61 to 87 s wall |
+| off | 200 ns at 10 ps, no carrier | 29 to 48 s wall |
+
+The psat bench takes 12 to 20 s of analysis per ns of circuit time (20 s at
+tt), against the plan's 4 s, so the aim is missed. The spec check of the whole
+run took 2523 s (42 minutes), about 3.8 CPU-hours in all, so a 2-core machine
+would need close to 2 hours, near CI's limit.
 
 ## Commands
 
