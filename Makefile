@@ -27,17 +27,20 @@ psat: netlists
 # plain ngspice at the typical corner, run from build/blocks, results in build/blocks/BENCH.log
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-build/blocks/corner_tt.spice:
+# corner_tt, corner_ss (mos ss, hbt, cap and res wcs) and corner_ff (mos ff, the rest bcs)
+corner_models = '.lib $(KIT_MODELS)/cornerMOSlv.lib mos_$(1)' '.lib $(KIT_MODELS)/cornerMOShv.lib mos_$(1)' \
+  '.lib $(KIT_MODELS)/cornerHBT.lib hbt_$(2)' '.lib $(KIT_MODELS)/cornerCAP.lib cap_$(2)' \
+  '.lib $(KIT_MODELS)/cornerRES.lib res_$(2)'
+
+build/blocks/corner_tt.spice build/blocks/corner_ss.spice build/blocks/corner_ff.spice:
 	@mkdir -p $(@D)
-	printf '%s\n' '.lib $(KIT_MODELS)/cornerMOSlv.lib mos_tt' '.lib $(KIT_MODELS)/cornerMOShv.lib mos_tt' \
-	  '.lib $(KIT_MODELS)/cornerHBT.lib hbt_typ' '.lib $(KIT_MODELS)/cornerCAP.lib cap_typ' \
-	  '.lib $(KIT_MODELS)/cornerRES.lib res_typ' > $@
+	printf '%s\n' $(call corner_models,$(patsubst corner_%.spice,%,$(@F)),$(if $(findstring _tt,$@),typ,$(if $(findstring _ss,$@),wcs,bcs))) > $@
 
 build/blocks/.spiceinit:
 	@mkdir -p $(@D)
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' $(foreach osdi,$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi),'osdi $(osdi)') > $@
 
-block-%: netlists build/blocks/corner_tt.spice build/blocks/.spiceinit
+block-%: netlists build/blocks/corner_tt.spice build/blocks/corner_ss.spice build/blocks/corner_ff.spice build/blocks/.spiceinit
 	cd build/blocks && ngspice -b ../../benches/blocks/$*.sp > $*.log 2>&1; status=$$?; \
 	  grep -E '^[a-z_0-9]+ += ' $*.log; exit $$status
 

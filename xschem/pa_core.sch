@@ -10,7 +10,7 @@ C {iopin.sym} -200 -320 0 0 {name=p3 lab=TOP}
 C {iopin.sym} -200 -280 0 0 {name=p4 lab=VEE}
 C {iopin.sym} -200 -240 0 0 {name=p5 lab=VSS}
 T {unit 1} -40 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QC1_1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QC1_1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=CB1}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=MID1}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 120 0 1 {name=l10 sig_type=std_logic lab=MID1}
 C {lab_pin.sym} -20 150 0 0 {name=l11 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 20 180 0 1 {name=l12 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 20 150 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 140 0 0 0 {name=QC1_2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 140 0 0 0 {name=QC1_2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 160 -30 0 1 {name=l14 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 120 0 0 0 {name=l15 sig_type=std_logic lab=CB1}
 C {lab_pin.sym} 160 30 0 1 {name=l16 sig_type=std_logic lab=MID1}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 160 120 0 1 {name=l18 sig_type=std_logic lab=MID1}
 C {lab_pin.sym} 120 150 0 0 {name=l19 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 160 180 0 1 {name=l20 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 160 150 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 280 0 0 0 {name=QC1_3 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 280 0 0 0 {name=QC1_3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 300 -30 0 1 {name=l22 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 260 0 0 0 {name=l23 sig_type=std_logic lab=CB1}
 C {lab_pin.sym} 300 30 0 1 {name=l24 sig_type=std_logic lab=MID1}
@@ -40,31 +40,16 @@ C {lab_pin.sym} 300 120 0 1 {name=l26 sig_type=std_logic lab=MID1}
 C {lab_pin.sym} 260 150 0 0 {name=l27 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 300 180 0 1 {name=l28 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 300 150 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 420 0 0 0 {name=QC1_4 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 440 -30 0 1 {name=l30 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 400 0 0 0 {name=l31 sig_type=std_logic lab=CB1}
-C {lab_pin.sym} 440 30 0 1 {name=l32 sig_type=std_logic lab=MID1}
-C {lab_pin.sym} 440 0 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 420 150 0 0 {name=QS1_4 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 440 120 0 1 {name=l34 sig_type=std_logic lab=MID1}
 C {lab_pin.sym} 400 150 0 0 {name=l35 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 440 180 0 1 {name=l36 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 440 150 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 560 0 0 0 {name=QC1_5 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 580 -30 0 1 {name=l38 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 540 0 0 0 {name=l39 sig_type=std_logic lab=CB1}
-C {lab_pin.sym} 580 30 0 1 {name=l40 sig_type=std_logic lab=MID1}
-C {lab_pin.sym} 580 0 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 560 150 0 0 {name=QS1_5 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 580 120 0 1 {name=l42 sig_type=std_logic lab=MID1}
 C {lab_pin.sym} 540 150 0 0 {name=l43 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 580 180 0 1 {name=l44 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 580 150 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=QC1_6 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 720 -30 0 1 {name=l46 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 680 0 0 0 {name=l47 sig_type=std_logic lab=CB1}
-C {lab_pin.sym} 720 30 0 1 {name=l48 sig_type=std_logic lab=MID1}
-C {lab_pin.sym} 720 0 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 700 150 0 0 {name=QS1_6 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 720 120 0 1 {name=l50 sig_type=std_logic lab=MID1}
 C {lab_pin.sym} 680 150 0 0 {name=l51 sig_type=std_logic lab=SWB}
@@ -77,7 +62,7 @@ C {sg13g2_pr/cap_cpara.sym} 880 80 0 0 {name=CW1 model=cparasitic C=2f spicepref
 C {lab_pin.sym} 880 50 0 0 {name=l56 sig_type=std_logic lab=MID1}
 C {lab_pin.sym} 880 110 0 0 {name=l57 sig_type=std_logic lab=VSS}
 T {unit 2} -40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QC2_1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QC2_1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 370 0 1 {name=l58 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -20 400 0 0 {name=l59 sig_type=std_logic lab=CB2}
 C {lab_pin.sym} 20 430 0 1 {name=l60 sig_type=std_logic lab=MID2}
@@ -87,7 +72,7 @@ C {lab_pin.sym} 20 520 0 1 {name=l62 sig_type=std_logic lab=MID2}
 C {lab_pin.sym} -20 550 0 0 {name=l63 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 20 580 0 1 {name=l64 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 20 550 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 140 400 0 0 {name=QC2_2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 140 400 0 0 {name=QC2_2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 160 370 0 1 {name=l66 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 120 400 0 0 {name=l67 sig_type=std_logic lab=CB2}
 C {lab_pin.sym} 160 430 0 1 {name=l68 sig_type=std_logic lab=MID2}
@@ -97,7 +82,7 @@ C {lab_pin.sym} 160 520 0 1 {name=l70 sig_type=std_logic lab=MID2}
 C {lab_pin.sym} 120 550 0 0 {name=l71 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 160 580 0 1 {name=l72 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 160 550 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 280 400 0 0 {name=QC2_3 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 280 400 0 0 {name=QC2_3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 300 370 0 1 {name=l74 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 260 400 0 0 {name=l75 sig_type=std_logic lab=CB2}
 C {lab_pin.sym} 300 430 0 1 {name=l76 sig_type=std_logic lab=MID2}
@@ -107,31 +92,16 @@ C {lab_pin.sym} 300 520 0 1 {name=l78 sig_type=std_logic lab=MID2}
 C {lab_pin.sym} 260 550 0 0 {name=l79 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 300 580 0 1 {name=l80 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 300 550 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 420 400 0 0 {name=QC2_4 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 440 370 0 1 {name=l82 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 400 400 0 0 {name=l83 sig_type=std_logic lab=CB2}
-C {lab_pin.sym} 440 430 0 1 {name=l84 sig_type=std_logic lab=MID2}
-C {lab_pin.sym} 440 400 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 420 550 0 0 {name=QS2_4 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 440 520 0 1 {name=l86 sig_type=std_logic lab=MID2}
 C {lab_pin.sym} 400 550 0 0 {name=l87 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 440 580 0 1 {name=l88 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 440 550 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 560 400 0 0 {name=QC2_5 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 580 370 0 1 {name=l90 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 540 400 0 0 {name=l91 sig_type=std_logic lab=CB2}
-C {lab_pin.sym} 580 430 0 1 {name=l92 sig_type=std_logic lab=MID2}
-C {lab_pin.sym} 580 400 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 560 550 0 0 {name=QS2_5 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 580 520 0 1 {name=l94 sig_type=std_logic lab=MID2}
 C {lab_pin.sym} 540 550 0 0 {name=l95 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 580 580 0 1 {name=l96 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 580 550 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 400 0 0 {name=QC2_6 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 720 370 0 1 {name=l98 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 680 400 0 0 {name=l99 sig_type=std_logic lab=CB2}
-C {lab_pin.sym} 720 430 0 1 {name=l100 sig_type=std_logic lab=MID2}
-C {lab_pin.sym} 720 400 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 700 550 0 0 {name=QS2_6 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 720 520 0 1 {name=l102 sig_type=std_logic lab=MID2}
 C {lab_pin.sym} 680 550 0 0 {name=l103 sig_type=std_logic lab=SWB}
@@ -144,7 +114,7 @@ C {sg13g2_pr/cap_cpara.sym} 880 480 0 0 {name=CW2 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 880 450 0 0 {name=l108 sig_type=std_logic lab=MID2}
 C {lab_pin.sym} 880 510 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {unit 3} -40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QC3_1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QC3_1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 770 0 1 {name=l110 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -20 800 0 0 {name=l111 sig_type=std_logic lab=CB3}
 C {lab_pin.sym} 20 830 0 1 {name=l112 sig_type=std_logic lab=MID3}
@@ -154,7 +124,7 @@ C {lab_pin.sym} 20 920 0 1 {name=l114 sig_type=std_logic lab=MID3}
 C {lab_pin.sym} -20 950 0 0 {name=l115 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 20 980 0 1 {name=l116 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 20 950 0 1 {name=l117 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 140 800 0 0 {name=QC3_2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 140 800 0 0 {name=QC3_2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 160 770 0 1 {name=l118 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 120 800 0 0 {name=l119 sig_type=std_logic lab=CB3}
 C {lab_pin.sym} 160 830 0 1 {name=l120 sig_type=std_logic lab=MID3}
@@ -164,7 +134,7 @@ C {lab_pin.sym} 160 920 0 1 {name=l122 sig_type=std_logic lab=MID3}
 C {lab_pin.sym} 120 950 0 0 {name=l123 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 160 980 0 1 {name=l124 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 160 950 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 280 800 0 0 {name=QC3_3 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 280 800 0 0 {name=QC3_3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 300 770 0 1 {name=l126 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 260 800 0 0 {name=l127 sig_type=std_logic lab=CB3}
 C {lab_pin.sym} 300 830 0 1 {name=l128 sig_type=std_logic lab=MID3}
@@ -174,31 +144,16 @@ C {lab_pin.sym} 300 920 0 1 {name=l130 sig_type=std_logic lab=MID3}
 C {lab_pin.sym} 260 950 0 0 {name=l131 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 300 980 0 1 {name=l132 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 300 950 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 420 800 0 0 {name=QC3_4 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 440 770 0 1 {name=l134 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 400 800 0 0 {name=l135 sig_type=std_logic lab=CB3}
-C {lab_pin.sym} 440 830 0 1 {name=l136 sig_type=std_logic lab=MID3}
-C {lab_pin.sym} 440 800 0 1 {name=l137 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 420 950 0 0 {name=QS3_4 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 440 920 0 1 {name=l138 sig_type=std_logic lab=MID3}
 C {lab_pin.sym} 400 950 0 0 {name=l139 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 440 980 0 1 {name=l140 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 440 950 0 1 {name=l141 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 560 800 0 0 {name=QC3_5 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 580 770 0 1 {name=l142 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 540 800 0 0 {name=l143 sig_type=std_logic lab=CB3}
-C {lab_pin.sym} 580 830 0 1 {name=l144 sig_type=std_logic lab=MID3}
-C {lab_pin.sym} 580 800 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 560 950 0 0 {name=QS3_5 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 580 920 0 1 {name=l146 sig_type=std_logic lab=MID3}
 C {lab_pin.sym} 540 950 0 0 {name=l147 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 580 980 0 1 {name=l148 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 580 950 0 1 {name=l149 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 800 0 0 {name=QC3_6 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 720 770 0 1 {name=l150 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 680 800 0 0 {name=l151 sig_type=std_logic lab=CB3}
-C {lab_pin.sym} 720 830 0 1 {name=l152 sig_type=std_logic lab=MID3}
-C {lab_pin.sym} 720 800 0 1 {name=l153 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 700 950 0 0 {name=QS3_6 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 720 920 0 1 {name=l154 sig_type=std_logic lab=MID3}
 C {lab_pin.sym} 680 950 0 0 {name=l155 sig_type=std_logic lab=SWB}
@@ -211,7 +166,7 @@ C {sg13g2_pr/cap_cpara.sym} 880 880 0 0 {name=CW3 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 880 850 0 0 {name=l160 sig_type=std_logic lab=MID3}
 C {lab_pin.sym} 880 910 0 0 {name=l161 sig_type=std_logic lab=VSS}
 T {unit 4} -40 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 1200 0 0 {name=QC4_1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 0 1200 0 0 {name=QC4_1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 1170 0 1 {name=l162 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -20 1200 0 0 {name=l163 sig_type=std_logic lab=CB4}
 C {lab_pin.sym} 20 1230 0 1 {name=l164 sig_type=std_logic lab=MID4}
@@ -221,7 +176,7 @@ C {lab_pin.sym} 20 1320 0 1 {name=l166 sig_type=std_logic lab=MID4}
 C {lab_pin.sym} -20 1350 0 0 {name=l167 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 20 1380 0 1 {name=l168 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 20 1350 0 1 {name=l169 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 140 1200 0 0 {name=QC4_2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 140 1200 0 0 {name=QC4_2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 160 1170 0 1 {name=l170 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 120 1200 0 0 {name=l171 sig_type=std_logic lab=CB4}
 C {lab_pin.sym} 160 1230 0 1 {name=l172 sig_type=std_logic lab=MID4}
@@ -231,7 +186,7 @@ C {lab_pin.sym} 160 1320 0 1 {name=l174 sig_type=std_logic lab=MID4}
 C {lab_pin.sym} 120 1350 0 0 {name=l175 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 160 1380 0 1 {name=l176 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 160 1350 0 1 {name=l177 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 280 1200 0 0 {name=QC4_3 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 280 1200 0 0 {name=QC4_3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 300 1170 0 1 {name=l178 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 260 1200 0 0 {name=l179 sig_type=std_logic lab=CB4}
 C {lab_pin.sym} 300 1230 0 1 {name=l180 sig_type=std_logic lab=MID4}
@@ -241,31 +196,16 @@ C {lab_pin.sym} 300 1320 0 1 {name=l182 sig_type=std_logic lab=MID4}
 C {lab_pin.sym} 260 1350 0 0 {name=l183 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 300 1380 0 1 {name=l184 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 300 1350 0 1 {name=l185 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 420 1200 0 0 {name=QC4_4 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 440 1170 0 1 {name=l186 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 400 1200 0 0 {name=l187 sig_type=std_logic lab=CB4}
-C {lab_pin.sym} 440 1230 0 1 {name=l188 sig_type=std_logic lab=MID4}
-C {lab_pin.sym} 440 1200 0 1 {name=l189 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 420 1350 0 0 {name=QS4_4 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 440 1320 0 1 {name=l190 sig_type=std_logic lab=MID4}
 C {lab_pin.sym} 400 1350 0 0 {name=l191 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 440 1380 0 1 {name=l192 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 440 1350 0 1 {name=l193 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 560 1200 0 0 {name=QC4_5 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 580 1170 0 1 {name=l194 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 540 1200 0 0 {name=l195 sig_type=std_logic lab=CB4}
-C {lab_pin.sym} 580 1230 0 1 {name=l196 sig_type=std_logic lab=MID4}
-C {lab_pin.sym} 580 1200 0 1 {name=l197 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 560 1350 0 0 {name=QS4_5 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 580 1320 0 1 {name=l198 sig_type=std_logic lab=MID4}
 C {lab_pin.sym} 540 1350 0 0 {name=l199 sig_type=std_logic lab=SWB}
 C {lab_pin.sym} 580 1380 0 1 {name=l200 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 580 1350 0 1 {name=l201 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 1200 0 0 {name=QC4_6 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 720 1170 0 1 {name=l202 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 680 1200 0 0 {name=l203 sig_type=std_logic lab=CB4}
-C {lab_pin.sym} 720 1230 0 1 {name=l204 sig_type=std_logic lab=MID4}
-C {lab_pin.sym} 720 1200 0 1 {name=l205 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 700 1350 0 0 {name=QS4_6 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 720 1320 0 1 {name=l206 sig_type=std_logic lab=MID4}
 C {lab_pin.sym} 680 1350 0 0 {name=l207 sig_type=std_logic lab=SWB}
