@@ -1,4 +1,4 @@
-CELLS := pa_bias pa_match_in pa_driver pa_interstage pa_core pa_match_out
+CELLS := pa_bias pa_match_in pa_predriver pa_driver pa_interstage pa_core pa_match_out
 SCH := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(CELLS))))
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
