@@ -23,7 +23,21 @@ let s22 = s_2_2
 let delta = s11*s22 - s12*s21
 let mu = (1 - mag(s11)^2) / (mag(s22 - conj(s11)*delta) + mag(s12*s21))
 let mu_min = vecmin(mu)
-print mu_min
+let at_min = mu <= mu_min
+let f_mu_min_ghz = mean(at_min*real(frequency))/mean(at_min)/1e9
+print mu_min f_mu_min_ghz
+
+* IN BAND
+* 1 GHz steps from 40 to 80 GHz, so index 20 is the carrier
+sp lin 41 40g 80g
+let s21_db = db(s_2_1)
+let s11_db = db(s_1_1)
+let s21_60_db = s21_db[20]
+let s11_60_db = s11_db[20]
+let s21_peak_db = vecmax(s21_db)
+let at_peak = s21_db >= s21_peak_db
+let f_s21_peak_ghz = mean(at_peak*real(frequency))/mean(at_peak)/1e9
+print s21_60_db s11_60_db s21_peak_db f_s21_peak_ghz
 
 tran 0.25p 8n 0 0.25p
 let vk = v(xdut.xcore.casb)

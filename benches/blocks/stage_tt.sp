@@ -41,12 +41,16 @@ rload rfout 0 50
 
 * The operating point stalls on npn13G2 self-heating, so the run starts from zero (uic).
 * Figures come from the last two windows of 60 carrier periods (10 to 11 ns, 11 to 12 ns).
+.save all @q.xcore.xqs1_1.qnpn13g2[ic] @q.xcore.xqs1_2.qnpn13g2[ic] @q.xcore.xqs1_3.qnpn13g2[ic]
++ @q.xcore.xqs1_4.qnpn13g2[ic] @q.xcore.xqs1_5.qnpn13g2[ic] @q.xcore.xqs1_6.qnpn13g2[ic]
 .tran 0.2604p 12n 0 0.2604p uic
 
 .control
 set noaskquit
 run
 linearize v(source) v(rfout) v(top) v(swb) v(vpa) v(xcore.mid1) v(xcore.mid2) v(xcore.mid3) v(xcore.mid4) v(xcore.casb) v(casref) i(vpa) i(vsense) i(vtop)
++ @q.xcore.xqs1_1.qnpn13g2[ic] @q.xcore.xqs1_2.qnpn13g2[ic] @q.xcore.xqs1_3.qnpn13g2[ic]
++ @q.xcore.xqs1_4.qnpn13g2[ic] @q.xcore.xqs1_5.qnpn13g2[ic] @q.xcore.xqs1_6.qnpn13g2[ic]
 let omega = 2*pi*60e9
 let cw = cos(omega*time)
 let sw = sin(omega*time)
@@ -100,6 +104,14 @@ meas tran vkc avg vk_c from=11n to=12n
 meas tran vks avg vk_s from=11n to=12n
 let k_base = sqrt((vkc^2 + vks^2)/(vtc^2 + vts^2))
 
+* TOP NODE CAPACITANCE AND PEAK CURRENT PER FINGER
+* the core's fundamental admittance at TOP, with i(vtop) flowing out of the core
+let y_im = (its*vtc - itc*vts)/(vtc^2 + vts^2)
+let ctop_ff = 1e15*y_im/omega
+let iunit = @q.xcore.xqs1_1.qnpn13g2[ic] + @q.xcore.xqs1_2.qnpn13g2[ic] + @q.xcore.xqs1_3.qnpn13g2[ic] + @q.xcore.xqs1_4.qnpn13g2[ic] + @q.xcore.xqs1_5.qnpn13g2[ic] + @q.xcore.xqs1_6.qnpn13g2[ic]
+meas tran iunit_pk max iunit from=11n to=12n
+let ipk_finger_ma = 1e3*iunit_pk/36
+
 * PEAK VCE
 let vce_cas1 = v(top) - v(xcore.mid1)
 let vce_cas2 = v(top) - v(xcore.mid2)
@@ -151,5 +163,7 @@ echo "vce_sw_pk_v = $&vce_sw_pk"
 echo "vce_cas_pk_v = $&vce_cas_pk"
 echo "vtop_pk_v = $&vtop_pk"
 echo "vtop_min_v = $&vtop_min"
+echo "ctop_ff = $&ctop_ff"
+echo "ipk_finger_ma = $&ipk_finger_ma"
 .endc
 .end
