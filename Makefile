@@ -60,3 +60,22 @@ check: netlists test
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# pa_core drawn by a Magic script from the kit's PCells, and its picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/layout/pa_core.gds
+
+# Magic reads commands from stdin after a script error, so stdin is closed and the old GDS removed first.
+build/layout/pa_core.gds: layout/pa_core.tcl layout/devices.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+
+layout-png: build/layout/pa_core.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/plot_layout.py $< doc/pa_core_layout.png

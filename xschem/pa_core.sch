@@ -58,9 +58,6 @@ C {lab_pin.sym} 720 150 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -120 0 0 0 {name=RB1 w=80e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 -30 0 0 {name=l54 sig_type=std_logic lab=CASB}
 C {lab_pin.sym} -120 30 0 0 {name=l55 sig_type=std_logic lab=CB1}
-C {sg13g2_pr/cap_cpara.sym} 880 80 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 50 0 0 {name=l56 sig_type=std_logic lab=MID1}
-C {lab_pin.sym} 880 110 0 0 {name=l57 sig_type=std_logic lab=VSS}
 T {unit 2} -40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QC2_1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 370 0 1 {name=l58 sig_type=std_logic lab=TOP}
@@ -110,9 +107,6 @@ C {lab_pin.sym} 720 550 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -120 400 0 0 {name=RB2 w=80e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 370 0 0 {name=l106 sig_type=std_logic lab=CASB}
 C {lab_pin.sym} -120 430 0 0 {name=l107 sig_type=std_logic lab=CB2}
-C {sg13g2_pr/cap_cpara.sym} 880 480 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 450 0 0 {name=l108 sig_type=std_logic lab=MID2}
-C {lab_pin.sym} 880 510 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {unit 3} -40 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QC3_1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 770 0 1 {name=l110 sig_type=std_logic lab=TOP}
@@ -162,9 +156,6 @@ C {lab_pin.sym} 720 950 0 1 {name=l157 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -120 800 0 0 {name=RB3 w=80e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 770 0 0 {name=l158 sig_type=std_logic lab=CASB}
 C {lab_pin.sym} -120 830 0 0 {name=l159 sig_type=std_logic lab=CB3}
-C {sg13g2_pr/cap_cpara.sym} 880 880 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 850 0 0 {name=l160 sig_type=std_logic lab=MID3}
-C {lab_pin.sym} 880 910 0 0 {name=l161 sig_type=std_logic lab=VSS}
 T {unit 4} -40 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1200 0 0 {name=QC4_1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 1170 0 1 {name=l162 sig_type=std_logic lab=TOP}
@@ -214,11 +205,8 @@ C {lab_pin.sym} 720 1350 0 1 {name=l209 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} -120 1200 0 0 {name=RB4 w=80e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 1170 0 0 {name=l210 sig_type=std_logic lab=CASB}
 C {lab_pin.sym} -120 1230 0 0 {name=l211 sig_type=std_logic lab=CB4}
-C {sg13g2_pr/cap_cpara.sym} 880 1280 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 1250 0 0 {name=l212 sig_type=std_logic lab=MID4}
-C {lab_pin.sym} 880 1310 0 0 {name=l213 sig_type=std_logic lab=VSS}
 T {Switch 6 x Nx=6 per unit (144 emitters), sized for Pout at slow_hot.
-Cascode 6 x Nx=4 per unit (96 emitters). It saturates in the on-phase anyway,
+Cascode 3 x Nx=8 per unit (96 emitters). It saturates in the on-phase anyway,
 and the smaller one puts less capacitance and stored charge on TOP} 0 -170 0 0 0.2 0.2 {}
 T {RB 2.5 ohm. The saturated cascode pulls its stored
 charge through it, so 20 ohm per unit cost 1.5 dB of Pout} -300 60 0 0 0.2 0.2 {}
@@ -226,8 +214,8 @@ C {sg13g2_pr/cap_rfcmim.sym} 1040 0 0 0 {name=CTOP model=cap_rfcmim w=7e-6 l=7e-
 C {lab_pin.sym} 1040 -30 0 0 {name=l214 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 1040 30 0 0 {name=l215 sig_type=std_logic lab=CASB}
 C {lab_pin.sym} 1010 0 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {C_top, smallest rfcmim. The MIMs alone give k = 0.05,
-the cascode Cbc and its saturation charge raise it to 0.32 at Psat} 1080 -20 0 0 0.2 0.2 {}
+T {C_top, smallest rfcmim. The MIMs alone give k = 0.05, the cascode Cbc
+and its saturation charge raise it to 0.26 at Psat. A larger k cost efficiency} 1080 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_rfcmim.sym} 1040 150 0 0 {name=CBASE1 model=cap_rfcmim w=12e-6 l=12e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 1040 120 0 0 {name=l217 sig_type=std_logic lab=CASB}
 C {lab_pin.sym} 1040 180 0 0 {name=l218 sig_type=std_logic lab=VSS}
@@ -256,12 +244,3 @@ C {lab_pin.sym} 1040 870 0 0 {name=l232 sig_type=std_logic lab=CASREF}
 C {lab_pin.sym} 1040 930 0 0 {name=l233 sig_type=std_logic lab=CASB}
 T {base feed, about 330 ohm. It lets CASB sag with the rectified
 base current, which keeps the cascode out of deep saturation at Psat} 1080 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1340 0 0 0 {name=CWTOP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1340 -30 0 0 {name=l234 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 1340 30 0 0 {name=l235 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1340 150 0 0 {name=CWSWB model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1340 120 0 0 {name=l236 sig_type=std_logic lab=SWB}
-C {lab_pin.sym} 1340 180 0 0 {name=l237 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1340 300 0 0 {name=CWCASB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1340 270 0 0 {name=l238 sig_type=std_logic lab=CASB}
-C {lab_pin.sym} 1340 330 0 0 {name=l239 sig_type=std_logic lab=VSS}

@@ -610,6 +610,27 @@ proc rfmeas::worst {pairs {mode max}} {
     return [list $best_name $best_value]
 }
 
+# Percentile by linear interpolation between the sorted values (the 90th of 1..11 is 10)
+proc rfmeas::percentile {values percent} {
+    if {![llength $values]} {
+        error "percentile of no values"
+    }
+    if {![string is double -strict $percent] || $percent < 0.0 || $percent > 100.0} {
+        error "percentile $percent is not between 0 and 100"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            error "value '$value' is not a number"
+        }
+    }
+    set sorted [lsort -real $values]
+    set position [expr {$percent / 100.0 * ([llength $sorted] - 1)}]
+    set below [expr {int(floor($position))}]
+    set above [expr {min($below + 1, [llength $sorted] - 1)}]
+    set fraction [expr {$position - $below}]
+    return [expr {[lindex $sorted $below] + $fraction * ([lindex $sorted $above] - [lindex $sorted $below])}]
+}
+
 proc rfmeas::above {values threshold} {
     return [lmap value $values {expr {$value > $threshold}}]
 }
