@@ -43,7 +43,7 @@ proc measure {arguments} {
         error "$path has no vmid column"
     }
     set columns [list time pav vout vpa ipa vdrv idrv vbias ibias vdrvc vtop itop isw vcasb \
-        vbdrv vbsw vbcas {*}$units {*}$groups]
+        vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core {*}$units {*}$groups]
     set table [rfmeas::table_read $path $columns $ranges]
 
     # PER LEVEL
@@ -101,7 +101,7 @@ proc measure {arguments} {
 
     # PSAT LEVEL
     lassign $window_of($pav_sat) first last_row
-    foreach name [list vdrvc isw vtop itop vpa ipa vcasb vbdrv vbsw vbcas {*}$units] {
+    foreach name [list vdrvc isw vtop itop vpa ipa vcasb vbpre vbdrv vbsw vbcas {*}$units] {
         set sat($name) [rfmeas::table_column $table $name $first $last_row]
     }
     lassign [rfmeas::harmonic $sat(vdrvc) $samples 1] drive_first
@@ -133,11 +133,18 @@ proc measure {arguments} {
     # BIAS NODES
     lassign $window_of($pav_low) low_first low_last
     set shift 0.0
-    foreach {node name} {vbdrv drv vbsw sw vbcas cas} {
+    foreach {node name} {vbpre pre vbdrv drv vbsw sw vbcas cas} {
         set low [rfmeas::mean [rfmeas::table_column $table $node $low_first $low_last]]
         set high [rfmeas::mean $sat($node)]
         lappend bias vb_${name}_low_v $low vb_${name}_sat_v $high
         set shift [expr {max($shift, abs($high - $low))}]
+    }
+
+    # IDLE CURRENTS
+    # emitter current of each stage at the lowest drive, which stays in the stages' linear range
+    set idle {}
+    foreach {column name} {ie_pre pre ie_drv drv ie_core sw} {
+        lappend idle idle_${name}_ma [expr {1e3 * [rfmeas::mean [rfmeas::table_column $table $column $low_first $low_last]]}]
     }
 
     # FIGURES
@@ -153,7 +160,7 @@ proc measure {arguments} {
     }
     lappend figures settle_db $settle spur_dbc $spur h3_drv_db $h3 edge_pct $edge \
         vdrv_min_v $vdrv_min eff_stage_pct $stage_efficiency net_loss_db $network_loss \
-        cas_headroom_v $headroom {*}$bias vb_shift_mv [expr {1e3 * $shift}] \
+        cas_headroom_v $headroom {*}$bias vb_shift_mv [expr {1e3 * $shift}] {*}$idle \
         vpa_pin_v [rfmeas::mean $sat(vpa)]
 
     set lines [list "# AM-AM of $file" \

@@ -82,16 +82,24 @@ proc measure {arguments} {
             error "$path has no vce_ column"
         }
         foreach group $groups {
-            lappend peaks $drive.$group [rfmeas::extreme max [rfmeas::table_column $table $group]]
+            set peak [rfmeas::extreme max [rfmeas::table_column $table $group]]
+            lappend peaks $drive.$group $peak
+            if {![info exists group_peak($group)] || $peak > $group_peak($group)} {
+                set group_peak($group) $peak
+            }
         }
         set t_on($drive) [wakeup_time $table $samples $periods]
         lappend times $drive $t_on($drive)
         unset table
     }
 
-    return [rfmeas::figure_lines [list t_on_lo_ns $t_on(lo) t_on_hi_ns $t_on(hi) \
+    set figures [list t_on_lo_ns $t_on(lo) t_on_hi_ns $t_on(hi) \
         t_on_ns [lindex [rfmeas::worst $times max] 1] \
-        vce_peak_v [lindex [rfmeas::worst $peaks max] 1]]]
+        vce_peak_v [lindex [rfmeas::worst $peaks max] 1]]
+    foreach group [lsort [array names group_peak]] {
+        lappend figures vce_peak_[string range $group 4 end]_v $group_peak($group)
+    }
+    return [rfmeas::figure_lines $figures]
 }
 
 rfmeas::post_main {measure $argv}

@@ -34,7 +34,7 @@ proc amplitude_of {dbm} {
 # PSAT
 
 set psat_names {time pav vout vpa ipa vdrv idrv vbias ibias vdrvc vtop itop isw vcasb
-    vmid1 vmid2 vmid3 vmid4 vbdrv vbsw vbcas vce_drv vce_sw1 vce_cas1}
+    vmid1 vmid2 vmid3 vmid4 vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core vce_drv vce_sw1 vce_cas1}
 
 # isw over one period: rise over 4 samples, fall over 6
 set switch_shape {0 0 0 0 0 0.25 0.5 0.75 1 1}
@@ -49,6 +49,7 @@ proc psat_rows {levels periods skip} {
     set rows {}
     set row 0
     set saturated [lindex $levels end 0]
+    set lowest [lindex $levels 0 0]
     foreach level $levels {
         lassign $level pav pout options
         set options [dict merge {settle 0.0 spur {} sat 0 spike {}} $options]
@@ -89,6 +90,13 @@ proc psat_rows {levels periods skip} {
             set vbdrv [expr {$sat ? 0.86 : 0.85}]
             set vbsw [expr {$sat ? 0.785 : 0.80}]
             set vbcas [expr {$sat ? 1.404 : 1.40}]
+            set vbpre [expr {$sat ? 0.825 : 0.83}]
+
+            # emitter currents, idle at the lowest level only
+            set low [expr {$pav == $lowest}]
+            set ie_pre [expr {$low ? 0.012 : 0.015}]
+            set ie_drv [expr {$low ? 0.008 : 0.020}]
+            set ie_core [expr {$low ? 0.010 : 0.050}]
 
             # stress, with a start-up spike outside the windows
             set vce_drv [expr {0.65 + 0.6 * cos($theta)}]
@@ -99,7 +107,8 @@ proc psat_rows {levels periods skip} {
             }
 
             set values [list [expr {$row * $step}] $pav $vout $vpa $ipa 0.65 $idrv 3.3 0.0005 \
-                $vdrvc $vtop $itop $isw 1.4 {*}$middles $vbdrv $vbsw $vbcas $vce_drv $vce_sw1 $vce_cas1]
+                $vdrvc $vtop $itop $isw 1.4 {*}$middles $vbpre $vbdrv $vbsw $vbcas $ie_pre $ie_drv $ie_core \
+                $vce_drv $vce_sw1 $vce_cas1]
             if {$skip ne ""} {
                 set values [lreplace $values $skip $skip]
             }

@@ -18,7 +18,9 @@ test psat_post_small_staircase {
             net_loss_db [expr {10.0 * log10($top / [rfmeas::watts 12.0])}] 0.001 \
             cas_headroom_v 0.95 0.0001 vb_drv_low_v 0.85 0.0001 vb_drv_sat_v 0.86 0.0001 \
             vb_sw_low_v 0.80 0.0001 vb_sw_sat_v 0.785 0.0001 vb_cas_low_v 1.40 0.0001 \
-            vb_cas_sat_v 1.404 0.0001 vb_shift_mv 15.0 0.001 vpa_pin_v 0.76 0.0001] {
+            vb_cas_sat_v 1.404 0.0001 vb_pre_low_v 0.83 0.0001 vb_pre_sat_v 0.825 0.0001 \
+            vb_shift_mv 15.0 0.001 idle_pre_ma 12.0 0.0001 idle_drv_ma 8.0 0.0001 \
+            idle_sw_ma 10.0 0.0001 vpa_pin_v 0.76 0.0001] {
         if {![dict exists $figures $name]} {
             error "psat printed no $name"
         }
@@ -82,6 +84,9 @@ test wakeup_post_both_drives {
     near [dict get $figures t_on_hi_ns] [expr {10.5 * $period}] 0.0001 t_on_hi_ns
     near [dict get $figures t_on_ns] [expr {10.5 * $period}] 0.0001 t_on_ns
     near [dict get $figures vce_peak_v] 1.42 0.0001 vce_peak_v
+    near [dict get $figures vce_peak_drv_v] 1.1 0.0001 vce_peak_drv_v
+    near [dict get $figures vce_peak_sw1_v] 1.32 0.0001 vce_peak_sw1_v
+    near [dict get $figures vce_peak_cas1_v] 1.42 0.0001 vce_peak_cas1_v
 }
 
 test wakeup_post_worst_in_both_orders {
