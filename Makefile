@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/poppy_vband.toml
 
-.PHONY: all netlists test check psat results base-ac unit-dc clean
+.PHONY: all netlists test check psat results base-ac unit-dc clean stage-sweep crossings absmax classf share-100
 
 all: netlists
 
@@ -48,6 +48,19 @@ unit-dc: block-unit_dc
 
 base-ac: block-base_ac
 
+# RECORDS OUTSIDE CI
+# each writes its table under build/ and prints it; the results are copied into doc/ by hand
+stage-sweep: netlists build/blocks/corner_tt.spice build/blocks/.spiceinit
+	$(TCLSH) scripts/stage_sweep.tcl 4
+
+crossings absmax classf: netlists
+	$(TCLSH) scripts/corner_runs.tcl $@ 6
+
+# 100 mismatch samples of the share bench at tt, then their 90th percentile and worst
+share-100: netlists
+	signoff sim $(CONFIG) share --corner tt --samples 100 -j 6 --out build/share_100 | tee build/share_100.txt
+	$(TCLSH) scripts/share_stats.tcl build/share_100
+
 # README table from the last whole run
 results:
 	$(TCLSH) scripts/results_table.tcl build/signoff/poppy_vband/spec/values.csv
@@ -66,7 +79,7 @@ clean:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png extracted
 
 layout: build/layout/pa_core.gds
 
@@ -79,3 +92,9 @@ build/layout/pa_core.gds: layout/pa_core.tcl layout/devices.py
 
 layout-png: build/layout/pa_core.gds
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/plot_layout.py $< doc/pa_core_layout.png
+
+# The netlist that signoff simulates, without the 41 shorted dummies that double its transient time.
+# signoff refuses to extract while the configured netlist is missing, so the extraction runs without it.
+extracted: layout
+	signoff extract -D extracted= signoff/pa_core.toml pa_core
+	$(TCLSH) scripts/drop_dummies.tcl build/extracted/pa_core.spice build/extracted/pa_core_active.spice

@@ -5,24 +5,30 @@
 .include benches/fixture.inc
 
 * STAIRCASE
-* 6 ns a level (4 ns to settle, then two windows of 60 periods), each step at a carrier zero crossing
-.param tlev=6n tramp=1p
-vpav pav 0 pwl(0 -12 {1*tlev} -12 {1*tlev+tramp} -6 {2*tlev} -6 {2*tlev+tramp} -3
-+ {3*tlev} -3 {3*tlev+tramp} -1 {4*tlev} -1 {4*tlev+tramp} 0 {5*tlev} 0 {5*tlev+tramp} 1
-+ {6*tlev} 1 {6*tlev+tramp} 2 {7*tlev} 2 {7*tlev+tramp} 3 {8*tlev} 3 {8*tlev+tramp} 4
-+ {9*tlev} 4 {9*tlev+tramp} 5 {10*tlev} 5 {10*tlev+tramp} 6 {11*tlev} 6)
+* 6 ns at the first level for the bias and self-heating, then 3 ns a level (1 ns to settle and two
+* windows of 60 periods), each step at a carrier zero crossing
+.param tramp=1p
+vpav pav 0 pwl(0 -20 6n -20 {6e-9+tramp} -10 9n -10 {9e-9+tramp} -6 12n -6 {12e-9+tramp} -4 15n -4 
++ {15e-9+tramp} -3 18n -3 {18e-9+tramp} -2 21n -2 {21e-9+tramp} -1 24n -1 {24e-9+tramp} 0 27n 0 
++ {27e-9+tramp} 1 30n 1 {30e-9+tramp} 2 33n 2 {33e-9+tramp} 4 36n 4 {36e-9+tramp} 6 39n 6)
 
 * RF SOURCE
 * EMF amplitude sqrt(8 R P) behind 50 ohm
 brf rf_emf 0 v = sqrt(0.4*pwr(10, v(pav)/10)) * sin(2*3.14159265358979*f0*time)
 rsrc rf_emf rfin 50
 
-.tran {1/(64*f0)} {11*tlev} 0 {1/(64*f0)}
+.tran {1/(64*f0)} 39n 0 {1/(64*f0)}
 .control
 save pav rfout vpa vdrv vbias vpa_src#branch vdrv_src#branch vbias_src#branch
 + xdut.xdrv.col xdut.drv_vee xdut.top xdut.core_vee xdut.xcore.casb
 + xdut.xcore.mid1 xdut.xcore.mid2 xdut.xcore.mid3 xdut.xcore.mid4
-+ xdut.vb_drv xdut.vb_sw xdut.vb_cas xdut.xbias.rcas xdut.xbias.mcas
++ xdut.vb_pre xdut.vb_drv xdut.vb_sw xdut.vb_cas xdut.xpre.col xdut.pre_vee
++ xdut.xbias.fpre xdut.xbias.kpre xdut.xbias.fdrv xdut.xbias.kdrv xdut.xbias.fsw xdut.xbias.ksw xdut.xbias.kcas xdut.xbias.ncas
++ @q.xdut.xdrv.xq1.qnpn13g2[ic] @q.xdut.xdrv.xq2.qnpn13g2[ic] @q.xdut.xdrv.xq3.qnpn13g2[ic] @q.xdut.xdrv.xq4.qnpn13g2[ic] @q.xdut.xdrv.xq5.qnpn13g2[ic]
++ @q.xdut.xdrv.xq6.qnpn13g2[ic] @q.xdut.xdrv.xq7.qnpn13g2[ic] @q.xdut.xdrv.xq8.qnpn13g2[ic] @q.xdut.xdrv.xq9.qnpn13g2[ic] @q.xdut.xdrv.xq10.qnpn13g2[ic]
++ @l.xdut.xlpee.lcoil[i] @r.xdut.xlpee.rloss[i] @c.xdut.xlpee.cwind[i]
++ @l.xdut.xldee.lcoil[i] @r.xdut.xldee.rloss[i] @c.xdut.xldee.cwind[i]
++ @l.xdut.xlcee.lcoil[i] @r.xdut.xlcee.rloss[i] @c.xdut.xlcee.cwind[i]
 + @l.xdut.xlcb.lcoil[i] @r.xdut.xlcb.rloss[i] @c.xdut.xlcb.cwind[i]
 + @q.xdut.xcore.xqs1_1.qnpn13g2[ic] @q.xdut.xcore.xqs1_2.qnpn13g2[ic] @q.xdut.xcore.xqs1_3.qnpn13g2[ic] @q.xdut.xcore.xqs1_4.qnpn13g2[ic]
 + @q.xdut.xcore.xqs1_5.qnpn13g2[ic] @q.xdut.xcore.xqs1_6.qnpn13g2[ic] @q.xdut.xcore.xqs2_1.qnpn13g2[ic] @q.xdut.xcore.xqs2_2.qnpn13g2[ic]
@@ -50,6 +56,7 @@ let vmid1 = v(xdut.xcore.mid1)
 let vmid2 = v(xdut.xcore.mid2)
 let vmid3 = v(xdut.xcore.mid3)
 let vmid4 = v(xdut.xcore.mid4)
+let vbpre = v(xdut.vb_pre)
 let vbdrv = v(xdut.vb_drv)
 let vbsw = v(xdut.vb_sw)
 let vbcas = v(xdut.vb_cas)
@@ -63,7 +70,32 @@ let ic3 = @q.xdut.xcore.xqs3_1.qnpn13g2[ic] + @q.xdut.xcore.xqs3_2.qnpn13g2[ic] 
 let ic4 = @q.xdut.xcore.xqs4_1.qnpn13g2[ic] + @q.xdut.xcore.xqs4_2.qnpn13g2[ic] + @q.xdut.xcore.xqs4_3.qnpn13g2[ic] + @q.xdut.xcore.xqs4_4.qnpn13g2[ic] + @q.xdut.xcore.xqs4_5.qnpn13g2[ic] + @q.xdut.xcore.xqs4_6.qnpn13g2[ic]
 let isw = ic1 + ic2 + ic3 + ic4
 
+* DRIVER COLLECTORS
+let icdrv = @q.xdut.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xdrv.xq2.qnpn13g2[ic] + @q.xdut.xdrv.xq3.qnpn13g2[ic] + @q.xdut.xdrv.xq4.qnpn13g2[ic] + @q.xdut.xdrv.xq5.qnpn13g2[ic] + @q.xdut.xdrv.xq6.qnpn13g2[ic] + @q.xdut.xdrv.xq7.qnpn13g2[ic] + @q.xdut.xdrv.xq8.qnpn13g2[ic] + @q.xdut.xdrv.xq9.qnpn13g2[ic] + @q.xdut.xdrv.xq10.qnpn13g2[ic]
+
+* EMITTER RETURNS
+let ie_pre = @l.xdut.xlpee.lcoil[i] + @r.xdut.xlpee.rloss[i] + @c.xdut.xlpee.cwind[i]
+let ie_drv = @l.xdut.xldee.lcoil[i] + @r.xdut.xldee.rloss[i] + @c.xdut.xldee.cwind[i]
+let ie_core = @l.xdut.xlcee.lcoil[i] + @r.xdut.xlcee.rloss[i] + @c.xdut.xlcee.cwind[i]
+
 * DEVICE STRESS
+* bias devices as one group, the highest of its eight HBTs at each instant
+let vce_pre = v(xdut.xpre.col) - v(xdut.pre_vee)
+let vce_bias = v(xdut.xbias.fpre) - v(xdut.vb_pre)
+let vce_next = v(xdut.xbias.kpre)
+let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+let vce_next = v(xdut.xbias.fdrv) - v(xdut.vb_drv)
+let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+let vce_next = v(xdut.xbias.kdrv)
+let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+let vce_next = v(xdut.xbias.fsw) - v(xdut.vb_sw)
+let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+let vce_next = v(xdut.xbias.ksw)
+let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+let vce_next = v(xdut.xbias.kcas) - v(xdut.xbias.ncas)
+let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+let vce_next = v(xdut.xbias.ncas)
+let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
 let vce_drv = v(xdut.xdrv.col) - v(xdut.drv_vee)
 let vce_sw1 = vmid1 - v(xdut.core_vee)
 let vce_sw2 = vmid2 - v(xdut.core_vee)
@@ -73,10 +105,9 @@ let vce_cas1 = vtop - vmid1
 let vce_cas2 = vtop - vmid2
 let vce_cas3 = vtop - vmid3
 let vce_cas4 = vtop - vmid4
-let vce_ref = v(xdut.xbias.rcas) - v(xdut.xbias.mcas)
 
 wrdata psat.txt pav vout vpa ipa vdrv idrv vbias ibias vdrvc vtop itop isw vcasb
-+ vmid1 vmid2 vmid3 vmid4 vbdrv vbsw vbcas
-+ vce_drv vce_sw1 vce_sw2 vce_sw3 vce_sw4 vce_cas1 vce_cas2 vce_cas3 vce_cas4 vce_ref
++ vmid1 vmid2 vmid3 vmid4 vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core icdrv
++ vce_pre vce_drv vce_sw1 vce_sw2 vce_sw3 vce_sw4 vce_cas1 vce_cas2 vce_cas3 vce_cas4 vce_bias
 .endc
 .end

@@ -43,7 +43,7 @@ proc measure {arguments} {
         error "$path has no vmid column"
     }
     set columns [list time pav vout vpa ipa vdrv idrv vbias ibias vdrvc vtop itop isw vcasb \
-        vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core {*}$units {*}$groups]
+        vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core icdrv {*}$units {*}$groups]
     set table [rfmeas::table_read $path $columns $ranges]
 
     # PER LEVEL
@@ -101,7 +101,7 @@ proc measure {arguments} {
 
     # PSAT LEVEL
     lassign $window_of($pav_sat) first last_row
-    foreach name [list vdrvc isw vtop itop vpa ipa vcasb vbpre vbdrv vbsw vbcas {*}$units] {
+    foreach name [list vdrvc icdrv vdrv isw vtop itop vpa ipa vcasb vbpre vbdrv vbsw vbcas {*}$units] {
         set sat($name) [rfmeas::table_column $table $name $first $last_row]
     }
     lassign [rfmeas::harmonic $sat(vdrvc) $samples 1] drive_first
@@ -113,6 +113,14 @@ proc measure {arguments} {
 
     set edge [expr {100.0 * [rfmeas::mean [rfmeas::rise_times $sat(isw) $samples]]}]
     set vdrv_min [rfmeas::extreme min $sat(vdrvc)]
+
+    # driver collector efficiency, fundamental out of the collectors over their DC from VDRV
+    set driver_power [expr {-[rfmeas::cross_power $sat(vdrvc) $sat(icdrv) $samples]}]
+    set driver_dc [rfmeas::dc_power $sat(vdrv) $sat(icdrv)]
+    if {$driver_dc <= 0.0} {
+        error "driver DC power $driver_dc W is not positive"
+    }
+    set driver_efficiency [expr {100.0 * $driver_power / $driver_dc}]
 
     set top_power [rfmeas::cross_power $sat(vtop) $sat(itop) $samples]
     set stage_power [rfmeas::dc_power $sat(vpa) $sat(ipa)]
@@ -159,7 +167,7 @@ proc measure {arguments} {
         lappend figures vce_peak_[string range $group 4 end]_v $vce_peak($group)
     }
     lappend figures settle_db $settle spur_dbc $spur h3_drv_db $h3 edge_pct $edge \
-        vdrv_min_v $vdrv_min eff_stage_pct $stage_efficiency net_loss_db $network_loss \
+        vdrv_min_v $vdrv_min eff_drv_pct $driver_efficiency eff_stage_pct $stage_efficiency net_loss_db $network_loss \
         cas_headroom_v $headroom {*}$bias vb_shift_mv [expr {1e3 * $shift}] {*}$idle \
         vpa_pin_v [rfmeas::mean $sat(vpa)]
 

@@ -1,7 +1,7 @@
 * wakeup: EN rises and falls with drive present, at -10 and +6 dBm
 .include spice/poppy_vband.spice
 .param f0=60g pdrive=-10
-.param en0=0 en1=1 en2=0 ten1=1n ten2=25n
+.param en0=0 en1=1 en2=0 ten1=1n ten2=15n
 .include benches/fixture.inc
 
 * RF SOURCE
@@ -9,7 +9,9 @@ brf rf_emf 0 v = sqrt(0.4*pwr(10, pdrive/10)) * sin(2*3.14159265358979*f0*time)
 rsrc rf_emf rfin 50
 
 .control
-save rfout en xdut.xdrv.col xdut.drv_vee xdut.top xdut.core_vee
+save rfout en xdut.xdrv.col xdut.drv_vee xdut.top xdut.core_vee xdut.xpre.col xdut.pre_vee
++ xdut.vb_pre xdut.vb_drv xdut.vb_sw xdut.vb_cas
++ xdut.xbias.fpre xdut.xbias.kpre xdut.xbias.fdrv xdut.xbias.kdrv xdut.xbias.fsw xdut.xbias.ksw xdut.xbias.kcas xdut.xbias.ncas
 + xdut.xcore.mid1 xdut.xcore.mid2 xdut.xcore.mid3 xdut.xcore.mid4
 set wr_singlescale
 set wr_vecnames
@@ -21,11 +23,27 @@ foreach level lo hi
     alterparam pdrive=6
     reset
   end
-  tran 0.2604166667p 30n 0 0.2604166667p
+  tran 0.2604166667p 18n 0 0.2604166667p
   rusage time
   linearize
   let vout = v(rfout)
+  let vce_pre = v(xdut.xpre.col) - v(xdut.pre_vee)
   let vce_drv = v(xdut.xdrv.col) - v(xdut.drv_vee)
+  let vce_bias = v(xdut.xbias.fpre) - v(xdut.vb_pre)
+  let vce_next = v(xdut.xbias.kpre)
+  let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+  let vce_next = v(xdut.xbias.fdrv) - v(xdut.vb_drv)
+  let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+  let vce_next = v(xdut.xbias.kdrv)
+  let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+  let vce_next = v(xdut.xbias.fsw) - v(xdut.vb_sw)
+  let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+  let vce_next = v(xdut.xbias.ksw)
+  let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+  let vce_next = v(xdut.xbias.kcas) - v(xdut.xbias.ncas)
+  let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
+  let vce_next = v(xdut.xbias.ncas)
+  let vce_bias = (vce_bias + vce_next + abs(vce_bias - vce_next))/2
   let vce_sw1 = v(xdut.xcore.mid1) - v(xdut.core_vee)
   let vce_sw2 = v(xdut.xcore.mid2) - v(xdut.core_vee)
   let vce_sw3 = v(xdut.xcore.mid3) - v(xdut.core_vee)
@@ -34,7 +52,7 @@ foreach level lo hi
   let vce_cas2 = v(xdut.top) - v(xdut.xcore.mid2)
   let vce_cas3 = v(xdut.top) - v(xdut.xcore.mid3)
   let vce_cas4 = v(xdut.top) - v(xdut.xcore.mid4)
-  wrdata wakeup_{$level}.txt en vout vce_drv vce_sw1 vce_sw2 vce_sw3 vce_sw4 vce_cas1 vce_cas2 vce_cas3 vce_cas4
+  wrdata wakeup_{$level}.txt en vout vce_pre vce_drv vce_bias vce_sw1 vce_sw2 vce_sw3 vce_sw4 vce_cas1 vce_cas2 vce_cas3 vce_cas4
   set runs = 1
 end
 .endc

@@ -15,9 +15,9 @@ set cshunt_l 7
 set mim_feed 5
 
 # FLOORPLAN
-set slot_pitch 20.4                       ;# one slice: a cascode over two switches
+set slot_pitch 20.4                       ;# one slice: a cascode and two switches
 set row_pitch 7.8                         ;# device rows
-set slice_pitch [expr {3 * $row_pitch}]
+set slice_pitch 23.6                      ;# three rows and 0.2 um, so that facing collector sides keep pSD.b
 set emitter_pitch 1.85
 
 # Unit of each slot, by slice row (top first) and column (left first).
@@ -27,9 +27,17 @@ set slots {
     {1 4 0 2 3}
     {0 3 4 2 1}
 }
-set mid_stub {-6.0 -4.4 -2.8 -1.2}        ;# M5 stubs, per unit, from the slice centre
-set cb_stub {0.4 2.0 3.6 5.2}
-set cb_jog {31.0 32.6 34.2 35.8}          ;# cascode base tracks to the resistors
+
+# BUS WIDTHS
+# Sized for 75 mA of stage DC current (58 mA at tt) against the process
+# limits of 2 mA/um on Metal2 to Metal5 and 15 mA/um on TopMetal1.
+set swb_width 0.8                         ;# Metal3 rows and Metal4 spine, about 1 mA of base current
+set vee_width 1.64                        ;# TopMetal1 rows, minimum width, 12.5 mA each
+set vee_spine_width 5.0
+set top_width 1.7                         ;# TopMetal1 row over one cascode row, 25 mA
+set top_shared_width 3.4                  ;# TopMetal1 row between two cascode rows, 50 mA
+set top_spine_width 3.4
+set stub_width 0.5                        ;# per-unit MID and cascode base stubs
 
 set build build/layout
 file mkdir $build
@@ -57,7 +65,7 @@ gds read $build/devices.gds
 load pa_core
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -71,264 +79,329 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [um $x] [um $y]
 }
 
-# Stack of vias from layer index `from` to `to` (1 = Metal1) over one box,
-# with the metal between them painted first.
+# Stack of vias from metal `from` to `to` (1 = Metal1, 6 = TopMetal1) over
+# one box, with every metal between them painted first. A box narrower than
+# 1.5 um takes TopVia1 over its whole area.
 proc stack {from to x1 y1 x2 y2} {
     set metals {- m1 m2 m3 m4 m5 m6}
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    set narrow [expr {min($right - $left, $top - $bottom) < 1.5}]
     for {set level $from} {$level <= $to} {incr level} {
-        rect [lindex $metals $level] $x1 $y1 $x2 $y2
+        rect [lindex $metals $level] $left $bottom $right $top
     }
     for {set level $from} {$level < $to} {incr level} {
-        set inset [expr {$level == 5 ? 0.45 : 0.1}]
-        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+        set inset [expr {$level < 5 ? 0.1 : ($narrow ? 0.0 : 0.45)}]
+        rect via$level [expr {$left + $inset}] [expr {$bottom + $inset}] [expr {$right - $inset}] [expr {$top - $inset}]
     }
+}
+
+# DEVICE FRAME
+# Every device is drawn in its own frame: v runs from the base side (-) to
+# the collector side (+), and a device with sign -1 is flipped upside down.
+proc world {y sign v} { return [expr {$y + $sign * $v}] }
+
+proc vrect {layer y sign x1 v1 x2 v2} {
+    rect $layer $x1 [world $y $sign $v1] $x2 [world $y $sign $v2]
+}
+
+proc vstack {from to y sign x1 v1 x2 v2} {
+    stack $from $to $x1 [world $y $sign $v1] $x2 [world $y $sign $v2]
 }
 
 # NPN13G2 PINS
-# Offsets from the PCell origin (first emitter centre) of an Nx device.
+# The PCell origin is the first emitter. Collector, base and emitter bands
+# below are in the device frame.
 proc span {nx} { return [expr {($nx - 1) * $::emitter_pitch}] }
+set cband {1.02 2.1}                      ;# collector Metal1, widened away from the emitter
+set cascode_cband {1.02 2.6}              ;# carries a quarter of the cascode current to each stack
+set bband {-1.6 -1.02}                    ;# base Metal1, widened away from the emitter
 
-proc device {cell nx x y} {
-    set origin [expr {$x - [span $nx] / 2.0}]
-    place $cell $origin $y
-    return $origin
+proc device {cell x0 y sign} {
+    place $cell $x0 $y [expr {$sign > 0 ? 0 : "v"}]
 }
 
-# substrate contacts along the top and bottom of the device's own ring
-proc ring_taps {nx origin y} {
-    set right [expr {$origin + [span $nx]}]
-    foreach {low high} {-3.13 -2.63 3.08 3.58} {
-        rect m1 [expr {$origin - 3.15}] [expr {$y + $low}] [expr {$right + 3.15}] [expr {$y + $high}]
-        rect psc [expr {$origin - 3.05}] [expr {$y + $low + 0.1}] [expr {$right + 3.05}] [expr {$y + $high - 0.1}]
-    }
-}
-
-# Collector, base and emitter are brought up to Metal3 in three bands across
-# the device. The base and collector bands keep 0.5 um from the emitter's
-# to hold down the coupling between SWB, VEE and TOP.
-proc band {pin y} {
-    switch $pin {
-        C { return [list [expr {$y + 1.3}] [expr {$y + 2.6}]] }
-        E { return [list [expr {$y - 0.785}] [expr {$y + 0.77}]] }
-        B { return [list [expr {$y - 2.4}] [expr {$y - 1.3}]] }
-    }
-}
-
-proc pins_up {nx origin y} {
-    set left [expr {$origin - 0.925}]
-    set right [expr {$origin + [span $nx] + 0.925}]
-    rect m1 $left [expr {$y + 1.02}] $right [expr {$y + 2.6}]
-    rect m1 [expr {$left - 0.05}] [expr {$y - 2.4}] [expr {$right + 0.05}] [expr {$y - 1.02}]
-    foreach {pin from} {C 1 B 1 E 2} {
-        lassign [band $pin $y] low high
-        stack $from 3 $left $low $right $high
-    }
+# substrate contact on the left side of the device's own ring
+proc side_tap {x0 y sign} {
+    vrect m1 $y $sign [expr {$x0 - 3.15}] -3.13 [expr {$x0 - 2.65}] 3.58
+    vrect psc $y $sign [expr {$x0 - 3.05}] -2.3 [expr {$x0 - 2.75}] 2.75
 }
 
 # Dummy: collector, base and emitter each tied to the left side of its ring.
-proc tie_collector {origin y} {
-    rect m1 [expr {$origin - 3.15}] [expr {$y + 1.02}] [expr {$origin - 0.6}] [expr {$y + 1.46}]
+proc tie_collector {x0 y sign} {
+    vrect m1 $y $sign [expr {$x0 - 3.15}] 1.02 [expr {$x0 - 0.6}] 1.46
 }
 
 # Every dummy is the cascode cell. The extracted netlist keeps shorted dummies,
 # one device for each of their emitters unless all have the same Nx, and
 # 278 such devices made the core's transient seven times slower.
-proc dummy {x y} {
-    set nx $::cascode_nx
-    set origin [device qcascode $nx $x $y]
-    ring_taps $nx $origin $y
-    rect m1 [expr {$origin - 3.15}] [expr {$y - 3.13}] [expr {$origin - 2.65}] [expr {$y + 3.58}]
-    rect psc [expr {$origin - 3.05}] [expr {$y - 2.3}] [expr {$origin - 2.75}] [expr {$y + 2.75}]
-    tie_collector $origin $y
-    rect m1 [expr {$origin - 3.15}] [expr {$y - 1.26}] [expr {$origin - 0.6}] [expr {$y - 1.02}]
-    rect m1 [expr {$origin - 3.15}] [expr {$y - 0.3}] [expr {$origin + 0.35}] [expr {$y + 0.3}]
+proc dummy {x y sign {outer 0}} {
+    set x0 [expr {$x - [span $::cascode_nx] / 2.0}]
+    device qcascode $x0 $y $sign
+    side_tap $x0 $y $sign
+    if {$outer != 0} {
+        set right [expr {$x0 + [span $::cascode_nx]}]
+        set band [expr {$outer > 0 ? {3.08 3.58} : {-3.13 -2.63}}]
+        vrect psc $y $sign [expr {$x0 - 3.05}] [expr {[lindex $band 0] + 0.1}] [expr {$right + 3.05}] [expr {[lindex $band 1] - 0.1}]
+    }
+    tie_collector $x0 $y $sign
+    vrect m1 $y $sign [expr {$x0 - 3.15}] -1.26 [expr {$x0 - 0.6}] -1.02
+    vrect m1 $y $sign [expr {$x0 - 3.15}] -0.3 [expr {$x0 + 0.35}] 0.3
 }
 
-proc active {cell nx x y} {
-    set origin [device $cell $nx $x $y]
-    ring_taps $nx $origin $y
-    pins_up $nx $origin $y
+proc bands {nx x0 y sign} {
+    set right [expr {$x0 + [span $nx]}]
+    vrect m1 $y $sign [expr {$x0 - 0.925}] [lindex $::cband 0] [expr {$right + 0.925}] [lindex $::cband 1]
+    vrect m1 $y $sign [expr {$x0 - 0.975}] [lindex $::bband 0] [expr {$right + 0.975}] [lindex $::bband 1]
 }
+
+# TOP: two narrow stacks from the collector band up to the TopMetal1 row,
+# which runs over the gap beside the device, clear of its emitter. Every
+# stack costs about 0.5 fF on TOP, and a TopMetal2 row with its 1.9 um
+# TopVia2 pads cost about 1 fF more for each.
+set top_stack {2.6 3.42}
+proc collector_up {x0 y sign} {
+    lassign $::top_stack low high
+    set right [expr {$x0 + [span $::cascode_nx]}]
+    vrect m1 $y $sign [expr {$x0 - 0.925}] [lindex $::cascode_cband 0] [expr {$right + 0.925}] [lindex $::cascode_cband 1]
+    foreach offset {0.25 0.75} {
+        set x [expr {$x0 + $offset * [span $::cascode_nx]}]
+        vstack 1 6 $y $sign [expr {$x - 1.15}] $low [expr {$x + 1.15}] $high
+    }
+}
+
+# VEE: three stacks from the emitter bar up to the TopMetal1 row over it
+proc emitter_up {x0 y sign} {
+    foreach offset {0 4.625 9.25} {
+        set x [expr {$x0 + $offset}]
+        vstack 2 6 $y $sign [expr {$x - 0.76}] -0.76 [expr {$x + 0.76}] 0.76
+    }
+}
+
+# SWB: Metal2 jumpers from both ends of the base band to the Metal3 row
+# shared with the facing switch
+set swb_row [list [expr {-3.9 - $swb_width / 2}] [expr {-3.9 + $swb_width / 2}]]
+proc base_down {x0 y sign} {
+    lassign $::swb_row low high
+    foreach x [list [expr {$x0 - 0.975}] [expr {$x0 + [span $::switch_nx] + 0.375}]] {
+        vstack 1 2 $y $sign $x [lindex $::bband 0] [expr {$x + 0.6}] -1.1
+        vrect m2 $y $sign $x $low [expr {$x + 0.6}] -1.1
+        vstack 2 3 $y $sign $x $low [expr {$x + 0.6}] $high
+    }
+}
+
+proc cascode {x0 y sign} {
+    device qcascode $x0 $y $sign
+    side_tap $x0 $y $sign
+    bands $::cascode_nx $x0 $y $sign
+    collector_up $x0 $y $sign
+}
+
+proc switch_device {x0 y sign} {
+    device qswitch $x0 $y $sign
+    side_tap $x0 $y $sign
+    bands $::switch_nx $x0 $y $sign
+    emitter_up $x0 $y $sign
+    base_down $x0 $y $sign
+}
+
+# PER-UNIT STUBS
+# Between each cascode and its near switch, in the cascode's frame: the
+# cascode base stubs on Metal3 run right to the resistors, the MID stubs on
+# Metal5 run left to the unit tracks. Unit u takes the u-th of each.
+proc cb_stub {unit} { return [expr {-2.0 - ($unit - 1) * 1.0}] }
+proc mid_stub {unit} { return [expr {-2.5 - ($unit - 1) * 1.0}] }
+set mid_straps {2.3 6.95}                 ;# MID strap centres from the PCell origin, Metal4, 1.6 um wide
 
 # ARRAY
-# Device rows from the top: a dummy row, three slices of cascode, switch,
-# switch, and a dummy row, with a dummy column at either side.
+# Slice rows from the top. The middle one is flipped, so that the cascodes
+# of the lower two face each other across one TOP row, and the two switches
+# of every slice face each other across one SWB row.
 set columns [llength [lindex $slots 0]]
 set half_columns [expr {($columns - 1) / 2}]
 set edge [expr {($half_columns + 1.5) * $slot_pitch}]
-set active_edge [expr {($half_columns + 0.5) * $slot_pitch}]
-set top_row [expr {5 * $row_pitch}]
+set top_row [expr {$slice_pitch + 2 * $row_pitch}]
+set cascode_span [span $cascode_nx]
+
+set swb_rows {}
+set vee_rows {}
+set cb_ends {}                            ;# unit, y and left end of each cascode base stub
+set mid_ends {}                           ;# unit, y and right end of each MID stub
+set top_left {}                           ;# left end of each TOP row
 
 for {set column [expr {-$half_columns - 1}]} {$column <= $half_columns + 1} {incr column} {
     set x [expr {$column * $slot_pitch}]
-    dummy $x $top_row
-    dummy $x [expr {-$top_row}]
+    set x0 [expr {$x - $cascode_span / 2.0}]
+    dummy $x $top_row 1 1
+    dummy $x [expr {-$top_row}] -1 1
+
     foreach slice {1 0 -1} {
-        set y [expr {$slice * $slice_pitch}]
+        set centre [expr {$slice * $slice_pitch}]
+        set flip [expr {$slice == 0 ? -1 : 1}]
+        set y_cascode [expr {$centre + $flip * $row_pitch}]
+        set y_far [expr {$centre - $flip * $row_pitch}]
         set unit 0
         if {abs($column) <= $half_columns} {
             set unit [lindex $slots [expr {1 - $slice}] [expr {$column + $half_columns}]]
         }
         if {$unit == 0} {
-            dummy $x [expr {$y + $row_pitch}]
-            dummy $x $y
-            dummy $x [expr {$y - $row_pitch}]
-        } else {
-            active qcascode $cascode_nx $x [expr {$y + $row_pitch}]
-            active qswitch $switch_nx $x $y
-            active qswitch $switch_nx $x [expr {$y - $row_pitch}]
+            dummy $x $y_cascode $flip
+            dummy $x $centre $flip
+            dummy $x $y_far [expr {-$flip}]
+            continue
+        }
+
+        cascode $x0 $y_cascode $flip
+        switch_device $x0 $centre $flip
+        switch_device $x0 $y_far [expr {-$flip}]
+        set row [world $centre $flip -3.9]
+        set right [expr {$x0 + [span $switch_nx] + 0.975}]
+        if {![dict exists $swb_rows $row] || [dict get $swb_rows $row] < $right} {
+            dict set swb_rows $row $right
+        }
+        foreach row [list $centre $y_far] {
+            if {![dict exists $vee_rows $row] || [dict get $vee_rows $row] < $right} {
+                dict set vee_rows $row $right
+            }
+        }
+
+        # MID straps: far switch collector, near switch collector, cascode emitter
+        foreach offset $::mid_straps {
+            set xs [expr {$x0 + $offset}]
+            rect m4 [expr {$xs - 0.4}] [world $y_far [expr {-$flip}] 2.1] [expr {$xs + 0.4}] [world $centre $flip 2.0]
+            rect m4 [expr {$xs - 0.8}] [world $centre $flip 1.1] [expr {$xs + 0.8}] [world $y_cascode $flip 0.77]
+            vstack 1 4 $y_far [expr {-$flip}] [expr {$xs - 0.4}] 1.1 [expr {$xs + 0.4}] 2.0
+            vstack 1 4 $centre $flip [expr {$xs - 0.8}] 1.1 [expr {$xs + 0.8}] 2.0
+            vstack 2 4 $y_cascode $flip [expr {$xs - 0.8}] -0.7 [expr {$xs + 0.8}] 0.7
+        }
+        set v [mid_stub $unit]
+        set low [expr {$v - $stub_width / 2}]
+        set high [expr {$v + $stub_width / 2}]
+        set xs [expr {$x0 + [lindex $::mid_straps 0]}]
+        vstack 4 5 $y_cascode $flip [expr {$xs - 0.8}] $low [expr {$xs + 0.8}] $high
+        lappend mid_ends $unit [world $y_cascode $flip $v] [expr {$xs + 0.8}]
+
+        # cascode base: Metal2 jumpers at both ends of the base band down to the unit's stub
+        set v [cb_stub $unit]
+        set low [expr {$v - $stub_width / 2}]
+        set high [expr {$v + $stub_width / 2}]
+        set left [expr {$x0 - 1.6}]
+        set right [expr {$x0 + $cascode_span + 1.6}]
+        vrect m1 $y_cascode $flip $left [lindex $bband 0] $right [lindex $bband 1]
+        foreach xj [list $left [expr {$right - 0.6}]] {
+            vstack 1 2 $y_cascode $flip $xj [lindex $bband 0] [expr {$xj + 0.6}] [lindex $bband 1]
+            vrect m2 $y_cascode $flip $xj $low [expr {$xj + 0.6}] [lindex $bband 1]
+            vstack 2 3 $y_cascode $flip $xj $low [expr {$xj + 0.6}] $high
+        }
+        lappend cb_ends $unit [world $y_cascode $flip $v] $left
+
+        # left end of the TOP row: the upper one, or the one shared by the lower two
+        set row [expr {$slice == 1 ? "upper" : "shared"}]
+        if {![dict exists $top_left $row] || [dict get $top_left $row] > $x0 - 0.95} {
+            dict set top_left $row [expr {$x0 - 0.95}]
         }
     }
 }
 
 # SUBSTRATE TIES
-# Metal1 between every pair of device rows, closed at both sides
-set vss_edge [expr {$edge + 1.1}]
-for {set row -5} {$row < 5} {incr row} {
-    set y [expr {$row * $row_pitch}]
-    rect m1 [expr {-$vss_edge}] [expr {$y + 3.08}] $vss_edge [expr {$y + $row_pitch - 2.63}]
-}
+# Metal1 down the left side of every column joins the side taps to the
+# outer taps of the dummy rows. It stays clear of the RF rows.
+set vss_bottom [expr {-$top_row - 3.58}]
 set vss_top [expr {$top_row + 3.58}]
-set vss_bottom [expr {-$top_row - 3.13}]
-rect m1 [expr {-$vss_edge - 1}] $vss_bottom [expr {-$vss_edge}] $vss_top
-rect m1 $vss_edge $vss_bottom [expr {$vss_edge + 1}] $vss_top
-rect m1 [expr {-$vss_edge - 1}] [expr {$top_row + 3.08}] [expr {$vss_edge + 1}] $vss_top
-rect m1 [expr {-$vss_edge - 1}] $vss_bottom [expr {$vss_edge + 1}] [expr {-$top_row - 2.63}]
-tag VSS m1 [expr {-$vss_edge - 1}] -1 [expr {-$vss_edge}] 1
-
-# ROW LINES
-# Metal3 across the active columns for the nets that every slot shares
-foreach slice {1 0 -1} {
-    set y [expr {$slice * $slice_pitch}]
-    lassign [band C [expr {$y + $row_pitch}]] low high
-    rect m3 [expr {-$active_edge}] $low $active_edge $high
-    foreach row [list $y [expr {$y - $row_pitch}]] {
-        foreach pin {B E} {
-            lassign [band $pin $row] low high
-            rect m3 [expr {-$active_edge}] $low $active_edge $high
-        }
-    }
+for {set column [expr {-$half_columns - 1}]} {$column <= $half_columns + 1} {incr column} {
+    set x0 [expr {$column * $slot_pitch - $cascode_span / 2.0}]
+    rect m1 [expr {$x0 - 3.15}] $vss_bottom [expr {$x0 - 2.65}] $vss_top
 }
+set vss_left [expr {-$edge + 0.575}]
+set vss_right [expr {$edge - 0.575}]
+rect m1 $vss_left [expr {$top_row + 3.08}] $vss_right $vss_top
+rect m1 $vss_left $vss_bottom $vss_right [expr {-$top_row - 3.08}]
+tag VSS m1 [expr {$vss_left}] [expr {$top_row + 3.08}] [expr {$vss_left + 2}] [expr {$top_row + 3.58}]
 
-# STRAPS
-# Metal4 in every column, from slot centre: VEE, SWB, the unit's MID and
-# cascode base, and TOP.
-set strap_vee {-9.9 -7.9}
-set strap_swb {-7.3 -5.9}
-set strap_mid {-4.8 -3.8}
-set strap_cb {3.8 4.8}
-set strap_top {6.4 9.4}
-set swb_bar {-47.0 -45.0}
-set vee_bar {-54.0 -49.0}
-set top_bar {46.0 51.0}
-set switch_rows {}
-set cascode_rows {}
-foreach slice {1 0 -1} {
-    set y [expr {$slice * $slice_pitch}]
-    lappend cascode_rows [expr {$y + $row_pitch}]
-    lappend switch_rows $y [expr {$y - $row_pitch}]
-}
+# LEFT SIDE
+# MID tracks over the dummy column, then the SWB spine and the VEE spine
+set array_left [expr {-$edge}]
+set mid_track_x [expr {$array_left + 12.0}]
+set swb_spine_x [expr {$array_left + 6.0}]
+set vee_spine_x [expr {$array_left + 0.5}]
 
-proc via3_at {xs pin row} {
-    lassign $xs x1 x2
-    lassign [band $pin $row] low high
-    stack 3 4 $x1 $low $x2 $high
-}
-
-proc shift {pair dx} { return [list [expr {[lindex $pair 0] + $dx}] [expr {[lindex $pair 1] + $dx}]] }
-
-for {set column -$half_columns} {$column <= $half_columns} {incr column} {
-    set x [expr {$column * $slot_pitch}]
-
-    set vee [shift $strap_vee $x]
-    rect m4 [lindex $vee 0] [expr {[lindex $vee_bar 0] + 0.5}] [lindex $vee 1] [expr {[lindex $switch_rows 0] + 1}]
-    foreach row $switch_rows { via3_at $vee E $row }
-    stack 4 6 [lindex $vee 0] [expr {[lindex $vee_bar 0] + 0.5}] [lindex $vee 1] [expr {[lindex $vee_bar 1] - 0.5}]
-
-    set swb [shift $strap_swb $x]
-    rect m4 [lindex $swb 0] [lindex $swb_bar 0] [lindex $swb 1] [expr {[lindex $switch_rows 0] - 1}]
-    foreach row $switch_rows { via3_at $swb B $row }
-    stack 4 5 [lindex $swb 0] [lindex $swb_bar 0] [lindex $swb 1] [lindex $swb_bar 1]
-
-    set top [shift $strap_top $x]
-    rect m4 [lindex $top 0] [expr {[lindex $cascode_rows end] + 1}] [lindex $top 1] [expr {[lindex $top_bar 1] - 0.5}]
-    foreach row $cascode_rows { via3_at $top C $row }
-    stack 4 6 [lindex $top 0] [expr {[lindex $top_bar 0] + 0.5}] [lindex $top 1] [expr {[lindex $top_bar 1] - 0.5}]
-
-    foreach slice {1 0 -1} {
-        set unit [lindex $slots [expr {1 - $slice}] [expr {$column + $half_columns}]]
-        if {$unit == 0} continue
-        set y [expr {$slice * $slice_pitch}]
-        set cascode [expr {$y + $row_pitch}]
-        set lower [expr {$y - $row_pitch}]
-
-        # MID: both switch collectors and the cascode emitter, out to the unit's track
-        set mid [shift $strap_mid $x]
-        set stub [expr {$y + [lindex $mid_stub [expr {$unit - 1}]]}]
-        rect m4 [lindex $mid 0] [expr {$lower + 1.05}] [lindex $mid 1] [expr {$cascode + 0.77}]
-        via3_at $mid C $y
-        via3_at $mid C $lower
-        via3_at $mid E $cascode
-        stack 4 5 [lindex $mid 0] [expr {$stub - 0.4}] [lindex $mid 1] [expr {$stub + 0.4}]
-        set track [expr {-$edge + 1.5 + 2.2 * ($unit - 1)}]
-        rect m5 $track [expr {$stub - 0.4}] [lindex $mid 1] [expr {$stub + 0.4}]
-
-        # cascode base, out to the unit's track
-        set cb [shift $strap_cb $x]
-        set stub [expr {$y + [lindex $cb_stub [expr {$unit - 1}]]}]
-        rect m4 [lindex $cb 0] [expr {$stub - 0.4}] [lindex $cb 1] [expr {$cascode - 1.04}]
-        via3_at $cb B $cascode
-        stack 4 5 [lindex $cb 0] [expr {$stub - 0.4}] [lindex $cb 1] [expr {$stub + 0.4}]
-        set track [expr {$edge - 9.5 + 2.2 * ($unit - 1)}]
-        rect m5 [lindex $cb 0] [expr {$stub - 0.4}] [expr {$track + 1}] [expr {$stub + 0.4}]
-    }
-}
-
-# UNIT TRACKS
-# Metal4 over the dummy columns, one for each unit's MID and cascode base
 for {set unit 1} {$unit <= 4} {incr unit} {
-    set offset [lindex $mid_stub [expr {$unit - 1}]]
-    set track [expr {-$edge + 1.5 + 2.2 * ($unit - 1)}]
-    set low [expr {-$slice_pitch + $offset - 0.4}]
-    set high [expr {$slice_pitch + $offset + 0.4}]
-    rect m4 $track $low [expr {$track + 1}] $high
-    foreach slice {1 0 -1} {
-        set stub [expr {$slice * $slice_pitch + $offset}]
-        stack 4 5 $track [expr {$stub - 0.4}] [expr {$track + 1}] [expr {$stub + 0.4}]
+    set track [expr {$mid_track_x - ($unit - 1) * 1.2}]
+    set ys {}
+    foreach {u y right} $mid_ends {
+        if {$u != $unit} continue
+        lappend ys $y
+        rect m5 $track [expr {$y - $stub_width / 2}] $right [expr {$y + $stub_width / 2}]
+        stack 4 5 $track [expr {$y - $stub_width / 2}] [expr {$track + $stub_width}] [expr {$y + $stub_width / 2}]
     }
-    tag MID$unit m4 $track [expr {$offset - 0.4}] [expr {$track + 1}] [expr {$offset + 0.4}]
-
-    set offset [lindex $cb_stub [expr {$unit - 1}]]
-    set track [expr {$edge - 9.5 + 2.2 * ($unit - 1)}]
-    set jog [lindex $cb_jog [expr {$unit - 1}]]
-    rect m4 $track [expr {-$slice_pitch + $offset - 0.4}] [expr {$track + 1}] [expr {$jog + 0.4}]
-    foreach slice {1 0 -1} {
-        set stub [expr {$slice * $slice_pitch + $offset}]
-        stack 4 5 $track [expr {$stub - 0.4}] [expr {$track + 1}] [expr {$stub + 0.4}]
-    }
-    stack 4 5 $track [expr {$jog - 0.4}] [expr {$track + 1}] [expr {$jog + 0.4}]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - $stub_width / 2}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + $stub_width / 2}]
+    rect m4 $track $low [expr {$track + $stub_width}] $high
+    tag MID$unit m4 $track $low [expr {$track + $stub_width}] [expr {$low + $stub_width}]
 }
+
+# SWB and VEE rows run from their spines to the last switch of the row
+dict for {y right} $swb_rows {
+    rect m3 $swb_spine_x [expr {$y - $swb_width / 2}] $right [expr {$y + $swb_width / 2}]
+    stack 3 4 $swb_spine_x [expr {$y - $swb_width / 2}] [expr {$swb_spine_x + $swb_width}] [expr {$y + $swb_width / 2}]
+}
+set ys [lsort -real [dict keys $swb_rows]]
+set swb_low [expr {[lindex $ys 0] - $swb_width / 2}]
+set swb_high [expr {[lindex $ys end] + $swb_width / 2}]
+rect m4 $swb_spine_x $swb_low [expr {$swb_spine_x + $swb_width}] $swb_high
+set swb_port [lindex $ys 1]
+tag SWB m4 $swb_spine_x [expr {$swb_port - $swb_width / 2}] [expr {$swb_spine_x + $swb_width}] [expr {$swb_port + $swb_width / 2}]
+
+dict for {y right} $vee_rows {
+    rect m6 $vee_spine_x [expr {$y - $vee_width / 2}] $right [expr {$y + $vee_width / 2}]
+}
+set ys [lsort -real [dict keys $vee_rows]]
+set vee_low [expr {[lindex $ys 0] - $vee_width / 2}]
+set vee_high [expr {[lindex $ys end] + $vee_width / 2}]
+rect m6 $vee_spine_x $vee_low [expr {$vee_spine_x + $vee_spine_width}] $vee_high
+set vee_port [expr {([lindex $ys 2] + [lindex $ys 3]) / 2.0}]
+tag VEE m6 $vee_spine_x [expr {$vee_port - 1}] [expr {$vee_spine_x + $vee_spine_width}] [expr {$vee_port + 1}]
+
+# RIGHT SIDE
+# TOP spine over the dummy column, then the resistors, CASB and the MIMs
+set top_spine_x [expr {$edge - 12.0}]
+set top_upper [expr {$slice_pitch + $row_pitch + 3.01}]
+set top_shared [expr {-$slice_pitch / 2}]
+set shared_low [expr {$top_shared - $top_shared_width / 2}]
+set shared_high [expr {$top_shared + $top_shared_width / 2}]
+set upper_low [expr {$top_upper - $top_width / 2}]
+set upper_high [expr {$top_upper + $top_width / 2}]
+rect m6 [dict get $top_left shared] $shared_low [expr {$top_spine_x + $top_spine_width}] $shared_high
+rect m6 $top_spine_x $shared_low [expr {$top_spine_x + $top_spine_width}] $upper_high
+rect m6 [dict get $top_left upper] $upper_low [expr {$top_spine_x + $top_spine_width}] $upper_high
+tag TOP m6 $top_spine_x $upper_low [expr {$top_spine_x + $top_spine_width}] $upper_high
 
 # CASCODE BASE RESISTORS
-# rppd turned upright beside the array, the unit's base on the left strip
+# rppd turned upright beside the array, the unit's stubs on the left strip
 # and CASB on the right
 set rbase_x [expr {$edge + 5.5}]
 set rbase_pitch [expr {$rbase_l + 4.9}]
-set ctop_y [expr {[lindex $top_bar 0] - ($ctop_l - $mim_feed) / 2.0}]
-set rbase_y [expr {$ctop_y - 6.6 - $rbase_w}]
+set rbase_y [expr {-$top_row - 1.0}]
 for {set unit 1} {$unit <= 4} {incr unit} {
     set x [expr {$rbase_x + ($unit - 1) * $rbase_pitch}]
     place rbase $x $rbase_y 270
     set top [expr {$rbase_y + $rbase_w - 0.02}]
     set strip [expr {$x - $rbase_l - 0.13}]
-    rect m1 [expr {$strip - 1.8}] [expr {$rbase_y + 0.02}] $strip $top
-    rect m1 [expr {$x + 0.13}] [expr {$rbase_y + 0.02}] [expr {$x + 1.93}] $top
-    set jog [lindex $cb_jog [expr {$unit - 1}]]
-    set track [expr {$edge - 9.5 + 2.2 * ($unit - 1)}]
-    rect m5 $track [expr {$jog - 0.4}] $strip [expr {$jog + 0.4}]
-    stack 1 5 [expr {$strip - 1.8}] [expr {$jog - 0.4}] $strip [expr {$jog + 0.4}]
-    tag CB$unit m1 [expr {$strip - 1.8}] $jog $strip [expr {$jog + 0.4}]
-    stack 1 2 [expr {$x + 0.13}] [expr {$rbase_y + 1}] [expr {$x + 1.93}] [expr {$rbase_y + 2.5}]
+    rect m1 [expr {$strip - 0.6}] [expr {$rbase_y + 0.02}] $strip $top
+    rect m1 [expr {$x + 0.13}] [expr {$rbase_y + 0.02}] [expr {$x + 0.73}] $top
+    set tagged 0
+    foreach {u y left} $cb_ends {
+        if {$u != $unit} continue
+        rect m3 $left [expr {$y - $stub_width / 2}] $strip [expr {$y + $stub_width / 2}]
+        stack 1 3 [expr {$strip - 0.6}] [expr {$y - $stub_width / 2}] $strip [expr {$y + $stub_width / 2}]
+        if {!$tagged} {
+            tag CB$unit m3 [expr {$strip - 0.6}] [expr {$y - $stub_width / 2}] $strip [expr {$y + $stub_width / 2}]
+            set tagged 1
+        }
+    }
+    stack 1 2 [expr {$x + 0.13}] [expr {$rbase_y + 1}] [expr {$x + 0.73}] [expr {$rbase_y + 2.5}]
 }
 
 # CASB
@@ -339,7 +412,7 @@ stack 1 6 $casb_x [expr {$rbase_y + 0.5}] [expr {$casb_x + 3}] [expr {$rbase_y +
 
 set cbase_x [expr {$casb_x + 3 + 5.6 + 1.5}]
 set cbase_pitch [expr {$cbase_l + 12}]
-set casb_top [lindex $top_bar 1]
+set casb_top $upper_high
 for {set k 0} {$k < 4} {incr k} {
     set y [expr {$rbase_y - 1 + $k * $cbase_pitch}]
     place cbase $cbase_x $y
@@ -356,33 +429,28 @@ for {set k 0} {$k < 4} {incr k} {
 rect m6 $casb_x [expr {$rbase_y + 0.5}] [expr {$casb_x + 3}] $casb_top
 tag CASB m6 $casb_x [expr {$rbase_y + 0.5}] [expr {$casb_x + 3}] [expr {$rbase_y + 3}]
 
-# TOP
-# TopMetal1 bar over the array, the MIM shunt above it and C_top at its end
-set top_left [expr {-$half_columns * $slot_pitch + [lindex $strap_top 0] - 1}]
-set ctop_x [expr {$casb_x - $ctop_w - 5.6 - 1.5}]
-rect m6 $top_left [lindex $top_bar 0] [expr {$ctop_x - 4.6}] [lindex $top_bar 1]
-place ctop $ctop_x $ctop_y
-rect m5 [expr {$ctop_x + $ctop_w + 5.6}] [lindex $top_bar 0] [expr {$casb_x + 3}] [lindex $top_bar 1]
-stack 5 6 $casb_x [lindex $top_bar 0] [expr {$casb_x + 3}] [lindex $top_bar 1]
-tag TOP m6 -1 [lindex $top_bar 0] 1 [lindex $top_bar 1]
-
-# shunt turned so that its top plate feed points down into the bar
-set cshunt_x [expr {($cshunt_l + $mim_feed) / 2.0}]
-set cshunt_y [expr {[lindex $top_bar 1] + 4.6}]
-place cshunt $cshunt_x $cshunt_y 270
-set feed_left [expr {$cshunt_x - ($cshunt_l + $mim_feed) / 2.0}]
-set ring_y [expr {$cshunt_y + $cshunt_w + 3.6}]
+# C_TOP AND THE MIM SHUNT
+# Both sit above the array, turned so that their top plate feeds point down
+# onto TOP. C_top's bottom plate feed reaches the CASB bar over the top.
+set mim_y [expr {$top_row + 10.0}]
+set feed_left [expr {$top_spine_x + ($top_spine_width - $mim_feed) / 2.0}]
+set cshunt_x [expr {$feed_left + ($cshunt_l + $mim_feed) / 2.0}]
+place cshunt $cshunt_x $mim_y 270
+rect m6 $top_spine_x $upper_high [expr {$top_spine_x + $top_spine_width}] [expr {$mim_y - 4.6}]
+set ring_y [expr {$mim_y + $cshunt_w + 3.6}]
 rect m5 [expr {$feed_left + $mim_feed}] [expr {$ring_y + 0.2}] [expr {$feed_left + $mim_feed + 1.8}] [expr {$ring_y + 1.8}]
 rect m5 $feed_left [expr {$ring_y - 1}] [expr {$feed_left + $mim_feed + 1.8}] [expr {$ring_y + 1.8}]
 stack 1 5 [expr {$feed_left + $mim_feed + 0.2}] [expr {$ring_y + 0.2}] [expr {$feed_left + $mim_feed + 1.8}] [expr {$ring_y + 1.8}]
 
-# SWB AND VEE
-set bar_left [expr {-$half_columns * $slot_pitch + [lindex $strap_vee 0] - 1}]
-set bar_right [expr {$half_columns * $slot_pitch + [lindex $strap_swb 1] + 1}]
-rect m5 $bar_left [lindex $swb_bar 0] $bar_right [lindex $swb_bar 1]
-rect m6 $bar_left [lindex $vee_bar 0] $bar_right [lindex $vee_bar 1]
-tag SWB m5 -1 [lindex $swb_bar 0] 1 [lindex $swb_bar 1]
-tag VEE m6 -1 [lindex $vee_bar 0] 1 [lindex $vee_bar 1]
+set ctop_x [expr {$cshunt_x - 19.0}]
+place ctop $ctop_x $mim_y 270
+set feed_left [expr {$ctop_x - ($ctop_l + $mim_feed) / 2.0}]
+set feed_centre [expr {$feed_left + $mim_feed / 2.0}]
+rect m6 [expr {$feed_centre - $top_width / 2}] $upper_high [expr {$feed_centre + $top_width / 2}] [expr {$mim_y - 4.6}]
+set casb_y [expr {$mim_y + $ctop_w + 3.6}]
+stack 5 6 $feed_left $casb_y [expr {$feed_left + $mim_feed}] [expr {$casb_y + 2}]
+rect m6 $feed_left $casb_y [expr {$casb_x + 3}] [expr {$casb_y + 2}]
+rect m6 $casb_x $casb_top [expr {$casb_x + 3}] [expr {$casb_y + 2}]
 
 # BASE FEED
 # RFEED under the CASB bar, CASREF on its lower strip

@@ -2,11 +2,16 @@
 .subckt poppy_vband RFIN RFOUT VPA VDRV VBIAS IREF EN GND
 
 * BIAS
-xbias IREF EN VBIAS vb_drv vb_sw vb_cas GND pa_bias
+xbias IREF EN VBIAS vb_pre vb_drv vb_sw vb_cas GND pa_bias
 
-* INPUT AND DRIVER
+* INPUT AND PRE-DRIVER
 xlin RFIN rfin_m GND line_q15 len=30
-xin rfin_m drv_b GND pa_match_in
+xin rfin_m pre_b GND pa_match_in
+xpre pre_b pre_out vb_pre VDRV pre_vee GND pa_predriver
+xlpee pre_vee GND ind_q15 l=2p rdc=0.02
+
+* DRIVER
+xlpd pre_out drv_b GND line_q15 len=30
 xdrv drv_b drv_out vb_drv VDRV drv_vee GND pa_driver
 xldee drv_vee GND ind_q15 l=4p rdc=0.02
 

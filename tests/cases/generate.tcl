@@ -34,7 +34,7 @@ proc amplitude_of {dbm} {
 # PSAT
 
 set psat_names {time pav vout vpa ipa vdrv idrv vbias ibias vdrvc vtop itop isw vcasb
-    vmid1 vmid2 vmid3 vmid4 vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core vce_drv vce_sw1 vce_cas1}
+    vmid1 vmid2 vmid3 vmid4 vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core icdrv vce_drv vce_sw1 vce_cas1}
 
 # isw over one period: rise over 4 samples, fall over 6
 set switch_shape {0 0 0 0 0 0.25 0.5 0.75 1 1}
@@ -98,6 +98,9 @@ proc psat_rows {levels periods skip} {
             set ie_drv [expr {$low ? 0.008 : 0.020}]
             set ie_core [expr {$low ? 0.010 : 0.050}]
 
+            # driver collectors, in phase with the collector's low point
+            set icdrv [expr {0.02 + 0.03 * cos($theta)}]
+
             # stress, with a start-up spike outside the windows
             set vce_drv [expr {0.65 + 0.6 * cos($theta)}]
             set vce_sw1 [expr {0.4 + ($sat ? 0.55 : 0.5) * cos($theta)}]
@@ -107,7 +110,7 @@ proc psat_rows {levels periods skip} {
             }
 
             set values [list [expr {$row * $step}] $pav $vout $vpa $ipa 0.65 $idrv 3.3 0.0005 \
-                $vdrvc $vtop $itop $isw 1.4 {*}$middles $vbpre $vbdrv $vbsw $vbcas $ie_pre $ie_drv $ie_core \
+                $vdrvc $vtop $itop $isw 1.4 {*}$middles $vbpre $vbdrv $vbsw $vbcas $ie_pre $ie_drv $ie_core $icdrv \
                 $vce_drv $vce_sw1 $vce_cas1]
             if {$skip ne ""} {
                 set values [lreplace $values $skip $skip]

@@ -14,6 +14,7 @@ test psat_post_small_staircase {
             vce_peak_v 1.3 0.0001 vce_peak_drv_v 1.25 0.0001 vce_peak_sw1_v 0.95 0.0001 \
             vce_peak_cas1_v 1.3 0.0001 settle_db 0.03 0.0002 spur_dbc -35.0 0.01 \
             h3_drv_db [expr {20.0 * log10(0.2)}] 0.001 edge_pct 20.0 0.001 vdrv_min_v 0.05 0.0001 \
+            eff_drv_pct [expr {100.0 * 0.5 * 0.5 * 0.03 / (0.65 * 0.02)}] 0.001 \
             eff_stage_pct [expr {100.0 * $top / $stage}] 0.001 \
             net_loss_db [expr {10.0 * log10($top / [rfmeas::watts 12.0])}] 0.001 \
             cas_headroom_v 0.95 0.0001 vb_drv_low_v 0.85 0.0001 vb_drv_sat_v 0.86 0.0001 \
