@@ -95,6 +95,6 @@ layout-png: build/layout/pa_core.gds
 
 # The netlist that signoff simulates, without the 41 shorted dummies that double its transient time.
 # signoff refuses to extract while the configured netlist is missing, so the extraction runs without it.
-extracted: layout
+extracted: netlists layout
 	signoff extract -D extracted= signoff/pa_core.toml pa_core
 	$(TCLSH) scripts/drop_dummies.tcl build/extracted/pa_core.spice build/extracted/pa_core_active.spice

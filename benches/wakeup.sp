@@ -1,7 +1,7 @@
 * wakeup: EN rises and falls with drive present, at -10 and +6 dBm
 .include spice/poppy_vband.spice
 .param f0=60g pdrive=-10
-.param en0=0 en1=1 en2=0 ten1=1n ten2=15n
+.param en0=0 en1=1 en2=0 ten1=1n ten2=12n
 .include benches/fixture.inc
 
 * RF SOURCE
@@ -23,7 +23,7 @@ foreach level lo hi
     alterparam pdrive=6
     reset
   end
-  tran 0.2604166667p 18n 0 0.2604166667p
+  tran 0.2604166667p 15n 0 0.2604166667p
   rusage time
   linearize
   let vout = v(rfout)

@@ -20,11 +20,13 @@ xlis drv_out is_in GND line_q15 len=40
 xis is_in swb_bus vb_sw GND pa_interstage
 
 * CORE BUSES
-* base and collector buses of the 2x2 array, and the emitter return to the RF ground
-xlbb swb_bus swb ind_q15 l=6p rdc=0.02
+* base and collector buses of the drawn array, and the emitter return to the RF ground
+* Estimated from the drawn lengths at 0.4 pH per um, a row fed from one end counting one third of its
+* length and rows in parallel. The emitter spine runs along the macro's ground edge and is tied to it.
+xlbb swb_bus swb ind_q15 l=10p rdc=0.1
 xcore swb vb_cas top core_vee GND pa_core
-xlcb top top_bus ind_q15 l=6p rdc=0.02
-xlcee core_vee GND ind_q15 l=3p rdc=0.01
+xlcb top top_bus ind_q15 l=12p rdc=0.05
+xlcee core_vee GND ind_q15 l=3p rdc=0.02
 
 * OUTPUT
 xout top_bus out_m VPA GND pa_match_out
