@@ -53,7 +53,7 @@ base-ac: block-base_ac
 stage-sweep: netlists build/blocks/corner_tt.spice build/blocks/.spiceinit
 	$(TCLSH) scripts/stage_sweep.tcl 4
 
-crossings absmax classf: netlists
+crossings absmax classf: netlists extracted
 	$(TCLSH) scripts/corner_runs.tcl $@ 6
 
 # 100 mismatch samples of the share bench at tt, then their 90th percentile and worst

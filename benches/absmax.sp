@@ -52,7 +52,7 @@ meas tran vce_peak_bias_v max vce_bias from=4n to=8n
 meas tran vtop_peak_v max v(xdut.top) from=4n to=8n
 
 * OUTPUT
-let w0 = 2*pi*f0
+let w0 = 2*pi*60e9
 let vout_c = v(rfout)*cos(w0*time)
 let vout_s = v(rfout)*sin(w0*time)
 meas tran out_c avg vout_c from=7n to=8n

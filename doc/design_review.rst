@@ -184,3 +184,129 @@ schematic at the corner it names.
        every corner, fast_cold's process and supplies (VPA 0.80 V,
        VBIAS 3.6 V) included, so the case was already covered.
      - ``off.idd_ua`` at fast_cold, 85 C
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed against its own runs. Each finding below
+was measured on the schematic at tt unless another corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The IR-offset followers tracked neither process nor temperature. The
+       stage and driver idled at 22.0 and 15.4 mA at tt, 3.3 and 1.2 mA at
+       slow_cold and 35.0 and 27.2 mA at fast_cold, 85 C, so the chain ran
+       in class C at the slow corners.
+     - blocks psat and gain at the slow corners, pae_peak
+     - pa_bias rebuilt as plain npn13G2 mirrors at each stage's density,
+       with beta-helper followers and cascoded reference collectors.
+     - ``psat.idle_pre_ma``, ``psat.idle_drv_ma``, ``psat.idle_sw_ma`` at
+       every corner; ``make block-bias_tt`` and the other bias corners;
+       ``make crossings``
+   * - F2
+     - The chain had no small-signal gain: S21 of -0.26 dB at 60 GHz and a
+       peak of +2.56 dB at 50 GHz. The 6.2 dB at -12 dBm was gain expansion.
+     - blocks gain at every corner
+     - A class-A pre-driver between pa_match_in and pa_driver, and the front
+       tilted to put the peak near 60 GHz.
+     - ``stability.s21_60_db``, ``stability.f_s21_peak_ghz``,
+       ``psat.gain_db`` at every corner
+   * - F3
+     - VBIAS drew 5.3 mW idle and about 8 mW at Psat against 2 mW.
+     - costs pae_peak
+     - Mirrors at the RF density with one-emitter references.
+     - VBIAS power in ``psat.pdc_mw`` and the bias notes' table
+       (``make block-bias_tt``)
+   * - F4
+     - vce_peak counted only the driver, switches, cascodes and the cascode
+       reference, not the bias followers or new devices.
+     - risks vce_peak and vce_peak_wakeup
+     - Every HBT of the macro is in a device group, the bias devices as one
+       group, and the absolute maximum input power is recorded at the fast
+       corners.
+     - ``psat.vce_peak_<group>_v`` and ``wakeup.vce_peak_<group>_v`` at
+       every corner; ``make absmax``
+   * - F5
+     - Detuning the 3f0 tank changed nothing, so no run showed what the
+       Class-F terminations are worth.
+     - leaves the technique unshown
+     - PAE, driver collector efficiency and h3 at Psat recorded with the
+       terminations as designed, without the 2f0 trap and with 3f0 shorted
+       at the collector.
+     - ``make classf``; ``psat.h3_drv_db`` and ``psat.eff_drv_pct``
+   * - F6
+     - The whole run took about 228 CPU-minutes, against a CI that may have
+       2 cores and 120 minutes.
+     - breaks every landing on a small machine
+     - Shorter staircase and wake-up windows, fewer instances where no
+       mismatch row needs them, the drawn core without its shorted dummies,
+       and a leaner bias.
+     - the README's CPU table from the logs of the last whole run
+   * - F7
+     - mu_min of 1.0004 sits at 1 GHz, where both ports are nearly shorted,
+       and says nothing about the band.
+     - hides in-band margin
+     - The stability bench prints the frequency of mu's minimum and S21 and
+       S11 at 60 GHz.
+     - ``stability.f_mu_min_ghz``, ``stability.s21_60_db``,
+       ``stability.s11_60_db``
+
+Second round of the plan
+------------------------
+
+After the first circuit the plan gained the pre-driver, the mirrors and new
+budgets, and was reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - In a beta-helper mirror the reference holds two Vbe at its collector,
+       1.52 to 1.75 V, above the 1.5 V row.
+     - blocks vce_peak
+     - The reference collector sits under an sg13_hv device that holds its
+       Vce at 0.49 to 0.74 V.
+     - ``psat.vce_peak_bias_v`` and ``wakeup.vce_peak_bias_v`` at every
+       corner and at fast_cold, 85 C
+   * - V2
+     - An ideal Class-E peak at 0.80 V leaves each device of a perfect split
+       near 1.48 V, and the split moves with the cascode reference, C_in and
+       the enable sweep.
+     - blocks vce_peak at VPA 0.80 V
+     - The load keeps the top node far below 2.6 V, the cascode reference
+       tracks Vbe and is up first and down last.
+     - ``psat.vce_peak_v`` at fast_cold and fast, 85 C; ``wakeup`` over both
+       edges; ``make crossings``
+   * - V3
+     - The k divider loads the top node and raises the peak current per
+       finger towards the model's limit.
+     - risks psat and pae_peak
+     - k swept with the load retuned at each step, with the top node's
+       capacitance and the peak current per finger.
+     - ``make stage-sweep``, table in ``doc/notes_stage.md``
+   * - V4
+     - Six instances a unit could miss 10% for one seed set in six.
+     - risks share
+     - The 100-sample run decides the count.
+     - ``share.dev_pct`` with 10 samples in CI; ``make share-100``
+   * - V5
+     - About 135 ns of whole-circuit time a corner at 12 to 20 s per ns
+       exceeds 150 CPU-minutes.
+     - risks every landing on a 2-core machine
+     - CPU per ns measured on the three-stage netlist, shorter benches,
+       leaner bias.
+     - the README's CPU table from the logs of the last whole run

@@ -94,3 +94,92 @@ Whole circuit at the corners
   switch levels now come from npn emitter followers under nmos cascodes, and
   the DC power at -12 dBm fell from 129 mW to 34 mW (psat at tt, ``signoff
   sim``).
+
+Pre-driver and input match
+--------------------------
+
+- **Gain peak too low.** The first pre-driver, tuned for the most gain at
+  60 GHz, put the chain's small-signal peak at 52 to 53 GHz, because the
+  driver and stage fall off steeply above 48 GHz. A 10 pH base coil and a
+  collector load of about 10 ohm tilt the front upward, and the peak is now
+  at 57.5 GHz (``make block-front_tt``, tt, schematic).
+- **Pre-driver oscillation.** Base coils of 30 to 42 pH with collector feeds
+  of 30 to 60 pH and a 7 to 9 um DC block gave mu of -1.2 at 39 GHz and -1.7
+  at 45 GHz. The lower collector load and the small base coil removed it.
+- **Reversed AC source.** The first front bench put its AC source in series
+  with the drive the wrong way round, so the stimulus was -1 V and S11 read
+  +6 dB. The source was turned round. ``chain_tt.sp`` has the same
+  orientation, which its peak search does not notice.
+- **Base feed drop.** A 580 ohm feed dropped 8 mV of base current and gave
+  9.6 mA instead of 12 mA. The feed is 100 ohm.
+- **Pre-driver DC under drive (open).** A fixed 12 mA class-A stage from
+  0.65 V cannot give the driver the 3 to 4 mW it needs, so the pre-driver's
+  current rises to 29.5 mA at +4 dBm and it compresses by 2.6 dB there.
+
+Bias
+----
+
+- **Grounded compensation too slow.** A capacitor from the follower base to
+  ground would have needed over 10 pF with the feed networks' 1.5 to 2.8 pF
+  on each VB node. A Miller capacitor from the follower base to VB holds the
+  loop, with a precharge window at enable.
+- **Follower saturation at wake-up.** The follower saturated while its node
+  charged. Its nmos cascode's gate now sits 0.75 V above the follower base,
+  and the switch follower's cascode is 100 um wide.
+- **Precharge on the falling edge.** The precharge window also opened when EN
+  fell and held VB_SW at 0.46 V. It is gated on EN high and the delayed
+  enable still low.
+- **Disabled current at 27 C.** ngspice's ``reset`` undoes ``option temp``,
+  so the first off runs were at 27 C. The temperature is set after the reset.
+- **Cascode level sag.** A 40 um follower on a shared line sagged 28 mV at
+  slow_cold under load. A wider follower on its own line sags 7.9 mV.
+- **Simulation time of the bias.** The mirrors first used 62 sg13_hv MOS.
+  Their PSP models took about two thirds of the macro's transient time
+  (4 ns of psat at tt took 133 s with pa_bias and 46 s with ideal stand-ins
+  for its four outputs, measurement only).
+- **Driver peak at wake-up.** With +6 dBm present the driver collector
+  reached 1.558 V at 3.56 ns after EN rose (``signoff sim ... wakeup
+  --corner tt``, schematic), against a steady 1.384 V, while the switch bias
+  was still rising behind the driver's.
+
+Drawn core
+----------
+
+- **Rotation.** Magic's ``getcell`` rotation of 90 is clockwise, which
+  flipped the resistors and the shunt MIM. The script uses 270.
+- **Shorts to the substrate.** CASREF's pad and the CASB via stack abutted a
+  MIM guard ring, which shorted them to VSS. Both were moved clear.
+- **Dummies in the simulation.** With dummies of mixed Nx the extraction kept
+  278 shorted Nx=1 devices, and 1 ns of the core bench took 31 s against
+  4.4 s without them. Every dummy is now an Nx=8 cell, and the build drops
+  the 41 shorted dummies from the netlist that signoff simulates
+  (``make extracted``), which takes the core bench from 44.6 s to 27.0 s.
+- **Wiring cost 1.9 dB.** The first drawing put 196 fF on TOP, 291 fF on SWB
+  and 16 fF from TOP to SWB, and the core bench gave 7.46 dBm against
+  9.35 dBm on the schematic. Retuning the output feed coil recovered
+  nothing. The core was redrawn with TOP on TopMetal1 away from SWB, short
+  MID straps and fewer VSS ties near the RF nets, and gives 8.67 dBm.
+- **TopMetal2 for TOP.** Each TopVia2 pad stack added about 1.4 fF, and TOP
+  to VSS only fell to 66 fF. TOP stays on TopMetal1.
+- **Stub order.** Swapping the MID and CB stubs raised CB to MID from 38 to
+  120 fF and cost 0.04 dB. It was reverted.
+- **DRC.** pSD.b gaps of 0.24 um where flipped rows put two collector sides
+  together and M1.b at the outer VSS strip. A 23.6 um slice pitch, a flipped
+  bottom dummy row and MIMs moved up 0.4 um fixed them.
+- **Extraction refused.** signoff will not extract while the configured own
+  netlist is missing, so the build extracts with ``-D extracted=`` first.
+
+Simulation time
+---------------
+
+- **Looser tolerances.** reltol = 1e-3 cut the time steps of a 12 ns macro
+  run by half, but moved the output by 2.3 dB at the first level and 0.8 dB
+  at the last. trtol = 20 with reltol = 1e-4 moved it by 0.8 dB. Both were
+  dropped.
+- **Time step.** A maximum step of 1/(32 f0) instead of 1/(64 f0) took the
+  same analysis time (206 against 198 s for 12 ns), because the truncation
+  error control already keeps the step near 0.2 ps, and moved Pout by under
+  0.01 dB. The decks keep 1/(64 f0) for their DFT grid.
+- **Cascode of one instance a unit.** One npn13G2 of Nx=24 per unit stopped
+  the transient at 8 ps with 'timestep too small', so the cascode stays at
+  three Nx=8 instances.

@@ -29,15 +29,21 @@ set slots {
 }
 
 # BUS WIDTHS
-# Sized for 75 mA of stage DC current (58 mA at tt) against the process
-# limits of 2 mA/um on Metal2 to Metal5 and 15 mA/um on TopMetal1.
-set swb_width 0.8                         ;# Metal3 rows and Metal4 spine, about 1 mA of base current
-set vee_width 1.64                        ;# TopMetal1 rows, minimum width, 12.5 mA each
-set vee_spine_width 5.0
-set top_width 1.7                         ;# TopMetal1 row over one cascode row, 25 mA
-set top_shared_width 3.4                  ;# TopMetal1 row between two cascode rows, 50 mA
-set top_spine_width 3.4
+# Set for series resistance at 60 GHz, which is far stricter than the DC
+# limits (2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1).
+set swb_width 4.2                         ;# TopMetal1 rows, as wide as the VEE bands beside them allow
+set swb_spine_width 5.4                   ;# TopMetal1
+set swb_pad 4.0                           ;# stack from the base jumpers up to the row
+set vee_spine_width 5.0                   ;# TopMetal2, like the slice plates
+set top_width 3.4                         ;# TopMetal1 and TopMetal2 over one cascode row
+set top_shared_width 3.8                  ;# the same between two cascode rows
+set top_spine_width 6.0
+set top_lead_width 1.7                    ;# TopMetal1 up to C_top and the MIM shunt
 set stub_width 0.5                        ;# per-unit MID and cascode base stubs
+
+# TOP keeps 8.2 um from the VEE plates, just beyond the 8 um over which the
+# extraction couples edges. At 7 um the plates put about 10 fF on TOP.
+set top_gap 8.2
 
 set build build/layout
 file mkdir $build
@@ -79,11 +85,12 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [um $x] [um $y]
 }
 
-# Stack of vias from metal `from` to `to` (1 = Metal1, 6 = TopMetal1) over
+# Stack of vias from metal `from` to `to` (1 = Metal1, 7 = TopMetal2) over
 # one box, with every metal between them painted first. A box narrower than
-# 1.5 um takes TopVia1 over its whole area.
+# 1.5 um takes TopVia1 over its whole area. TopVia2 also takes the whole
+# box, because Magic's output rule already keeps its cuts 0.5 um inside.
 proc stack {from to x1 y1 x2 y2} {
-    set metals {- m1 m2 m3 m4 m5 m6}
+    set metals {- m1 m2 m3 m4 m5 m6 m7}
     set left [expr {min($x1, $x2)}]
     set right [expr {max($x1, $x2)}]
     set bottom [expr {min($y1, $y2)}]
@@ -93,7 +100,7 @@ proc stack {from to x1 y1 x2 y2} {
         rect [lindex $metals $level] $left $bottom $right $top
     }
     for {set level $from} {$level < $to} {incr level} {
-        set inset [expr {$level < 5 ? 0.1 : ($narrow ? 0.0 : 0.45)}]
+        set inset [expr {$level < 5 ? 0.1 : ($narrow || $level == 6 ? 0.0 : 0.45)}]
         rect via$level [expr {$left + $inset}] [expr {$bottom + $inset}] [expr {$right - $inset}] [expr {$top - $inset}]
     }
 }
@@ -172,24 +179,40 @@ proc collector_up {x0 y sign} {
     }
 }
 
-# VEE: three stacks from the emitter bar up to the TopMetal1 row over it
+# VEE: three stacks from the kit's Metal2 emitter bar up to a TopMetal1
+# band and into the slice's TopMetal2 plate. The stacks keep 0.6 um from
+# the two MID straps, and the band is shifted to the collector side to make
+# room for the SWB row.
+set vee_band {-0.1 1.8}
 proc emitter_up {x0 y sign} {
-    foreach offset {0 4.625 9.25} {
-        set x [expr {$x0 + $offset}]
-        vstack 2 6 $y $sign [expr {$x - 0.76}] -0.76 [expr {$x + 0.76}] 0.76
+    lassign $::vee_band low high
+    foreach {a b} {-0.925 1.3 3.3 5.95 7.95 10.175} {
+        set left [expr {$x0 + $a}]
+        set right [expr {$x0 + $b}]
+        vstack 2 5 $y $sign $left -0.785 $right 0.77
+        vrect m5 $y $sign $left -0.785 $right 1.1
+        vrect m6 $y $sign $left $low $right $high
+        vrect via5 $y $sign [expr {$left + 0.32}] [expr {$low + 0.32}] [expr {$right - 0.32}] 1.1
     }
+    vrect via6 $y $sign [expr {$x0 - 0.925}] $low [expr {$x0 + [span $::switch_nx] + 0.925}] $high
 }
 
-# SWB: Metal2 jumpers from both ends of the base band to the Metal3 row
-# shared with the facing switch
+# SWB: Metal1 pads at both ends of the base band, each with a field of Via1,
+# and a stack from there up to the TopMetal1 row. The facing switch shares
+# the stack, so it is drawn once for the slice.
 set swb_row [list [expr {-3.9 - $swb_width / 2}] [expr {-3.9 + $swb_width / 2}]]
 proc base_down {x0 y sign} {
-    lassign $::swb_row low high
-    foreach x [list [expr {$x0 - 0.975}] [expr {$x0 + [span $::switch_nx] + 0.375}]] {
-        vstack 1 2 $y $sign $x [lindex $::bband 0] [expr {$x + 0.6}] -1.1
-        vrect m2 $y $sign $x $low [expr {$x + 0.6}] -1.1
-        vstack 2 3 $y $sign $x $low [expr {$x + 0.6}] $high
+    set right [expr {$x0 + [span $::switch_nx] + 0.375}]
+    foreach {a b} [list [expr {$x0 - 2.4}] [expr {$x0 - 0.375}] $right [expr {$right + 2.4}]] {
+        vrect m1 $y $sign $a -3.0 $b [lindex $::bband 1]
+        vstack 1 2 $y $sign $a -3.0 $b [lindex $::bband 0]
     }
+}
+proc swb_pads {x0 row} {
+    set half [expr {$::swb_pad / 2}]
+    set right [expr {$x0 + [span $::switch_nx] + 0.375}]
+    stack 2 6 [expr {$x0 - 0.375 - $::swb_pad}] [expr {$row - $half}] [expr {$x0 - 0.375}] [expr {$row + $half}]
+    stack 2 6 $right [expr {$row - $half}] [expr {$right + $::swb_pad}] [expr {$row + $half}]
 }
 
 proc cascode {x0 y sign} {
@@ -257,14 +280,14 @@ for {set column [expr {-$half_columns - 1}]} {$column <= $half_columns + 1} {inc
         switch_device $x0 $centre $flip
         switch_device $x0 $y_far [expr {-$flip}]
         set row [world $centre $flip -3.9]
-        set right [expr {$x0 + [span $switch_nx] + 0.975}]
+        swb_pads $x0 $row
+        set right [expr {$x0 + [span $switch_nx] + 0.375 + $swb_pad}]
         if {![dict exists $swb_rows $row] || [dict get $swb_rows $row] < $right} {
             dict set swb_rows $row $right
         }
-        foreach row [list $centre $y_far] {
-            if {![dict exists $vee_rows $row] || [dict get $vee_rows $row] < $right} {
-                dict set vee_rows $row $right
-            }
+        set right [expr {$x0 + [span $switch_nx] + 0.925}]
+        if {![dict exists $vee_rows $row] || [dict get $vee_rows $row] < $right} {
+            dict set vee_rows $row $right
         }
 
         # MID straps: far switch collector, near switch collector, cascode emitter
@@ -321,10 +344,11 @@ rect m1 $vss_left $vss_bottom $vss_right [expr {-$top_row - 3.08}]
 tag VSS m1 [expr {$vss_left}] [expr {$top_row + 3.08}] [expr {$vss_left + 2}] [expr {$top_row + 3.58}]
 
 # LEFT SIDE
-# MID tracks over the dummy column, then the SWB spine and the VEE spine
+# MID tracks over the dummy column, then the SWB spine on TopMetal1 under
+# the VEE spine on TopMetal2
 set array_left [expr {-$edge}]
 set mid_track_x [expr {$array_left + 12.0}]
-set swb_spine_x [expr {$array_left + 6.0}]
+set swb_spine_x [expr {$array_left + 0.5}]
 set vee_spine_x [expr {$array_left + 0.5}]
 
 for {set unit 1} {$unit <= 4} {incr unit} {
@@ -342,41 +366,44 @@ for {set unit 1} {$unit <= 4} {incr unit} {
     tag MID$unit m4 $track $low [expr {$track + $stub_width}] [expr {$low + $stub_width}]
 }
 
-# SWB and VEE rows run from their spines to the last switch of the row
+# SWB rows run from their spine to the last pad of the row
 dict for {y right} $swb_rows {
-    rect m3 $swb_spine_x [expr {$y - $swb_width / 2}] $right [expr {$y + $swb_width / 2}]
-    stack 3 4 $swb_spine_x [expr {$y - $swb_width / 2}] [expr {$swb_spine_x + $swb_width}] [expr {$y + $swb_width / 2}]
+    rect m6 $swb_spine_x [expr {$y - $swb_width / 2}] $right [expr {$y + $swb_width / 2}]
 }
 set ys [lsort -real [dict keys $swb_rows]]
 set swb_low [expr {[lindex $ys 0] - $swb_width / 2}]
 set swb_high [expr {[lindex $ys end] + $swb_width / 2}]
-rect m4 $swb_spine_x $swb_low [expr {$swb_spine_x + $swb_width}] $swb_high
+rect m6 $swb_spine_x $swb_low [expr {$swb_spine_x + $swb_spine_width}] $swb_high
 set swb_port [lindex $ys 1]
-tag SWB m4 $swb_spine_x [expr {$swb_port - $swb_width / 2}] [expr {$swb_spine_x + $swb_width}] [expr {$swb_port + $swb_width / 2}]
+tag SWB m6 $swb_spine_x [expr {$swb_port - 1}] [expr {$swb_spine_x + $swb_spine_width}] [expr {$swb_port + 1}]
 
+# VEE plates cover both switch bands of a slice and the SWB row between them
+set reach [expr {[lindex $vee_band 1] + $row_pitch / 2}]
 dict for {y right} $vee_rows {
-    rect m6 $vee_spine_x [expr {$y - $vee_width / 2}] $right [expr {$y + $vee_width / 2}]
+    rect m7 $vee_spine_x [expr {$y - $reach}] $right [expr {$y + $reach}]
 }
 set ys [lsort -real [dict keys $vee_rows]]
-set vee_low [expr {[lindex $ys 0] - $vee_width / 2}]
-set vee_high [expr {[lindex $ys end] + $vee_width / 2}]
-rect m6 $vee_spine_x $vee_low [expr {$vee_spine_x + $vee_spine_width}] $vee_high
-set vee_port [expr {([lindex $ys 2] + [lindex $ys 3]) / 2.0}]
-tag VEE m6 $vee_spine_x [expr {$vee_port - 1}] [expr {$vee_spine_x + $vee_spine_width}] [expr {$vee_port + 1}]
+set vee_low [expr {[lindex $ys 0] - $reach}]
+set vee_high [expr {[lindex $ys end] + $reach}]
+rect m7 $vee_spine_x $vee_low [expr {$vee_spine_x + $vee_spine_width}] $vee_high
+set vee_port [lindex $ys 1]
+tag VEE m7 $vee_spine_x [expr {$vee_port - 1}] [expr {$vee_spine_x + $vee_spine_width}] [expr {$vee_port + 1}]
 
 # RIGHT SIDE
 # TOP spine over the dummy column, then the resistors, CASB and the MIMs
-set top_spine_x [expr {$edge - 12.0}]
-set top_upper [expr {$slice_pitch + $row_pitch + 3.01}]
+set top_spine_centre [expr {$edge - 10.3}]
+set top_spine_x [expr {$top_spine_centre - $top_spine_width / 2}]
+set top_upper [expr {max($slice_pitch + $row_pitch + 3.01, $slice_pitch - 3.9 + $reach + $top_gap + $top_width / 2)}]
 set top_shared [expr {-$slice_pitch / 2}]
 set shared_low [expr {$top_shared - $top_shared_width / 2}]
 set shared_high [expr {$top_shared + $top_shared_width / 2}]
 set upper_low [expr {$top_upper - $top_width / 2}]
 set upper_high [expr {$top_upper + $top_width / 2}]
-rect m6 [dict get $top_left shared] $shared_low [expr {$top_spine_x + $top_spine_width}] $shared_high
-rect m6 $top_spine_x $shared_low [expr {$top_spine_x + $top_spine_width}] $upper_high
-rect m6 [dict get $top_left upper] $upper_low [expr {$top_spine_x + $top_spine_width}] $upper_high
-tag TOP m6 $top_spine_x $upper_low [expr {$top_spine_x + $top_spine_width}] $upper_high
+set top_right [expr {$top_spine_x + $top_spine_width}]
+stack 6 7 [dict get $top_left shared] $shared_low $top_right $shared_high
+stack 6 7 $top_spine_x $shared_low $top_right $upper_high
+stack 6 7 [dict get $top_left upper] $upper_low $top_right $upper_high
+tag TOP m7 $top_spine_x $shared_low $top_right $shared_high
 
 # CASCODE BASE RESISTORS
 # rppd turned upright beside the array, the unit's stubs on the left strip
@@ -436,7 +463,7 @@ set mim_y [expr {$top_row + 10.0}]
 set feed_left [expr {$top_spine_x + ($top_spine_width - $mim_feed) / 2.0}]
 set cshunt_x [expr {$feed_left + ($cshunt_l + $mim_feed) / 2.0}]
 place cshunt $cshunt_x $mim_y 270
-rect m6 $top_spine_x $upper_high [expr {$top_spine_x + $top_spine_width}] [expr {$mim_y - 4.6}]
+rect m6 [expr {$top_spine_centre - 1.7}] $upper_high [expr {$top_spine_centre + 1.7}] [expr {$mim_y - 4.6}]
 set ring_y [expr {$mim_y + $cshunt_w + 3.6}]
 rect m5 [expr {$feed_left + $mim_feed}] [expr {$ring_y + 0.2}] [expr {$feed_left + $mim_feed + 1.8}] [expr {$ring_y + 1.8}]
 rect m5 $feed_left [expr {$ring_y - 1}] [expr {$feed_left + $mim_feed + 1.8}] [expr {$ring_y + 1.8}]
@@ -446,7 +473,7 @@ set ctop_x [expr {$cshunt_x - 19.0}]
 place ctop $ctop_x $mim_y 270
 set feed_left [expr {$ctop_x - ($ctop_l + $mim_feed) / 2.0}]
 set feed_centre [expr {$feed_left + $mim_feed / 2.0}]
-rect m6 [expr {$feed_centre - $top_width / 2}] $upper_high [expr {$feed_centre + $top_width / 2}] [expr {$mim_y - 4.6}]
+rect m6 [expr {$feed_centre - $top_lead_width / 2}] $upper_high [expr {$feed_centre + $top_lead_width / 2}] [expr {$mim_y - 4.6}]
 set casb_y [expr {$mim_y + $ctop_w + 3.6}]
 stack 5 6 $feed_left $casb_y [expr {$feed_left + $mim_feed}] [expr {$casb_y + 2}]
 rect m6 $feed_left $casb_y [expr {$casb_x + 3}] [expr {$casb_y + 2}]

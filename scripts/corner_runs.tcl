@@ -70,11 +70,16 @@ foreach osdi [lsort [glob -nocomplain $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspic
 }
 
 # NETLIST VARIANTS
+# pa_core is drawn, so its extraction without the shorted dummies stands in for its schematic, as in signoff
 proc variant_cells {dir cell drop add} {
     global root
+    set drawn build/extracted/pa_core_active.spice
+    if {![file exists $drawn]} {
+        error "$drawn is missing: run make extracted first"
+    }
     set lines {}
-    foreach netlist [lsort [glob build/xschem/*.spice]] {
-        if {[file rootname [file tail $netlist]] ne $cell} {
+    foreach netlist [lsort [concat [lsearch -all -inline -not [glob build/xschem/*.spice] */pa_core.spice] $drawn]] {
+        if {$netlist eq $drawn || [file rootname [file tail $netlist]] ne $cell} {
             lappend lines ".include $root/$netlist"
             continue
         }

@@ -22,8 +22,8 @@ view.max_hier()
 view.zoom_fit()
 
 # Fill, implant and marker layers hide the devices, so only the wiring and the device bodies are drawn.
-shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (33, 0), (128, 0),
-         (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)}
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0), (36, 0), (33, 0), (128, 0),
+         (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)}
 layers = view.begin_layers()
 while not layers.at_end():
     node = layers.current()

@@ -21,12 +21,13 @@ xis is_in swb_bus vb_sw GND pa_interstage
 
 * CORE BUSES
 * base and collector buses of the drawn array, and the emitter return to the RF ground
-* Estimated from the drawn lengths at 0.4 pH per um, a row fed from one end counting one third of its
-* length and rows in parallel. The emitter spine runs along the macro's ground edge and is tied to it.
-xlbb swb_bus swb ind_q15 l=10p rdc=0.1
+* Estimated from the drawn buses at 0.4 pH per um and the kit's sheet and via resistances, a row fed
+* from one end counting one third and rows in parallel. The emitter spine is tied to ground along its
+* length. TOP's resistance includes the collector via stacks, which extraction leaves out.
+xlbb swb_bus swb ind_q15 l=10p rdc=0.13
 xcore swb vb_cas top core_vee GND pa_core
-xlcb top top_bus ind_q15 l=12p rdc=0.05
-xlcee core_vee GND ind_q15 l=3p rdc=0.02
+xlcb top top_bus ind_q15 l=12p rdc=0.25
+xlcee core_vee GND ind_q15 l=7p rdc=0.07
 
 * OUTPUT
 xout top_bus out_m VPA GND pa_match_out
