@@ -63,7 +63,8 @@ share-100: netlists
 
 # README table from the last whole run
 results:
-	$(TCLSH) scripts/results_table.tcl build/signoff/poppy_vband/spec/values.csv
+	$(TCLSH) scripts/results_table.tcl poppy_vband build/signoff/poppy_vband/spec/values.csv
+	$(TCLSH) scripts/results_table.tcl pa_core build/signoff/pa_core/spec/values.csv
 
 test:
 	$(TCLSH) tests/run.tcl

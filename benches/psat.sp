@@ -27,7 +27,6 @@ save pav rfout vpa vdrv vbias vpa_src#branch vdrv_src#branch vbias_src#branch
 + xdut.vb_pre xdut.vb_drv xdut.vb_sw xdut.vb_cas xdut.xpre.col xdut.pre_vee
 + xdut.xbias.fpre xdut.xbias.kpre xdut.xbias.fdrv xdut.xbias.kdrv xdut.xbias.fsw xdut.xbias.ksw xdut.xbias.kcas xdut.xbias.ncas
 + @q.xdut.xdrv.xq1.qnpn13g2[ic] @q.xdut.xdrv.xq2.qnpn13g2[ic] @q.xdut.xdrv.xq3.qnpn13g2[ic] @q.xdut.xdrv.xq4.qnpn13g2[ic] @q.xdut.xdrv.xq5.qnpn13g2[ic]
-+ @q.xdut.xdrv.xq6.qnpn13g2[ic] @q.xdut.xdrv.xq7.qnpn13g2[ic] @q.xdut.xdrv.xq8.qnpn13g2[ic] @q.xdut.xdrv.xq9.qnpn13g2[ic] @q.xdut.xdrv.xq10.qnpn13g2[ic]
 + @l.xdut.xlpee.lcoil[i] @r.xdut.xlpee.rloss[i] @c.xdut.xlpee.cwind[i]
 + @l.xdut.xldee.lcoil[i] @r.xdut.xldee.rloss[i] @c.xdut.xldee.cwind[i]
 + @l.xdut.xlcee.lcoil[i] @r.xdut.xlcee.rloss[i] @c.xdut.xlcee.cwind[i]
@@ -73,7 +72,7 @@ let ic4 = @q.xdut.xcore.xqs4_1.qnpn13g2[ic] + @q.xdut.xcore.xqs4_2.qnpn13g2[ic] 
 let isw = ic1 + ic2 + ic3 + ic4
 
 * DRIVER COLLECTORS
-let icdrv = @q.xdut.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xdrv.xq2.qnpn13g2[ic] + @q.xdut.xdrv.xq3.qnpn13g2[ic] + @q.xdut.xdrv.xq4.qnpn13g2[ic] + @q.xdut.xdrv.xq5.qnpn13g2[ic] + @q.xdut.xdrv.xq6.qnpn13g2[ic] + @q.xdut.xdrv.xq7.qnpn13g2[ic] + @q.xdut.xdrv.xq8.qnpn13g2[ic] + @q.xdut.xdrv.xq9.qnpn13g2[ic] + @q.xdut.xdrv.xq10.qnpn13g2[ic]
+let icdrv = @q.xdut.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xdrv.xq2.qnpn13g2[ic] + @q.xdut.xdrv.xq3.qnpn13g2[ic] + @q.xdut.xdrv.xq4.qnpn13g2[ic] + @q.xdut.xdrv.xq5.qnpn13g2[ic]
 
 * EMITTER RETURNS
 let ie_pre = @l.xdut.xlpee.lcoil[i] + @r.xdut.xlpee.rloss[i] + @c.xdut.xlpee.cwind[i]

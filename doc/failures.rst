@@ -137,6 +137,20 @@ Bias
   Their PSP models took about two thirds of the macro's transient time
   (4 ns of psat at tt took 133 s with pa_bias and 46 s with ideal stand-ins
   for its four outputs, measurement only).
+- **Lean bias.** The cell was redrawn with 24 MOS and 7 HBTs. On the way:
+  kick capacitors on the EN pin slowed its edge and moved the output before
+  EN's midpoint, so the kicks come from the buffered enable; diode-assisted
+  RC holds sat at one threshold for nanoseconds and brought the switch up
+  last, so plain RC nodes replaced them; the VB pull-downs lost against a
+  kicked follower, so the holds act on the follower bases; a floating PG line
+  drew 7 uA from VBIAS when disabled, so RPU holds it high; a cascode
+  reference diode of nmos let QRCAS reach 1.47 V, and a 2 um pmos let VB_CAS
+  fall 151 mV under load at fast, 85 C, so it is an 8 um pmos.
+- **Fault A in the lean bias.** With the cascode reference's off switch on EN
+  instead of ENB, GCAS still sat at VSS when disabled and the disabled
+  current did not move (5.0 nA), so the slip no longer showed on the off
+  bench. Fault A now ties the copy line's enable switch MNPS to ENB instead
+  of ENP, the same kind of slip on the switch that now carries the off state.
 - **Driver peak at wake-up.** With +6 dBm present the driver collector
   reached 1.558 V at 3.56 ns after EN rose (``signoff sim ... wakeup
   --corner tt``, schematic), against a steady 1.384 V, while the switch bias
@@ -166,6 +180,21 @@ Drawn core
 - **DRC.** pSD.b gaps of 0.24 um where flipped rows put two collector sides
   together and M1.b at the outer VSS strip. A 23.6 um slice pitch, a flipped
   bottom dummy row and MIMs moved up 0.4 um fixed them.
+- **Bus resistance.** The first buses were sized for DC and carried 2.34 ohm
+  on SWB (0.8 um Metal3 rows and a Metal4 spine), 0.27 ohm on TOP and
+  0.095 ohm on VEE, with the kit's sheet resistances and a row fed from one
+  end counting one third. SWB now runs on 4.2 um TopMetal1 rows, VEE on
+  TopMetal2 plates and TOP on TopMetal1 doubled by TopMetal2: 0.09, 0.05 and
+  0.017 ohm. The wider buses cost 0.36 to 0.45 dB of Pout through their
+  capacitance on the core bench, and gain 1.5 to 2 dB once the drawn
+  resistance is counted. TOP was kept 8.2 um from VEE, because the
+  extraction couples edges within 8 um and 7 um put 9.6 fF on TOP.
+- **Emitter return.** Three TopMetal2 plates count as three parallel rows
+  and give about 7 pH from VEE to ground, against the 3 pH first assumed.
+  The top level carries 7 pH.
+- **ind_q15 with a large rdc.** rdc above about wL/15 makes the model's
+  parallel loss negative, and ngspice stops with 'timestep too small'. The
+  bus resistances stay below that bound.
 - **Extraction refused.** signoff will not extract while the configured own
   netlist is missing, so the build extracts with ``-D extracted=`` first.
 
@@ -183,3 +212,36 @@ Simulation time
 - **Cascode of one instance a unit.** One npn13G2 of Nx=24 per unit stopped
   the transient at 8 ps with 'timestep too small', so the cascode stays at
   three Nx=8 instances.
+
+DC power at Psat and wake-up
+----------------------------
+
+With the pre-driver in place the chain has 12 to 13 dB of gain at tt and is
+saturated from about -3 dBm, so the top levels of the staircase only overdrive
+it. Psat is the highest output over the staircase, which is the +6 dBm level,
+and the DC power there rose past the 85 mW of the pdc row. Each figure below
+is from ``signoff sim signoff/poppy_vband.toml psat --corner tt`` or ``wakeup
+--corner slow_cold`` with the drawn core.
+
+- **Overdriven stages.** With the pre-driver and driver fed through 100 and
+  50 ohm, their currents rose from 12 to 23 and 30 mA at +6 dBm, and VBIAS
+  carried the rectified base currents: 91.7 mW at Psat (50.0 VPA, 33.7 VDRV,
+  8.0 VBIAS). Larger feed resistors, copied in the mirrors at the emitter
+  ratio, let the base drop hold the currents down.
+- **Feed resistance against wake-up.** The feed resistor and the bypass at
+  the foot of the base coil set a time constant that the output must settle
+  through at -10 dBm. The runs:
+
+  ========================= ========= ============ ======================
+  Pre-driver / driver feed   pdc (mW)  Psat (dBm)   t_on slow_cold (ns)
+  ========================= ========= ============ ======================
+  1.6 kohm / 200 ohm          91.7      8.87         9.38
+  3.2 kohm / 600 ohm          85.1      8.74         never settles
+  4.0 kohm / 800 ohm          83.4      8.70         not run
+  1.6 kohm / 1.0 kohm         86.3      8.72         9.91
+  1.6 kohm / 1.5 kohm         85.2      8.66         never settles
+  ========================= ========= ============ ======================
+
+  Lowering the switch and pre-driver idle currents as well (switch copy
+  5 um, pre-driver 9 mA) stopped the output settling within 1 dB before EN
+  fell at slow_cold, with either driver feed.

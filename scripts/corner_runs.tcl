@@ -8,18 +8,7 @@ set jobs [expr {$argc > 1 ? [lindex $argv 1] : 4}]
 set out build/$plan
 set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-proc read_file {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_file {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
+source [file join [file dirname [info script]] textfile.tcl]
 
 # PLANS
 # corners: name, mos, hbt, cap, res, temperature, VPA, VDRV, VBIAS
@@ -45,7 +34,11 @@ switch -- $plan {
     }
     absmax {
         set corners [concat $fast_cold {fast_hot ff bcs bcs bcs 85 0.80 0.68 3.6}]
-        set benches {absmax benches/absmax.sp {} {}}
+        set benches {
+            absmax_6  benches/absmax.sp {pdrive=6}  {}
+            absmax_8  benches/absmax.sp {pdrive=8}  {}
+            absmax_10 benches/absmax.sp {pdrive=10} {}
+        }
         set variants {designed {} {} {}}
     }
     classf {
@@ -171,8 +164,8 @@ foreach job $pending {
     lassign $job name bench dir post
     set figures {}
     foreach line [split [read_file $dir/run.log] \n] {
-        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
+        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> figure value]} {
+            dict set figures $figure $value
         }
     }
     if {![dict size $figures]} {
@@ -180,8 +173,8 @@ foreach job $pending {
         continue
     }
     set text {}
-    dict for {name value} $figures {
-        lappend text "$name=$value"
+    dict for {figure value} $figures {
+        lappend text "$figure=$value"
     }
     lappend lines "$name $bench: [join $text {, }]"
 }

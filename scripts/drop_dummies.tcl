@@ -17,6 +17,24 @@ set text [read $channel]
 close $channel
 if {$text eq ""} { fail "$input is empty" }
 
+# UNIT NAMES
+# The benches probe the units by their schematic names (XQSu_k switches, XQCu_k cascodes), so an
+# active device on a unit's MIDu net takes that name in the order the extraction lists it.
+array set count {}
+proc unit_name {line nodes} {
+    global count
+    lassign $nodes collector base emitter
+    if {[regexp -nocase {^mid(\d+)$} $collector -> unit] && [string equal -nocase $base SWB]} {
+        set kind QS
+    } elseif {[regexp -nocase {^mid(\d+)$} $emitter -> unit] && [string equal -nocase $collector TOP]} {
+        set kind QC
+    } else {
+        return $line
+    }
+    set index [incr count($kind$unit)]
+    return [regsub {^\S+} $line "X${kind}${unit}_$index"]
+}
+
 # FILTER
 # A shorted dummy is an npn13g2 whose four terminals are all on VSS.
 set kept {}
@@ -50,6 +68,7 @@ foreach line [split $text \n] {
                     incr dropped
                     continue
                 }
+                set line [unit_name $line $nodes]
             }
         }
         default { fail "$input:$number: unparsed line: $body" }
@@ -63,4 +82,4 @@ set channel [open $output w]
 fconfigure $channel -translation binary
 puts -nonewline $channel [join $kept \n]
 close $channel
-puts "drop_dummies: $dropped shorted npn13g2 dropped, [expr {[llength $kept] - 1}] lines kept in $output"
+puts "drop_dummies: $dropped shorted npn13g2 dropped, [expr {[llength $kept] - 1}] lines kept in $output, [array size count] units named"

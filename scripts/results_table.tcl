@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/results_table.tcl VALUES_CSV > table.md
+# usage: tclsh scripts/results_table.tcl NAME VALUES_CSV > table.md   (NAME is the configuration, as poppy_vband)
 
 proc spec_rows {files} {
     set rows {}
@@ -33,11 +33,11 @@ proc spec_rows {files} {
     return $rows
 }
 
-proc pending_rows {file} {
+proc pending_rows {file name} {
     set open {}
     set channel [open $file]
     foreach line [split [read $channel] \n] {
-        if {[regexp {^poppy_vband:spec:(\w+)} $line -> row]} {
+        if {[regexp "^$name:spec:(\\w+)" $line -> row]} {
             lappend open $row
         }
     }
@@ -45,13 +45,13 @@ proc pending_rows {file} {
     return $open
 }
 
-lassign $argv csv
+lassign $argv name csv
 if {$csv eq ""} {
-    puts stderr "usage: tclsh scripts/results_table.tcl VALUES_CSV"
+    puts stderr "usage: tclsh scripts/results_table.tcl NAME VALUES_CSV"
     exit 2
 }
-set rows [spec_rows {signoff/poppy_vband.limits.toml signoff/poppy_vband.toml}]
-set open [pending_rows signoff/pending]
+set rows [spec_rows [list signoff/$name.limits.toml signoff/$name.toml]]
+set open [pending_rows signoff/pending $name]
 
 # VALUES
 set channel [open $csv]

@@ -6,18 +6,7 @@ set jobs [expr {$argc > 0 ? [lindex $argv 0] : 3}]
 set out build/stage_sweep
 file mkdir $out
 
-proc read_file {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_file {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
+source [file join [file dirname [info script]] textfile.tcl]
 
 # CASES
 # name, C_top count (7 um), C_base count (12 um), cascode reference (V), feed coil (pH), switch bias (V),

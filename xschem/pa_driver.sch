@@ -10,61 +10,36 @@ C {iopin.sym} -200 -240 0 0 {name=p3 lab=VB}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=VDRV}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VEE}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=COL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {10 x Nx=5, 50 emitters keep the peak near 2 mA per emitter} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=5}
+T {5 x Nx=10, 50 emitters keep the peak near 2 mA per emitter. No row draws mismatch here, so few instances keep the benches short} -60 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 620 30 0 1 {name=l15 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 820 30 0 1 {name=l19 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 1020 -30 0 1 {name=l21 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1020 30 0 1 {name=l23 sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 1020 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 250 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 20 220 0 1 {name=l25 sig_type=std_logic lab=COL}
-C {lab_pin.sym} -20 250 0 0 {name=l26 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 20 280 0 1 {name=l27 sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 20 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 250 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 220 220 0 1 {name=l29 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 180 250 0 0 {name=l30 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 220 280 0 1 {name=l31 sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 220 250 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 250 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 420 220 0 1 {name=l33 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 380 250 0 0 {name=l34 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 280 0 1 {name=l35 sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 420 250 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 250 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 620 220 0 1 {name=l37 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 580 250 0 0 {name=l38 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 620 280 0 1 {name=l39 sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 620 250 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=RB w=4e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=RB w=0.5e-6 l=1.682e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 220 0 0 {name=l41 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 800 280 0 0 {name=l42 sig_type=std_logic lab=FEED}
-T {base feed, 50 ohm, keeps the base from sagging as its rectified current rises} 740 310 0 0 0.2 0.2 {}
+T {base feed, 1 kohm, copied 50 times in the mirror. Its drop under the rectified base current holds the DC current down when the chain is overdriven} 740 310 0 0 0.2 0.2 {}
 C {ind_q15.sym} 1000 250 0 0 {name=LBASE l=18p rdc=0 srf=400g spiceprefix=X}
 C {lab_pin.sym} 1000 220 0 0 {name=l43 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1000 280 0 0 {name=l44 sig_type=std_logic lab=FEED}

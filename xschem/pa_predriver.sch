@@ -10,51 +10,31 @@ C {iopin.sym} -200 -240 0 0 {name=p3 lab=VB}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=VDRV}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VEE}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=COL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 sig_type=std_logic lab=COL}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 620 30 0 1 {name=l15 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 250 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 20 220 0 1 {name=l17 sig_type=std_logic lab=COL}
-C {lab_pin.sym} -20 250 0 0 {name=l18 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 20 280 0 1 {name=l19 sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 20 250 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 250 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 220 220 0 1 {name=l21 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 180 250 0 0 {name=l22 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 220 280 0 1 {name=l23 sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 220 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 250 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 420 220 0 1 {name=l25 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 380 250 0 0 {name=l26 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 420 280 0 1 {name=l27 sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 420 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 250 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 620 220 0 1 {name=l29 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 580 250 0 0 {name=l30 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 620 280 0 1 {name=l31 sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 620 250 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {8 x Nx=5, 40 emitters, class A at 12 mA (0.3 mA an emitter)} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RB w=2e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {4 x Nx=10, 40 emitters, class A at 12 mA (0.3 mA an emitter)} -60 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RB w=0.5e-6 l=2.86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l33 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 0 530 0 0 {name=l34 sig_type=std_logic lab=FEED}
-T {base feed, 100 ohm, so the 15 uA base current drops only 1.5 mV and the mirror density holds} -60 560 0 0 0.2 0.2 {}
+T {base feed, 1.6 kohm, copied 40 times in the mirror. Its drop under the rectified base current holds the class-A current down when the input is overdriven} -60 560 0 0 0.2 0.2 {}
 C {ind_q15.sym} 200 500 0 0 {name=LBASE l=10p rdc=0 srf=400g spiceprefix=X}
 C {lab_pin.sym} 200 470 0 0 {name=l35 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 200 530 0 0 {name=l36 sig_type=std_logic lab=FEED}

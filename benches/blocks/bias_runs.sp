@@ -64,7 +64,7 @@ end
 if vsd_sw[nlast] < vsd_min_v
   let vsd_min_v = vsd_sw[nlast]
 end
-let vsd_cas_v = v(xbias.hcas)[nlast] - v(xbias.gcas)[nlast]
+let vsd_cas_v = v(vbias)[nlast] - v(xbias.gcas)[nlast]
 echo "vsd_copy_min_v = $&vsd_min_v"
 echo "vsd_copy_cas_v = $&vsd_cas_v"
 let vbc_f_pre = v(xbias.cpre)[nlast] - v(xbias.fpre)[nlast]

@@ -1,57 +1,68 @@
 # Bias notes (pa_bias)
 
-pa_bias is a set of plain npn13G2 mirrors of the bench reference. IREF (100 uA sunk) always flows through the diode MREF, and sg13_hv copies of it feed one beta-helper mirror for each stage. Each mirror has an npn13G2 reference of one emitter at its RF device's current density, with an npn follower that drives the reference base and, through the stage's own feed network, the RF bases. The cascode reference is a second loop that regulates VB_CAS to two Vbe through an sg13_hv source follower. An enable block of sg13_hv gates brings the cascode level up first and takes it down last.
+pa_bias is a set of plain npn13G2 mirrors of the bench reference, built from 24 sg13_hv MOS and 7 npn13G2. IREF (100 uA sunk) always flows through the diode MREF. MNP copies half of it into the pmos diode MPD, and the pmos copies on the gate line PG feed one beta-helper mirror for each stage and the cascode reference. Each stage mirror has an npn13G2 reference of one emitter at its RF device's current density, with an npn follower that drives the reference base and, through the stage's own feed network, the RF bases. The cascode reference is a Vbe multiplier that regulates VB_CAS through an sg13_hv source follower. Two inverters and two RC nodes sequence the enable, and capacitive kicks from the internal enable edge replace the precharge windows and delay chains of the previous cell.
 
-All figures below are from the schematic netlists with wire loads, simulated in ngspice. The benches load pa_bias with pa_predriver, pa_driver, pa_interstage, pa_core and pa_match_out, the top level's lines and emitter returns (2, 4 and 3 pH), and the supplies of the whole-circuit benches.
+All figures below are from the schematic netlists with wire loads, simulated in ngspice. The block benches load pa_bias with pa_predriver, pa_driver, pa_interstage, pa_core and pa_match_out, the top level's lines and emitter returns (2, 4 and 3 pH), and the supplies of the whole-circuit benches. The other cells are those of the last commit (pa_predriver with 40 emitters).
 
 ## Pins
 
 | Pin | Level at tt | Load |
 |---|---|---|
-| IREF | 1.05 V | 100 uA sunk, also while disabled |
-| EN | VBIAS CMOS levels | high enables |
+| IREF | 1.057 V | 100 uA sunk, also while disabled |
+| EN | VBIAS CMOS levels | high enables, the gates of one inverter |
 | VBIAS | 3.0 to 3.6 V | every MOS of the cell and the followers' collectors |
 | VB_PRE | 0.827 V | pa_predriver VB, 100 ohm behind LBASE to 40 emitters |
-| VB_DRV | 0.819 V | pa_driver VB, 50 ohm behind LBASE to 50 emitters |
-| VB_SW | 0.801 V | pa_interstage VB, 20 ohm behind LCH to the 144 switch emitters |
-| VB_CAS | 1.448 V | pa_core CASREF, about 330 ohm to CASB |
+| VB_DRV | 0.818 V | pa_driver VB, 50 ohm behind LBASE to 50 emitters |
+| VB_SW | 0.799 V | pa_interstage VB, 20 ohm behind LCH to the 144 switch emitters |
+| VB_CAS | 1.343 V | pa_core CASREF, about 330 ohm to CASB |
 | VSS | 0 V | |
 
 ## Stage mirrors
 
-A pmos copy MP feeds node P. RS drops about 0.75 V from P to the follower base C, so P can serve as the gate of MF, the nmos cascode on the follower's collector. MC, a wide diode-connected nmos, sits between C and the reference collector K. QR's base is taken from VB through RB, which is the stage's feed resistor times the emitter ratio, so the base drops of the reference and of the RF devices match at every beta. The loop holds QR at its copy current, so each stage's idle current is the copy times the emitter ratio.
+A pmos copy MP feeds node P. RS drops about 0.75 V from P to the follower base C, so P can serve as the gate of MF, the nmos cascode on the follower's collector. MC, a wide diode-connected nmos, sits between C and the reference collector K and holds it near the Vce of the driver and pre-driver. QR's base is taken from VB through RB, which is the stage's feed resistor times the emitter ratio, so the base drops of the reference and of the RF devices match at every beta. CM is a Miller capacitor from C to VB. The loop holds QR at its copy current, so each stage's idle current is the copy times the emitter ratio. A stage is rescaled by the width of its MP and by its RB, and by nothing else.
 
 | Stage | Copy current (RF density) | Copy MP | RB | RS | CM | Follower |
 |---|---|---|---|---|---|---|
-| PRE | 283 uA (300 uA per emitter) | 25.4/0.45 um, 8 fingers | rppd 0.5 x 7.57 um, 3.99 kohm | 0.5 x 4.5 um | rfcmim 13 um | QFPRE Nx=1, MFPRE 40/0.45 um |
-| DRV | 228 uA (240 uA per emitter) | 20.6/0.45 um, 6 fingers | 0.5 x 4.64 um, 2.50 kohm | 0.5 x 5.7 um | rfcmim 13 um | QFDRV Nx=1, MFDRV 40/0.45 um |
-| SW | 132 uA (139 uA per emitter) | 11.9/0.45 um, 4 fingers | 0.5 x 5.39 um, 2.88 kohm | 0.5 x 10.1 um | rfcmim 24 um | QFSW Nx=2, MFSW 100/0.45 um, sink MSSW 40 uA |
+| PRE | 283 uA (300 uA per emitter) | MPPRE 25.43/0.45 um, 8 fingers | RBPRE rppd 0.5 x 7.57 um, 3.99 kohm | 0.5 x 4.5 um | rfcmim 13 um | QFPRE Nx=1, MFPRE 40/0.45 um |
+| DRV | 228 uA (240 uA per emitter) | MPDRV 20.56/0.45 um, 6 fingers | RBDRV 0.5 x 4.64 um, 2.50 kohm | 0.5 x 5.7 um | rfcmim 13 um | QFDRV Nx=1, MFDRV 40/0.45 um |
+| SW | 132 uA (139 uA per emitter) | MPSW 11.92/0.45 um, 4 fingers | RBSW 0.5 x 5.39 um, 2.88 kohm | 0.5 x 10.1 um | rfcmim 24 um | QFSW Nx=2, MFSW 100/0.45 um |
 
-The copies are scaled from MPD (9/0.45 um at 100 uA). They run 5% below the RF density, which trims out the mirror's own offset and brings the typical currents to 12.06, 12.07 and 20.15 mA.
+The copies are scaled from MPD (4.5/0.45 um at 50 uA). A few resistors give each stage a defined state while disabled:
 
-Some choices follow from headroom at VBIAS = 3.0 V and -20 C with slow models:
+- RPU (rhigh 0.5 x 340 um, about 1 Mohm) holds PG at VBIAS while MNPS is open. It takes about 2% of the line current.
+- RDPRE and RDDRV (rhigh 0.5 x 34 um, about 100 kohm) discharge VB_PRE and VB_DRV.
+- RCSW (rhigh 0.5 x 100 um) returns CSW to VSS, so the kick at enable starts from a known level. It takes about 4% of the switch copy.
+- RSKSW (rhigh 0.5 x 6.8 um) sinks about 40 uA from VB_SW, so the switch follower keeps conducting after its wake-up overshoot, and RESW (rsil 0.5 x 10 um) in the follower's emitter limits the charging current.
 
-- MF's source sits near the follower base, so its body effect puts its threshold near 0.9 V. A gate at C + 0.75 V keeps the follower's Vbc at 0.23 V or less and leaves 0.58 V across the pmos copies.
-- The reference collector is held by MC rather than a biased cascode. It sits at 0.49 to 0.74 V over the corners, so the reference runs near the Vce of the driver and pre-driver (0.65 V). No separate bias line is needed, which would have to wake up too.
-- CM is a Miller capacitor from C to VB. The feed networks put 1.5 to 2.8 pF on each VB node, and a capacitor from C to ground would have to be over 10 pF to hold the loop.
+The two takers on the copies leave the typical currents 11.83, 11.84 and 18.85 mA, so the switch runs about 6% under its 20 mA. MPSW at 12.6 um (and MPPRE, MPDRV 1.5% wider) would restore the typical values. We have not made that change, because the whole-macro runs below were made with the present widths.
 
 ## Cascode reference
 
-QRCAS on the diode QDCAS (both Nx=8 at 64 uA, 8 uA per emitter) set VB_CAS to two Vbe, and the loop regulates it through MFCAS (100/0.45 um). The follower's own drop is inside the loop, so VB_CAS tracks Vbe and never VBIAS. It reads 1.448 V at tt, 1.319 V at slow_hot, 1.571 V at slow_cold, 1.553 V at fast_cold and 1.289 V at fast, 85 C. The cascode line has its own header MHCAS, pmos diode MPDCAS (16 uA from MNCAS) and copy MPCAS, so it does not wait for the stage line. MFCAS is wide because its gate must stay below the pmos copy's headroom with 0.7 mA of rectified base current at slow_cold (GCAS leaves 0.35 V across MPCAS).
+QRCAS (Nx=1) carries 75 uA from MPCAS (6.75/0.45 um). R1CAS and R2CAS (rhigh 0.5 x 17.9 um and 0.5 x 27.7 um) set VB_CAS to about 1.65 times its Vbe plus the drop on RECAS (rppd 0.5 x 0.5 um, about 50 mV). The follower MFCAS (60/0.45 um, 6 fingers) is inside the loop, so VB_CAS tracks Vbe and never VBIAS. MDCAS (pmos, 8/0.45 um in 2 fingers, well on VBIAS) shifts GCAS down to the collector of QRCAS. Its body effect keeps the Vce of QRCAS low in steady state, but a narrow MDCAS saturates QRCAS at VBIAS 3.6 V (see the failures). MGCAS pulls GCAS to VSS while disabled, after which VB_CAS decays through R1CAS and R2CAS.
+
+| Corner | VB_CAS |
+|---|---|
+| tt | 1.343 V |
+| slow_hot | 1.268 V |
+| slow_cold | 1.434 V |
+| fast_cold | 1.408 V |
+| fast, 85 C | 1.227 V |
+
+The stage sweep found the best efficiency near 1.30 V at tt, and the previous cell sat at two Vbe (1.448 V at tt). VB_CAS is 45 mV above the target at tt. R1CAS at about 16.5 um would bring it to 1.30 V, which we have not rerun.
 
 ## Enable and wake-up
 
-EN (through 1 kohm) drives an inverter chain and an RC delay of about 0.8 ns (RDLY into the gate of MDLYC). ENC rises with EN and falls one delay later, and it releases the pmos line, the cascode reference and the pull-downs of every C node. ENS rises one delay later and falls with EN, and it releases the VB pull-downs. In the rise window, MQ charges each CM to one Vbe through the follower's base-emitter junction while MBD still holds VB low, and MQCAS lifts GCAS. Without this, CM would charge from the copy current alone, which takes 5 ns for the switch mirror. EN low pulls every C node, every VB node and GCAS to VSS, opens MF and MFCAS, returns PG to VBIAS and opens MHCAS. IREF keeps flowing through MREF to VSS.
+| Node | Made by | EN rising | EN falling |
+|---|---|---|---|
+| ENB | inverter on EN (MENN, MENP) | falls at once, releases GCAS (MGCAS) | rises at once, pulls GCAS |
+| ENP | inverter on ENB (MEPN, MEPP) | closes MNPS, kicks CSW (CKSW, 14 um) and GCAS (CKCAS, 6 um) up | opens MNPS, kicks CSW, GCAS and CPRE (CKPRE, 7 um) down |
+| PG | MPD and MNPS, kicked by CKPG (8 um) from ENB | drops below its level, so every copy runs high for about 1 ns | rises to VBIAS, every copy stops |
+| HOLDS | ENB through RDLYS | releases VB_SW (MBDSW) within 0.1 ns | pulls VB_SW within 0.1 ns |
+| HOLDD | ENB through RDLYD and CDLYD | releases CPRE and CDRV (MCDPRE, MCDDRV) about 2.5 ns later | pulls them about 0.4 ns later |
 
-| Corner | Cascode lead on the rise | Cascode lag on the fall |
-|---|---|---|
-| tt | 0.98 ns | 1.06 ns |
-| slow_hot | 0.73 ns | 1.17 ns |
-| slow_cold | 0.80 ns | 1.10 ns |
-| fast_cold | 1.00 ns | 0.97 ns |
-| fast, 85 C | 1.05 ns | 1.02 ns |
+On the rising edge the cascode level comes up first, 0.5 to 2.2 ns ahead of the switch bias (see the lead below), and the driver and pre-driver follow once HOLDD falls below the nmos threshold. The kicks charge each follower base by about one Vbe at the edge, which the copy currents alone would take 5 ns to do for the switch mirror. The asymmetry of HOLDD comes from the low threshold of MCDPRE and MCDDRV, which release at about 1.5 RC and engage at about 0.25 RC.
 
-The lead is the time from VB_CAS at 90% to VB_SW at 80% of its final level. The lag is the time from VB_SW at 20% to VB_CAS at 90% once EN falls.
+On the falling edge the pre-driver and switch followers are cut at once by the kicks, the driver's C node is pulled about 0.4 ns later, and VB_CAS decays last through its divider. This is not the strict reverse of the rising order. A kick on the driver's C node as well cut the driver with the others, and its collector then peaked at 1.406 V at tt as its bias fell with drive present (first failure below), so the driver now keeps its bias for the extra 0.4 ns.
 
 ## Results
 
@@ -70,54 +81,79 @@ Each corner deck runs three transients through bias_runs.sp. The first is 20 ns 
 
 | Corner | Pre-driver | Driver | Switch |
 |---|---|---|---|
-| tt | 12.06 mA | 12.07 mA | 20.15 mA |
-| slow_hot | 11.60 mA (-3.9%) | 11.61 mA (-3.8%) | 19.25 mA (-4.5%) |
-| slow_cold | 11.20 mA (-7.1%) | 11.22 mA (-7.0%) | 18.74 mA (-7.0%) |
-| fast_cold | 12.46 mA (+3.3%) | 12.47 mA (+3.3%) | 20.89 mA (+3.7%) |
-| fast, 85 C | 12.73 mA (+5.5%) | 12.73 mA (+5.5%) | 21.08 mA (+4.6%) |
+| tt | 11.83 mA | 11.84 mA | 18.85 mA |
+| slow_hot | 11.32 mA (-4.3%) | 11.33 mA (-4.3%) | 18.02 mA (-4.4%) |
+| slow_cold | 11.18 mA (-5.5%) | 11.20 mA (-5.4%) | 18.20 mA (-3.5%) |
+| fast_cold | 12.28 mA (+3.8%) | 12.26 mA (+3.6%) | 19.38 mA (+2.8%) |
+| fast, 85 C | 12.23 mA (+3.3%) | 12.22 mA (+3.2%) | 19.12 mA (+1.4%) |
 
-Every stage stays within 8% of its typical current (the plan allows 25%). The first circuit's followers gave 22.0 and 15.4 mA at tt and 1.2 to 3.3 mA at the slow corners.
+Every stage stays within 6% of its typical current (the plan allows 25%).
 
 ### Bias power, load shift, disabled current and stress
 
 | Corner | VBIAS power, idle | VBIAS power with the Psat loads | Largest shift, stage nodes | Shift of VB_CAS | Disabled current at 85 C | Peak Vce of the bias HBTs |
 |---|---|---|---|---|---|---|
-| tt | 3.28 mW | 10.84 mW | 0.77 mV | 1.4 mV | 1.9 nA | 1.01 V |
-| slow_hot | 3.22 mW | 10.05 mW | 1.62 mV | 3.3 mV | 1.2 nA | 0.91 V |
-| slow_cold | 3.02 mW | 9.82 mW | 1.07 mV | 7.9 mV | 1.2 nA | 1.00 V |
-| fast_cold | 3.51 mW | 11.78 mW | 1.36 mV | 0.9 mV | 5.7 nA | 1.12 V |
-| fast, 85 C | 3.62 mW | 11.89 mW | 0.75 mV | 2.2 mV | 5.7 nA | 1.01 V |
+| tt | 3.06 mW | 10.65 mW | 0.85 mV | 14.8 mV | 4.9 nA | 1.35 V |
+| slow_hot | 2.98 mW | 9.69 mW | 4.23 mV | 11.8 mV | 4.1 nA | 1.32 V |
+| slow_cold | 2.66 mW | 9.50 mW | 1.06 mV | 10.4 mV | 4.1 nA | 1.58 V |
+| fast_cold | 3.32 mW | 11.59 mW | 1.13 mV | 5.7 mV | 7.6 nA | 1.35 V |
+| fast, 85 C | 3.43 mW | 11.69 mW | 0.99 mV | 11.7 mV | 7.6 nA | 1.11 V |
 
-The shifts are taken between 12 ns and 20 ns of the load-step run, and every one is far inside the 20 mV of R13. The disabled current counts VPA, VDRV and VBIAS, and IREF (100 uA) is printed apart. The peak Vce covers both enable edges and the load step. The idle bias power misses the 2 mW budget (see the open points). With the loads of Psat, VBIAS also carries the 2.3 mA of rectified base current, which adds about 7.6 mW at tt.
+The shifts are taken between 12 ns and 20 ns of the load-step run. The disabled current counts VPA, VDRV and VBIAS, and IREF (100 uA) is printed apart. The peak Vce covers both enable edges and the load step.
 
-### Wake-up
+The idle bias power is 3.06 mW at tt against the 2 mW budget (3.28 mW in the previous cell). The three stage copies alone are 643 uA, which is 2.12 mW at 3.3 V, so the budget cannot be met with one-emitter references at the RF devices' density. The rest is the 50 uA line (0.17 mW), the 75 uA cascode copy and its divider (about 0.28 mW), the VB_SW sink and the disabled-state resistors (about 0.2 mW) and the base currents that the followers pass to the RF stages.
 
-| Corner | VB_PRE | VB_DRV | VB_SW | VB_CAS | Largest overshoot |
-|---|---|---|---|---|---|
-| tt | 2.7 ns | 6.1 ns | 9.6 ns | 8.8 ns | 85 mV (VB_PRE) |
-| slow_hot | 4.1 ns | 5.6 ns | 10.0 ns | 9.4 ns | 80 mV (VB_PRE) |
-| slow_cold | 3.2 ns | 5.8 ns | 9.8 ns | 5.8 ns | 78 mV (VB_PRE) |
-| fast_cold | 2.3 ns | 2.9 ns | 10.6 ns | 4.7 ns | 98 mV (VB_SW) |
-| fast, 85 C | 2.5 ns | 7.5 ns | 9.9 ns | 11.0 ns | 111 mV (VB_CAS) |
+### Wake-up of the bias nodes
 
-Each time runs from the EN edge to the last moment the node is more than 1.5 mV from its level at 20 ns. Every node overshoots by 45 to 111 mV about 1 ns after ENS and then returns. The switch mirror then has a slow tail. After the overshoot, QRSW pulls CSW down faster than the 2.8 pF on VB_SW can follow, the follower turns off, and the node drifts back with the copy current alone. The 40 uA sink MSSW keeps the follower conducting after the overshoot, which shortens this tail. The cascode level at tt and fast, 85 C is disturbed when the switch current rises, and it settles last for that reason.
+| Corner | VB_PRE | VB_DRV | VB_SW | VB_CAS | Overshoot of VB_CAS | Cascode lead on the rise |
+|---|---|---|---|---|---|---|
+| tt | 4.8 ns | 7.4 ns | 9.8 ns | 17.8 ns | 185 mV | 1.17 ns |
+| slow_hot | 5.8 ns | 8.0 ns | 12.1 ns | 18.1 ns | 154 mV | 1.35 ns |
+| slow_cold | 6.6 ns | 8.6 ns | 10.2 ns | 18.1 ns | 140 mV | 2.17 ns |
+| fast_cold | 4.4 ns | 4.7 ns | 8.7 ns | 16.9 ns | 203 mV | 0.89 ns |
+| fast, 85 C | 6.2 ns | 6.0 ns | 9.9 ns | 17.9 ns | 210 mV | 0.53 ns |
 
-The decks also print tau_*_ns, the time of the last decade (15 mV to 1.5 mV) divided by ln 10. It reads 0.17 to 0.55 ns for VB_PRE, 0.28 to 2.2 ns for VB_DRV, 2.3 to 3.3 ns for VB_SW and 0.76 to 3.1 ns for VB_CAS, against the plan's 0.9 ns typical and 1.2 ns slow.
+Each settling time runs from the EN edge to the last moment the node is more than 1.5 mV from its level at 20 ns. The lead is the time from VB_CAS at 90% to VB_SW at 80% of its final level. VB_CAS overshoots by 0.14 to 0.29 V when the copies run high after the PG kick, and MFCAS can only source, so it comes back down with the load and divider currents alone. The output at -10 dBm is not sensitive to this tail (see t_on below).
+
+### Whole-macro wake-up
+
+`signoff sim signoff/poppy_vband.toml wakeup --corner tt --out build/bias_wake21` (schematic, on a copy of the last commit with this cell, which also runs tt at 85 C). EN rises at 1 ns and falls at 12 ns, with -10 and +6 dBm available at RFIN.
+
+| Condition | t_on | Peak Vce, any HBT | Driver | Pre-driver | Cascode | Switch | Bias HBTs |
+|---|---|---|---|---|---|---|---|
+| tt | 5.51 ns | 1.395 V | 1.395 V | 1.317 V | 1.300 V | 0.777 V | 1.362 V |
+| tt, 85 C | 5.48 ns | 1.333 V | 1.333 V | 1.237 V | 1.195 V | 0.708 V | 1.224 V |
+
+With the previous cell, the same bench gave 3.53 ns and a driver peak of 1.558 V at 3.56 ns at tt, because the driver came up before the switch bases were biased.
+
+### Device count and run time
+
+| | Previous cell | This cell |
+|---|---|---|
+| sg13_hv MOS | 62 | 24 |
+| npn13G2 | 8 | 7 |
+| ngspice analysis time of the wakeup bench at tt, -10 and +6 dBm runs | 324 s and 508 s | 151 s and 277 s |
+| The same at tt, 85 C | 254 s and 489 s | 175 s and 337 s |
+
+The run times come from the run logs of the commands above on a shared machine, so they are an indication only.
 
 ## Failures met
 
-- **Slow compensation.** A grounded capacitor on the follower base needs over 10 pF for these loads, and the copy current slews it for tens of nanoseconds. The Miller capacitor CM fixed the loop, but it must hold one Vbe before the follower conducts, which took 5 ns for the switch mirror. MQ now charges it in the rise window against the VB pull-down.
-- **Follower saturation during wake-up.** With the gate of MF fed only from the copy current, QF saturated while it charged the VB node, and the wake-up stalled for 1 to 2 ns. RS sets 0.75 V between P and C, and MFSW is 100 um wide.
-- **Precharge on both edges.** The first window (ENC high, ENS low) also opened on the falling edge, so the precharge held VB_SW at 0.46 V after EN fell. The window is now EN high with ENDP low, and the C nodes are pulled down by ENB, so the stage levels fall with EN.
-- **Temperature of the off run.** `option temp` followed by `reset` restores the deck's own .temp, so the first off runs were at 27 C. bias_runs.sp now sets the temperature after the reset.
-- **Stand-in oscillation.** The bench's first pre-driver stand-in (an undamped collector coil into the driver base) oscillated near 45 GHz at fast_cold and carried the oscillation onto every bias node. With pa_predriver in place the chain is quiet at fast_cold.
-- **Cascode headroom.** A 40 um MFCAS and a shared pmos line left 0.26 V across the cascode copy at slow_cold, and VB_CAS fell by 28 mV under 0.7 mA. MFCAS is now 100 um with its own line and header, and the shift is 7.9 mV.
-
+- **Kicks from the EN pin.** The first kick capacitors hung on EN itself. They loaded the pin with about 0.8 pF behind the bench's 1 kohm, and the bias moved before EN crossed its midpoint, so the wakeup post found no settled window ("never settles within 1 dB before EN falls"). The kicks now come from ENP, the output of the second inverter.
+- **Diode-assisted RC holds.** A diode-connected nmos that discharged a hold node into ENB left it at one threshold (0.5 to 0.7 V) for several nanoseconds. MBDSW and MGCAS stayed partly on, and the switch bias came up last. The holds now use plain RC nodes and the threshold asymmetry of the pull-downs.
+- **VB pull-downs against a follower.** A pull-down on VB_PRE with its gate at 1.8 V lost to the follower once CM was charged, and VB_PRE reached 0.84 V while it should have been held. The driver and pre-driver holds act on the C nodes.
+- **Floating gate line.** Without a pull-up, PG floated in the disabled operating point and VBIAS drew 7 uA. RPU holds it.
+- **Filtered gate line.** A second gate line for the driver and pre-driver behind 20 kohm gave the wanted delay, but its time constant near 4 ns left both stages 10% low for 5 ns. The delay now comes from HOLDD.
+- **Kick on VB_PRE and VB_DRV.** Kicking the VB nodes directly lifted VB_PRE to 0.8 V in the hold, and the pre-driver turned on before the switch.
+- **Driver cut at the falling edge.** With CKDRV kicking the driver's C node down with the others, the driver collector peaked at 1.406 V at 12.39 ns at tt (wakeup bench, +6 dBm), against a steady 1.345 V. Without CKDRV the peak is 1.395 V.
+- **Cascode level shift.** An nmos MDCAS let QRCAS reach 1.47 V at the enable edge at tt, and 1.60 V at slow_cold. A 2 um pmos MDCAS saturated QRCAS at VBIAS 3.6 V, and VB_CAS fell by 151 mV under 0.7 mA at fast, 85 C. MDCAS is now 8 um wide.
 ## Open points
 
-- The idle bias power is 3.0 to 3.6 mW against the 2 mW budget. The three references alone draw about 640 uA, which is 2.1 mW at 3.3 V, so the budget cannot hold with one-emitter references at the RF devices' density. A reference at half the density would save about 1.1 mW and has not been tried.
-- Wake-up misses the plan's 0.9 ns time constant. VB_SW settles to 1.5 mV about 10 ns after EN, against 7 ns typical and 8 ns slow for the whole macro. The wakeup bench, which judges the output within 1 dB rather than 1.5 mV on each node, has not been run with this cell. A lower overshoot (a slower final approach or a precharge that stops short of the final level) is the likely fix.
-- The overshoot briefly doubles each stage's current about 1 ns after ENS. The vce_peak_wakeup rows with drive present have not been run.
-- MOS saturation at VBIAS 3.0 V and -20 C was judged from the pmos copies' Vsd (0.58 V for the stages, 0.35 V for the cascode) and the unchanged current ratios, not device by device.
-- RBPRE copies the 100 ohm feed of the present pa_predriver. It must follow that resistor if it changes.
-- The top level still instantiates the old seven-pin pa_bias. It needs VB_PRE wired to the VB pin of pa_predriver.
+- The peak Vce of the bias HBTs reaches 1.58 V at slow_cold in the block bench, above the 1.4 V row, at the enable edge. The device has not been pinned down. QRCAS at the edge, before its base is up, is the likely one.
+- VB_CAS overshoots by up to 0.29 V at enable. R1CAS is now 16.5 um for about 1.30 V at tt (from 17.9 um and 1.345 V), and the level is read from the whole-macro runs (psat.vb_cas_low_v). A smaller CKPG kick is the next step for the overshoot.
+- The idle bias power is 2.7 to 3.4 mW against the 2 mW budget, and 2.12 mW of it is the three one-emitter references at the RF density.
+- The switch idles 5% under 20 mA at tt because of RPU and RCSW (see the stage mirrors).
+- The falling edge cuts the pre-driver and the switch together and the driver 0.4 ns later, which is not the strict reverse of the rising order. It meets the 1.4 V row at tt (wakeup bench).
+- The whole-macro wakeup has been run at tt and tt, 85 C only. At fast_cold it has not been rerun on this cell with the committed pa_predriver, and a run with the 20-emitter pa_predriver of the working tree and the previous MDCAS (2 um) gave 5.39 ns and 1.428 V (driver, at the rising edge) at fast_cold, and 6.84 ns and 1.228 V at fast, 85 C.
+- RBPRE and RBDRV copy the stage feeds at 40 and 50 times: the pre-driver's feed is now 1.6 kohm (RBPRE 64 kohm, rppd 0.5 x 125.7 um) and the driver's 200 ohm (RBDRV 10 kohm, 0.5 x 19.4 um), so that the drop under the rectified base current holds both stages' DC current down when the input is overdriven.
+- Fault A with the cascode reference's off switch MGCAS on EN is not caught by the off bench (5.0 nA at 85 C, the same as the clean cell), because the released GCAS stays at VSS in simulation. Fault A is therefore the copy line's enable switch MNPS on ENB (tests/faults/copy_switch_on_enb.patch), which runs the whole copy line while the macro is disabled.

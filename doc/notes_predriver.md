@@ -130,3 +130,18 @@ Most of the gain lost at the slow corner is in the driver and stage, whose small
 - The S21 peak at 57.5 GHz sits 0.5 GHz inside the aim and moves down to 54 to 55.5 GHz at the slow corner.
 - At slow models and 85 C with typical idle currents the chain gives 7.42 dBm and 5.7 dB of gain at Psat - 1 dB, against 8 dBm and 8 dB. Most of the loss is in the driver and stage. The 20-emitter bank would add about 1.8 dB to the front.
 - Only tt and the slow, hot corner were run. Mismatch, the fast corners and the top level were not run.
+
+## With the drawn core and the drawn buses
+
+The chain was retuned once with the drawn core's extraction and the bus values measured on the drawing (SWB 10 pH, TOP 12 pH, emitter return 3 pH in that attempt), with mirror-like biases at each corner. The retune was not kept, because it left Psat below 8 dBm at tt. Figures from the front benches of that attempt (`make block-front_tt` and its corner copies, extracted core):
+
+| Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| S21 at 60 GHz, peak | 15.07 dB, 61.25 GHz | 8.25 dB, 58.5 GHz | 13.85 dB, 58.5 GHz | 16.17 dB, 64 GHz |
+| S11 at 60 GHz | -11.3 dB | -10.9 dB | -10.6 dB | -6.2 dB |
+| Psat | 7.59 dBm | 4.16 dBm | 5.56 dBm | 9.29 dBm |
+| Gain at Psat - 1 dB | 11.86 dB | 5.28 dB | 9.94 dB | 11.86 dB |
+| Peak PAE, every supply | 5.67% | 2.24% | 3.73% | 6.51% |
+| Peak Vce, driver | 1.33 V | 1.13 V | 1.25 V | 1.45 V |
+
+The loss splits as follows at tt: the drawn core 0.85 dB (73 fF more at TOP, 190 fF at SWB), the 12 pH TOP bus 2.2 dB and the 10 pH SWB bus 0.3 dB. Retuning pa_match_out (LFEED 14 pH, C0 16 um, L0 5 pH, LMATCH 30 pH, CMATCH 10 um) and the interstage (LSER 4 pH, three shunt MIMs) brought back about 1.5 dB, and raising the driver and stage idle currents to 24 and 28 mA another 0.2 dB. A passive AC check of the output network found no setting of the Q = 15 coils that gives both the old admittance at TOP and the old 66% network efficiency behind the 12 pH bus; the best reach about 55%. The TOP bus therefore has to be shortened, or the load network has to take the bus in as its first element, before the top level can carry the drawn values.
