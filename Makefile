@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # AM-AM at typical, its table and its plot
 psat: netlists
 	signoff sim $(CONFIG) psat --corner tt | tee build/psat_tt.txt
-	$(TCLSH) scripts/plot_psat.tcl build/signoff/poppy_vband.sim.psat/spec/psat/tt/post.log doc/psat_tt.png "poppy_vband, schematic, tt (signoff sim psat --corner tt)"
+	$(TCLSH) scripts/plot_psat.tcl build/signoff/poppy_vband.sim.psat/spec/psat/tt/post.log doc/psat_tt.png "poppy_vband, tt, pa_core extracted (signoff sim psat --corner tt)"
 
 # BLOCK BENCHES
 # plain ngspice at the typical corner, run from build/blocks, results in build/blocks/BENCH.log

@@ -1,11 +1,13 @@
 # poppy-vband datasheet
 
-poppy-vband is a two-stage 60 GHz power amplifier macro in IHP SG13G2. A
-common-emitter Class-F driver with a 2f0 trap at its collector and a 3f0 tank
-in series with its output drives the bases of a cascode switching stage. The
-stage is a 2x2 array of npn13G2 unit cells, each a switch and a cascode, and
-feeds 50 ohms through a finite-DC-feed Class-E load network. Bias comes from a
-100 uA bench reference through Vbe-tracking followers that EN switches.
+poppy-vband is a three-stage 60 GHz power amplifier macro in IHP SG13G2. A
+class-A pre-driver gives the gain, and a common-emitter Class-F driver with a
+2f0 trap at its collector and a 3f0 tank in series with its output drives the
+bases of a cascode switching stage. The stage is a 2x2 array of npn13G2 unit
+cells, each a switch and a cascode, drawn in Magic with a ring of dummies, and
+feeds 50 ohms through a finite-DC-feed Class-E load network. Bias comes from
+plain npn13G2 mirrors of a 100 uA bench reference, one for each stage, that
+EN switches.
 
 ## Changes from the original design
 
@@ -29,6 +31,21 @@ IV, which used 65 nm CMOS at 1.5 V. We changed it as follows.
 - **VBIAS.** The 3.3 V I/O rail feeds the bias followers and EN switches only,
   because a cascode base fed through a resistor can never average above its
   source.
+- **Pre-driver.** A class-A npn13G2 stage ahead of the driver gives the chain
+  its small-signal gain, so that the driver can be driven hard enough for its
+  harmonic terminations to act.
+- **Mirrors.** Each stage's bias is a copy of the reference at its RF
+  device's current density, so its idle current follows process and
+  temperature with the device.
+
+## Absolute maximum ratings
+
+| Item | Rating | Run |
+|---|---|---|
+| Input power at RFIN | +6 dBm | `make absmax`, extracted core: every HBT at or below 1.487 V at fast_cold and 1.337 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V); +8 dBm takes the driver to 1.526 V at fast_cold |
+| VPA | 0.80 V | the specification's range |
+| VDRV | 0.68 V | the specification's range |
+| VBIAS | 3.6 V | the range of the bias supply |
 
 ## Pins
 
@@ -45,40 +62,39 @@ IV, which used 65 nm CMOS at 1.5 V. We changed it as follows.
 
 ## Performance
 
-The figures below are from the whole `signoff run signoff/poppy_vband.toml`
-on the schematic. The README holds every row at every corner, and rows
-marked pending there are not yet met.
+The figures below are from the whole `.ci/run` on a clean clone (`signoff
+run`), with pa_core extracted from its drawing and every other block on its
+schematic. The README holds every row at every corner, and rows marked
+pending there are not yet met.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Psat | 9.26 dBm | 5.00 dBm (slow_hot) | at least 8 dBm |
-| Gain at Psat - 1 dB | 6.53 dB | -1.18 dB (slow_hot) | at least 8 dB |
-| Peak PAE | 8.34 % | | at least 12 % at tt |
-| DC power at Psat | 73.4 mW | | at most 85 mW at tt |
-| Peak Vce, drive sweep | 1.15 V | 1.37 V (fast_cold) | at most 1.5 V |
-| Peak Vce, enable edges | 1.31 V | 1.50 V (fast_cold) | at most 1.5 V |
-| Wake-up to 1 dB of final | 7.1 ns | 8.7 ns (slow_hot) | at most 10 ns |
-| Disabled current at 85 C | 1.5 nA | 3.2 nA (fast_cold) | at most 2 uA |
-| Worst unit current over 10 samples | 5.2 % | | at most 10 % |
-| Stage collector efficiency at Psat | 31.4 % | 19.6 % (slow_hot) | budget 45 % |
+| Psat | 8.72 dBm | 5.92 dBm (slow_hot) | at least 8 dBm |
+| Gain at Psat - 1 dB | 11.83 dB | 2.28 dB (slow_hot) | at least 8 dB |
+| Peak PAE | 7.81 % | | at least 12 % at tt |
+| DC power at Psat | 86.3 mW | | at most 85 mW at tt |
+| Peak Vce, drive sweep | 1.28 V | 1.50 V (fast_cold) | at most 1.5 V |
+| Peak Vce, enable edges | 1.33 V | 1.53 V (slow_cold) | at most 1.5 V |
+| Wake-up to 1 dB of final | 8.68 ns | 9.91 ns (slow_cold) | at most 10 ns |
+| Disabled current at 85 C | 4.8 nA | 7.6 nA (fast_cold) | at most 2 uA |
+| Worst unit current over 10 samples | 5.59 % | | at most 10 % |
+| Small-signal S21 at 60 GHz | 15.4 dB | 6.5 dB (slow_hot) | |
+| Stage collector efficiency at Psat | 23.9 % | 18.0 % (slow_hot) | budget 40 % |
+| Driver collector efficiency at Psat | 65.1 % | 50.1 % (slow_hot) | budget 50 % |
 | Output network loss | 2.00 dB | 2.14 dB (slow_hot) | budget 1.5 dB |
-| Driver collector h3 at Psat | -17.2 dB | | |
-| Switch current 10-90 % edge | 25.7 % of a period | | |
-
-The class-AB stages draw 34 mW at -12 dBm and 73 mW at Psat at tt. The
-cascode base node rings down within 0.7 ns after a kick at every corner, and
-no tone off the harmonics comes within 62 dB of the carrier.
+| Driver collector h3 at Psat | -19.0 dB | | |
 
 ![AM-AM at tt](psat_tt.png)
 
-The plot is written by `scripts/plot_psat.tcl` from the AM-AM table of
-`signoff sim signoff/poppy_vband.toml psat --corner tt` (schematic), by
-`make psat`.
+The plot is written by `scripts/plot_psat.tcl` from the AM-AM table of the
+psat run at tt of the same whole run (pa_core extracted); `make psat` remakes
+it from `signoff sim signoff/poppy_vband.toml psat --corner tt`.
 
 ## Simulation
 
 Every figure comes from an ngspice transient run to steady state, because
-ngspice has no harmonic balance. The psat bench holds each drive level for
-6 ns and measures the last two windows of 60 carrier periods, and its
-settle_db figure shows the change between them. Harmonics are DFTs over whole
+ngspice has no harmonic balance. The psat bench holds the lowest level for
+3 ns, the next two for 6 and 4 ns and every other level for 3 ns, and measures
+the last two windows of 60 carrier periods, and its settle_db figure shows the
+change between them. Harmonics are DFTs over whole
 periods of a grid of 64 samples a period.
