@@ -245,3 +245,24 @@ is from ``signoff sim signoff/poppy_vband.toml psat --corner tt`` or ``wakeup
   Lowering the switch and pre-driver idle currents as well (switch copy
   5 um, pre-driver 9 mA) stopped the output settling within 1 dB before EN
   fell at slow_cold, with either driver feed.
+
+Peak PAE (open)
+---------------
+
+Each attempt below ran the psat bench at tt; the row asks for 12%.
+
+1. The two-stage first circuit gave 8.34% (``signoff run``, schematic).
+2. The stage sweep (``make stage-sweep``, stage bench) moved k, the cascode
+   reference, the switch bias and the load. The efficiency at TOP stayed
+   between 31 and 34% in every case, so no stage setting reaches the 40%
+   budget.
+3. The class-A pre-driver took the gain at Psat - 1 dB from 6.5 to 12.9 dB
+   and peak PAE to 9.64% at -3 dBm (schematic core, ``signoff sim ... psat
+   --corner tt``), with 78.9 mW of DC power there (44.5 VPA, 26.9 VDRV,
+   7.5 VBIAS).
+4. With the drawn core the stage's efficiency at TOP falls to 23.9%, and the
+   whole run gives 7.81% (pa_core extracted, the other blocks schematic).
+
+The row stays pending with 7.81%. Most of the shortfall is the stage (about
+45 mW at the PAE peak for 8 mW out) and the rectified base currents that
+VBIAS supplies at 3.3 V.
