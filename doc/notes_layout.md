@@ -145,24 +145,18 @@ TOP carries 107 fF in all (87 fF in the second layout). About 16 fF of the incre
 
 ## Core bench
 
-benches/core.sp drives the extracted core at its bases through pa_interstage, the top level's 40 um line and the SWB bus, from a 13 ohm source with 9.5 dBm available. The core works into pa_match_out through the TOP bus, with the VEE return. The buses are the top level's sections, all ind_q15:
+benches/core.sp drives the extracted core at its bases through pa_interstage, the top level's 40 um line and the SWB bus, from a 13 ohm source with 9.5 dBm available. The core works into pa_match_out through the TOP bus, with the VEE return. The buses are the top level's present sections, all ind_q15: SWB 6 pH and 0.02 ohm, TOP 6 pH and 0.02 ohm, VEE 3 pH and 0.01 ohm. These are the estimates made before the core was drawn; the drawn values below are not yet in the top level, because pa_match_out is not designed for them.
 
-| Bus | l | rdc |
+The figures below come from the whole `.ci/run` on a clean clone (`signoff run signoff/pa_core.toml`), on the netlist without dummies.
+
+| Corner | vce_peak_v | Pout |
 |---|---|---|
-| SWB | 10 pH | 0.1 ohm |
-| TOP | 12 pH | 0.05 ohm |
-| VEE | 3 pH | 0.02 ohm |
+| tt | 0.955 V | 8.31 dBm |
+| slow_hot | 0.872 V | 6.88 dBm |
+| slow_cold | 0.784 V | 6.52 dBm |
+| fast_cold | 1.081 V | 9.04 dBm |
 
-The figures below come from `signoff run signoff/pa_core.toml -j 2` on the netlist without dummies.
-
-| Corner | vce_peak_v | Switch | Cascode | Pout |
-|---|---|---|---|---|
-| tt | 0.983 V | 0.532 V | 0.983 V | 5.85 dBm |
-| slow_hot | 0.884 V | 0.468 V | 0.884 V | 4.10 dBm |
-| slow_cold | 0.835 V | 0.556 V | 0.835 V | 3.75 dBm |
-| fast_cold | 1.121 V | 0.596 V | 1.121 V | 6.72 dBm |
-
-The Pout drop against the second layout comes mostly from the new bus inductances, because pa_interstage and pa_match_out were tuned with 6 pH SWB and TOP buses. The runs below are at tt with `signoff sim signoff/pa_core.toml core --corner tt`, the bus values changed in a copy of the deck.
+With the drawn bus values in the bench (SWB 10 pH, TOP 12 pH, VEE 3 pH) the same core gave 5.85 dBm at tt, because pa_interstage and pa_match_out were tuned with 6 pH SWB and TOP buses. The runs below are at tt with `signoff sim signoff/pa_core.toml core --corner tt`, the bus values changed in a copy of the deck.
 
 | Core | Buses | Pout (dBm) |
 |---|---|---|
