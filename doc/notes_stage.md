@@ -67,6 +67,8 @@ The corner levels are the typical ones moved by the Vbe shift of a diode-connect
 
 ## Results
 
+The runs of this section and the next two are from the first circuit, whose cascode was six Nx=4 instances a unit. The sweep below uses the present three Nx=8 instances.
+
 Commands (the Makefile netlists the cells and runs each deck in build/blocks with the kit's models):
 
     make block-stage_tt
