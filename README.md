@@ -38,9 +38,11 @@ The share column at tt is the worst of 10 mismatch samples.
 signoff is the project's sign-off, and only its last line SIGNOFF PASS means
 signed off. pa_core ends SIGNOFF PASS (DRC clean, LVS matched, its row met and
 fault C caught). The macro is not signed off: the rows marked pending stand in
-`signoff/pending` with their reasons, and its run ends SIGNOFF OPEN. pdc and
-kick_decay were met by the first, two-stage circuit and are missed now; they
-are pending with the analysis in `doc/failures.rst`.
+`signoff/pending` with their reasons. The run read here ended SIGNOFF FAIL on
+kick_decay alone, which was then added to `signoff/pending`; with that list
+the same figures end SIGNOFF OPEN. pdc and kick_decay were met by the first,
+two-stage circuit and are missed now; they are pending with the analysis in
+`doc/failures.rst`.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
