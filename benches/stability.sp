@@ -39,7 +39,23 @@ let at_peak = s21_db >= s21_peak_db
 let f_s21_peak_ghz = mean(at_peak*real(frequency))/mean(at_peak)/1e9
 print s21_60_db s11_60_db s21_peak_db f_s21_peak_ghz
 
+* IDLE CURRENTS
+* emitter current of each stage over the nanosecond before the kick, no drive
+save all @l.xdut.xlpee.lcoil[i] @r.xdut.xlpee.rloss[i] @c.xdut.xlpee.cwind[i]
++ @l.xdut.xldee.lcoil[i] @r.xdut.xldee.rloss[i] @c.xdut.xldee.cwind[i]
++ @l.xdut.xlcee.lcoil[i] @r.xdut.xlcee.rloss[i] @c.xdut.xlcee.cwind[i]
 tran 0.25p 8n 0 0.25p
+let ie_pre = @l.xdut.xlpee.lcoil[i] + @r.xdut.xlpee.rloss[i] + @c.xdut.xlpee.cwind[i]
+let ie_drv = @l.xdut.xldee.lcoil[i] + @r.xdut.xldee.rloss[i] + @c.xdut.xldee.cwind[i]
+let ie_sw = @l.xdut.xlcee.lcoil[i] + @r.xdut.xlcee.rloss[i] + @c.xdut.xlcee.cwind[i]
+meas tran ie_pre_a avg ie_pre from=2n to=3n
+meas tran ie_drv_a avg ie_drv from=2n to=3n
+meas tran ie_sw_a avg ie_sw from=2n to=3n
+let idle_pre_ma = 1e3*ie_pre_a
+let idle_drv_ma = 1e3*ie_drv_a
+let idle_sw_ma = 1e3*ie_sw_a
+print idle_pre_ma idle_drv_ma idle_sw_ma
+
 let vk = v(xdut.xcore.casb)
 meas tran vk_final avg vk from=7n to=8n
 let dev = abs(vk - vk_final)

@@ -209,6 +209,15 @@ Simulation time
   same analysis time (206 against 198 s for 12 ns), because the truncation
   error control already keeps the step near 0.2 ps, and moved Pout by under
   0.01 dB. The decks keep 1/(64 f0) for their DFT grid.
+- **Level length.** Every level of the psat staircase halved (20 ns in all,
+  windows of 30 periods) moved Pout by 0.099 dB at -10 dBm and 0.053 dB at
+  -6 dBm, where the bias and the self-heating are still settling from the
+  start, by 0.032 dB at -4 dBm and by under 0.02 dB at every level above it,
+  and Psat by 0.005 dB (``signoff sim ... psat --corner tt`` with the
+  staircase halved, against the whole run's tt figures). The gain at
+  Psat - 1 dB moved by 0.07 dB and settle_db rose from 0.046 to 0.081 dB.
+  The halved staircase took 448 s of analysis against 766 s. The low levels
+  miss the 0.05 dB aim when halved, so the staircase keeps its lengths.
 - **Cascode of one instance a unit.** One npn13G2 of Nx=24 per unit stopped
   the transient at 8 ps with 'timestep too small', so the cascode stays at
   three Nx=8 instances.
@@ -266,3 +275,29 @@ Each attempt below ran the psat bench at tt; the row asks for 12%.
 The row stays pending with 7.81%. Most of the shortfall is the stage (about
 45 mW at the PAE peak for 8 mW out) and the rectified base currents that
 VBIAS supplies at 3.3 V.
+
+Psat and gain at the slow corners (open)
+----------------------------------------
+
+Both rows ask for at least 8 dBm and 8 dB at every corner. The slow corners
+miss them, slow_hot by far. Each attempt below names the run that gave it.
+
+1. The two-stage first circuit with offset followers for bias gave
+   4.998 dBm and -1.18 dB at slow_hot and 7.36 dBm and 1.77 dB at slow_cold
+   (``signoff run``, schematic). The stages idled at a tenth of their
+   typical current there, so the chain ran in class C.
+2. The class-A pre-driver in front, with each stage biased at its typical
+   idle current by stand-in levels, gave 7.42 dBm and 5.66 dB at slow_hot
+   (``make block-front_slow_hot_density``, schematic core). The small-signal
+   gain of the driver and stage at 60 GHz falls from 7.8 dB at tt to 3.3 dB
+   there, and the front loses another 2.2 dB at the same currents.
+3. The same chain behind the plain mirrors of pa_bias, which hold each
+   stage within 25% of its tt current, with the drawn core, gave 5.92 dBm and
+   2.28 dB at slow_hot and 7.69 dBm and 8.42 dB at slow_cold (whole
+   ``.ci/run`` on a clean clone, pa_core extracted). S21 at 60 GHz is 6.5 dB
+   at slow_hot against 15.4 dB at tt.
+
+Holding the idle currents was worth about 1 dB of Psat at slow_hot. The rest
+is the speed of the wcs devices at 85 C, which a mirror at fixed density
+cannot buy back, and about 1.5 dB lost to the drawn core's wiring at every
+corner.
