@@ -1,0 +1,9 @@
+* cascode base kick of the whole macro, slow hot corner, with waveforms
+.include ../../build/blocks/corner_ss.spice
+.temp 85
+.param vdd=0.72 vdrv=0.62 vbias=3.0
+.control
+set corner = slow_hot
+.endc
+.include ../../benches/blocks/kick_runs.sp
+.end

@@ -14,7 +14,7 @@ All figures below are from the schematic netlists with wire loads, simulated in 
 | VB_PRE | 0.827 V | pa_predriver VB, 100 ohm behind LBASE to 40 emitters |
 | VB_DRV | 0.818 V | pa_driver VB, 50 ohm behind LBASE to 50 emitters |
 | VB_SW | 0.799 V | pa_interstage VB, 20 ohm behind LCH to the 144 switch emitters |
-| VB_CAS | 1.343 V | pa_core CASREF, about 330 ohm to CASB |
+| VB_CAS | 1.300 V | pa_core CASREF, about 330 ohm to CASB |
 | VSS | 0 V | |
 
 ## Stage mirrors
@@ -34,21 +34,35 @@ The copies are scaled from MPD (4.5/0.45 um at 50 uA). A few resistors give each
 - RCSW (rhigh 0.5 x 100 um) returns CSW to VSS, so the kick at enable starts from a known level. It takes about 4% of the switch copy.
 - RSKSW (rhigh 0.5 x 6.8 um) sinks about 40 uA from VB_SW, so the switch follower keeps conducting after its wake-up overshoot, and RESW (rsil 0.5 x 10 um) in the follower's emitter limits the charging current.
 
-The two takers on the copies leave the typical currents 11.83, 11.84 and 18.85 mA, so the switch runs about 6% under its 20 mA. MPSW at 12.6 um (and MPPRE, MPDRV 1.5% wider) would restore the typical values. We have not made that change, because the whole-macro runs below were made with the present widths.
+The two takers on the copies leave the typical currents 11.73, 11.78 and 18.90 mA, so the switch runs about 5% under its 20 mA. MPSW at 12.6 um (and MPPRE, MPDRV 1.5% wider) would restore the typical values. We have not made that change, because the whole-macro runs below were made with the present widths.
 
 ## Cascode reference
 
-QRCAS (Nx=1) carries 75 uA from MPCAS (6.75/0.45 um). R1CAS and R2CAS (rhigh 0.5 x 17.9 um and 0.5 x 27.7 um) set VB_CAS to about 1.65 times its Vbe plus the drop on RECAS (rppd 0.5 x 0.5 um, about 50 mV). The follower MFCAS (60/0.45 um, 6 fingers) is inside the loop, so VB_CAS tracks Vbe and never VBIAS. MDCAS (pmos, 8/0.45 um in 2 fingers, well on VBIAS) shifts GCAS down to the collector of QRCAS. Its body effect keeps the Vce of QRCAS low in steady state, but a narrow MDCAS saturates QRCAS at VBIAS 3.6 V (see the failures). MGCAS pulls GCAS to VSS while disabled, after which VB_CAS decays through R1CAS and R2CAS.
+QRCAS (Nx=1) carries 75 uA from MPCAS (6.75/0.45 um). R1CAS and R2CAS (rhigh 0.5 x 8.25 um and 0.5 x 13.85 um, about 24 and 41 kohm) set VB_CAS to about 1.6 times its Vbe plus the drop on RECAS (rppd 0.5 x 0.5 um, about 50 mV). The follower MFCAS (60/0.45 um, 6 fingers) is inside the loop, so VB_CAS tracks Vbe and never VBIAS. MDCAS (pmos, 8/0.45 um in 2 fingers, well on VBIAS) shifts GCAS down to the collector of QRCAS. Its body effect keeps the Vce of QRCAS low in steady state, but a narrow MDCAS saturates QRCAS at VBIAS 3.6 V (see the failures). MGCAS pulls GCAS to VSS while disabled, after which VB_CAS decays through RSKCAS and the divider.
 
-| Corner | VB_CAS |
-|---|---|
-| tt | 1.343 V |
-| slow_hot | 1.268 V |
-| slow_cold | 1.434 V |
-| fast_cold | 1.408 V |
-| fast, 85 C | 1.227 V |
+VB_CAS also holds the shared cascode base node CASB of pa_core, which sits about 330 ohm behind it and carries about 1.3 pF (the four 12 um base MIMs, C_top and the cascode bases). The stability bench kicks CASB with 20 fC, which lifts it by 13 to 16 mV, and the kick_decay row wants it back within 10% of that peak in 2 ns. A source follower can only give up its standing current to pull a node down, so the loop must do most of the work, and it must do it in about a nanosecond. Four parts make that possible:
 
-The stage sweep found the best efficiency near 1.30 V at tt, and the previous cell sat at two Vbe (1.448 V at tt). VB_CAS is 45 mV above the target at tt. R1CAS at about 16.5 um would bring it to 1.30 V, which we have not rerun.
+| Part | Size | Between | Purpose |
+|---|---|---|---|
+| CFCAS | rfcmim 16 x 16 um, about 0.39 pF | BCAS and VB_CAS | carries VB_CAS to the base of QRCAS without the pole of the divider |
+| CBCAS | rfcmim 12 x 12 um, about 0.22 pF | BCAS and VSS | brings the capacitive ratio close to the resistive one, so VB_CAS lands near its level after enable |
+| CECAS | rfcmim 26 x 26 um, about 1.0 pF | NCAS and VSS | bypasses RECAS, so QRCAS has its full gm at the loop's crossover |
+| RSKCAS | rhigh 0.5 x 8.3 um, about 25 kohm | VB_CAS and VSS | together with the divider, holds MFCAS near 90 uA |
+
+The first version of this cell had a 7 um rfcmim (CMCAS) from GCAS to VB_CAS, and its divider was 1.65 times higher in resistance. With that cell at tt (`make block-kick_tt`), MFCAS idled at 33 uA, of which the cascode bases took 23 uA and the divider 10 uA. CMCAS lifted GCAS by 5.5 mV when the kick lifted VB_CAS by 9.4 mV, so the follower current fell by only 4 uA. The loop answered through the 30 kohm divider and the slow GCAS node and rang with a period of about 6 ns. CASB undershot by 4.9 mV at 6.5 ns against its first step of 12.7 mV, and its last crossing of the 10% band came 3.74 ns after the kick.
+
+| Corner | VB_CAS | MFCAS at idle | Kick peak | kick_decay, first version | kick_decay | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 1.300 V | 90 uA | 14.1 mV | 3.74 ns | 1.19 ns | 1.0003 |
+| slow_hot | 1.222 V | 114 uA | 12.9 mV | 2.31 ns | 1.34 ns | 1.0004 |
+| slow_cold | 1.385 V | 77 uA | 13.2 mV | 2.63 ns | 1.32 ns | 1.0004 |
+| fast_cold | 1.364 V | 91 uA | 15.4 mV | 4.06 ns | 0.93 ns | 1.0003 |
+
+kick_decay and mu_min come from `signoff sim signoff/poppy_vband.toml stability --corner CORNER --out build/h2_stab_CORNER` with the extracted pa_core and the other cells as schematics. The first version's kick_decay is that of the last whole run (README). VB_CAS is the level at 20 ns of `make block-bias_CORNER`, and the follower current and the kick peak come from `make block-kick_CORNER`, which repeats the stability bench's kick with the same measure and writes the waveforms of CASB, VB_CAS, GCAS and KCAS to build/blocks/kick_wave_CORNER.txt. VB_CAS is 1.190 V at fast, 85 C. The stage sweep found the best efficiency near 1.30 V at tt, which is where VB_CAS now sits.
+
+RSKCAS and the lower divider cost about 58 uA from VBIAS through MFCAS, 0.19 mW at tt. A smaller sink is not enough: RSKCAS at 13 um (about 36 kohm) gave 1.91 ns at fast_cold in a trial netlist, because the follower then sits at 70 uA and the loop rings.
+
+CBCAS is kept a little below the exact ratio on purpose. The capacitive divider then hands BCAS slightly more than its share of the enable step, so VB_CAS lands about 10 mV low and creeps up over some 20 ns (the settling times below). At 12.3 um VB_CAS lands within 1 mV, but BCAS rises later at enable, QRCAS sits longer with GCAS kicked high, and the bias HBTs peaked at 1.520 V at slow_cold against 1.486 V at 12 um (`signoff sim signoff/poppy_vband.toml wakeup --corner slow_cold`, once with each width).
 
 ## Enable and wake-up
 
@@ -60,9 +74,9 @@ The stage sweep found the best efficiency near 1.30 V at tt, and the previous ce
 | HOLDS | ENB through RDLYS | releases VB_SW (MBDSW) within 0.1 ns | pulls VB_SW within 0.1 ns |
 | HOLDD | ENB through RDLYD and CDLYD | releases CPRE and CDRV (MCDPRE, MCDDRV) about 2.5 ns later | pulls them about 0.4 ns later |
 
-On the rising edge the cascode level comes up first, 0.5 to 2.2 ns ahead of the switch bias (see the lead below), and the driver and pre-driver follow once HOLDD falls below the nmos threshold. The kicks charge each follower base by about one Vbe at the edge, which the copy currents alone would take 5 ns to do for the switch mirror. The asymmetry of HOLDD comes from the low threshold of MCDPRE and MCDDRV, which release at about 1.5 RC and engage at about 0.25 RC.
+On the rising edge the cascode level comes up first, 0.9 to 3.1 ns ahead of the switch bias (see the lead below), and the driver and pre-driver follow once HOLDD falls below the nmos threshold. The kicks charge each follower base by about one Vbe at the edge, which the copy currents alone would take 5 ns to do for the switch mirror. The asymmetry of HOLDD comes from the low threshold of MCDPRE and MCDDRV, which release at about 1.5 RC and engage at about 0.25 RC.
 
-On the falling edge the pre-driver and switch followers are cut at once by the kicks, the driver's C node is pulled about 0.4 ns later, and VB_CAS decays last through its divider. This is not the strict reverse of the rising order. A kick on the driver's C node as well cut the driver with the others, and its collector then peaked at 1.406 V at tt as its bias fell with drive present (first failure below), so the driver now keeps its bias for the extra 0.4 ns.
+On the falling edge the pre-driver and switch followers are cut at once by the kicks, the driver's C node is pulled about 0.4 ns later, and VB_CAS decays last through RSKCAS and its divider. This is not the strict reverse of the rising order. A kick on the driver's C node as well cut the driver with the others, and its collector then peaked at 1.406 V at tt as its bias fell with drive present (first failure below), so the driver now keeps its bias for the extra 0.4 ns.
 
 ## Results
 
@@ -74,18 +88,22 @@ Commands (each netlists the cells, then runs the deck in build/blocks):
     make block-bias_fast_cold
     make block-bias_fast_hot
     make block-bias_off
+    make block-kick_tt
+    make block-kick_slow_hot
+    make block-kick_slow_cold
+    make block-kick_fast_cold
 
-Each corner deck runs three transients through bias_runs.sp. The first is 20 ns with EN rising at 1 ns, and the idle figures are read over its last nanosecond. The second pulls 0.3, 0.3, 1.0 and 0.7 mA from VB_PRE, VB_DRV, VB_SW and VB_CAS at 12 ns and drops EN at 20 ns. The third holds EN low at 85 C for 100 ns. The corners are tt (27 C, VPA 0.76 V, VDRV 0.65 V, VBIAS 3.3 V), slow_hot (ss and wcs, 85 C, 0.72, 0.62, 3.0 V), slow_cold (the same at -20 C, which is also the VBIAS 3.0 V headroom case), fast_cold (ff and bcs, -20 C, 0.80, 0.68, 3.6 V) and fast, 85 C (ff and bcs, 0.80, 0.68, 3.6 V).
+Each corner deck runs three transients through bias_runs.sp. The first is 20 ns with EN rising at 1 ns, and the idle figures are read over its last nanosecond. The second pulls 0.3, 0.3, 1.0 and 0.7 mA from VB_PRE, VB_DRV, VB_SW and VB_CAS at 12 ns and drops EN at 20 ns. The third holds EN low at 85 C for 100 ns. The kick decks run the whole macro through kick_runs.sp and need the extracted core from `make extracted` first. The corners are tt (27 C, VPA 0.76 V, VDRV 0.65 V, VBIAS 3.3 V), slow_hot (ss and wcs, 85 C, 0.72, 0.62, 3.0 V), slow_cold (the same at -20 C, which is also the VBIAS 3.0 V headroom case), fast_cold (ff and bcs, -20 C, 0.80, 0.68, 3.6 V) and fast, 85 C (ff and bcs, 0.80, 0.68, 3.6 V).
 
 ### Idle currents
 
 | Corner | Pre-driver | Driver | Switch |
 |---|---|---|---|
-| tt | 11.83 mA | 11.84 mA | 18.85 mA |
-| slow_hot | 11.32 mA (-4.3%) | 11.33 mA (-4.3%) | 18.02 mA (-4.4%) |
-| slow_cold | 11.18 mA (-5.5%) | 11.20 mA (-5.4%) | 18.20 mA (-3.5%) |
-| fast_cold | 12.28 mA (+3.8%) | 12.26 mA (+3.6%) | 19.38 mA (+2.8%) |
-| fast, 85 C | 12.23 mA (+3.3%) | 12.22 mA (+3.2%) | 19.12 mA (+1.4%) |
+| tt | 11.73 mA | 11.78 mA | 18.90 mA |
+| slow_hot | 11.18 mA (-4.7%) | 11.32 mA (-3.9%) | 18.07 mA (-4.4%) |
+| slow_cold | 11.07 mA (-5.6%) | 11.14 mA (-5.5%) | 18.06 mA (-4.5%) |
+| fast_cold | 12.20 mA (+4.0%) | 12.19 mA (+3.5%) | 19.44 mA (+2.8%) |
+| fast, 85 C | 12.13 mA (+3.4%) | 12.16 mA (+3.2%) | 19.17 mA (+1.4%) |
 
 Every stage stays within 6% of its typical current (the plan allows 25%).
 
@@ -93,38 +111,42 @@ Every stage stays within 6% of its typical current (the plan allows 25%).
 
 | Corner | VBIAS power, idle | VBIAS power with the Psat loads | Largest shift, stage nodes | Shift of VB_CAS | Disabled current at 85 C | Peak Vce of the bias HBTs |
 |---|---|---|---|---|---|---|
-| tt | 3.06 mW | 10.65 mW | 0.85 mV | 14.8 mV | 4.9 nA | 1.35 V |
-| slow_hot | 2.98 mW | 9.69 mW | 4.23 mV | 11.8 mV | 4.1 nA | 1.32 V |
-| slow_cold | 2.66 mW | 9.50 mW | 1.06 mV | 10.4 mV | 4.1 nA | 1.58 V |
-| fast_cold | 3.32 mW | 11.59 mW | 1.13 mV | 5.7 mV | 7.6 nA | 1.35 V |
-| fast, 85 C | 3.43 mW | 11.69 mW | 0.99 mV | 11.7 mV | 7.6 nA | 1.11 V |
+| tt | 3.25 mW | 10.82 mW | 1.24 mV | 2.0 mV | 4.8 nA | 1.34 V |
+| slow_hot | 3.13 mW | 9.83 mW | 4.67 mV | 2.3 mV | 4.0 nA | 1.25 V |
+| slow_cold | 2.78 mW | 9.63 mW | 2.51 mV | 1.3 mV | 4.0 nA | 1.46 V |
+| fast_cold | 3.58 mW | 11.84 mW | 0.87 mV | 2.3 mV | 7.6 nA | 1.48 V |
+| fast, 85 C | 3.72 mW | 11.97 mW | 0.73 mV | 0.6 mV | 7.6 nA | 1.30 V |
 
-The shifts are taken between 12 ns and 20 ns of the load-step run. The disabled current counts VPA, VDRV and VBIAS, and IREF (100 uA) is printed apart. The peak Vce covers both enable edges and the load step.
+The shifts are taken between 12 ns and 20 ns of the load-step run. The disabled current counts VPA, VDRV and VBIAS, and IREF (100 uA) is printed apart. The peak Vce covers both enable edges and the load step. The highest bias HBT is QRCAS at the rising edge, about 1.7 ns after EN, while GCAS is kicked high and BCAS is still low.
 
-The idle bias power is 3.06 mW at tt against the 2 mW budget (3.28 mW in the previous cell). The three stage copies alone are 643 uA, which is 2.12 mW at 3.3 V, so the budget cannot be met with one-emitter references at the RF devices' density. The rest is the 50 uA line (0.17 mW), the 75 uA cascode copy and its divider (about 0.28 mW), the VB_SW sink and the disabled-state resistors (about 0.2 mW) and the base currents that the followers pass to the RF stages.
+The idle bias power is 3.25 mW at tt against the 2 mW budget (3.06 mW in the first version, 3.28 mW in the previous cell). The three stage copies alone are 643 uA, which is 2.12 mW at 3.3 V, so the budget cannot be met with one-emitter references at the RF devices' density. The rest is the 50 uA line (0.17 mW), the 75 uA cascode copy (0.25 mW), the divider and RSKCAS (about 0.24 mW through MFCAS), the VB_SW sink and the disabled-state resistors (about 0.2 mW) and the base currents that the followers pass to the RF stages.
 
 ### Wake-up of the bias nodes
 
 | Corner | VB_PRE | VB_DRV | VB_SW | VB_CAS | Overshoot of VB_CAS | Cascode lead on the rise |
 |---|---|---|---|---|---|---|
-| tt | 4.8 ns | 7.4 ns | 9.8 ns | 17.8 ns | 185 mV | 1.17 ns |
-| slow_hot | 5.8 ns | 8.0 ns | 12.1 ns | 18.1 ns | 154 mV | 1.35 ns |
-| slow_cold | 6.6 ns | 8.6 ns | 10.2 ns | 18.1 ns | 140 mV | 2.17 ns |
-| fast_cold | 4.4 ns | 4.7 ns | 8.7 ns | 16.9 ns | 203 mV | 0.89 ns |
-| fast, 85 C | 6.2 ns | 6.0 ns | 9.9 ns | 17.9 ns | 210 mV | 0.53 ns |
+| tt | 8.5 ns | 9.5 ns | 9.0 ns | 15.5 ns | 41 mV | 1.80 ns |
+| slow_hot | 8.8 ns | 9.8 ns | 11.2 ns | 15.9 ns | 31 mV | 2.27 ns |
+| slow_cold | 9.9 ns | 11.0 ns | 11.3 ns | 16.1 ns | 15 mV | 3.15 ns |
+| fast_cold | 8.0 ns | 8.7 ns | 8.9 ns | 14.6 ns | 50 mV | 1.32 ns |
+| fast, 85 C | 7.2 ns | 8.1 ns | 9.5 ns | 12.8 ns | 75 mV | 0.91 ns |
 
-Each settling time runs from the EN edge to the last moment the node is more than 1.5 mV from its level at 20 ns. The lead is the time from VB_CAS at 90% to VB_SW at 80% of its final level. VB_CAS overshoots by 0.14 to 0.29 V when the copies run high after the PG kick, and MFCAS can only source, so it comes back down with the load and divider currents alone. The output at -10 dBm is not sensitive to this tail (see t_on below).
+Each settling time runs from the EN edge to the last moment the node is more than 1.5 mV from its level at 20 ns. The lead is the time from VB_CAS at 90% to VB_SW at 80% of its final level. VB_CAS overshoots by 15 to 75 mV when the copies run high after the PG kick (0.14 to 0.29 V in the first version), is within about 10 mV of its level some 6 ns after EN, and then creeps up through the divider (see the cascode reference). Its settling time to 1.5 mV is that creep. On the same bench at tt the first version gave 17.6 ns for VB_CAS, 183 mV of overshoot and a lead of 1.21 ns.
 
 ### Whole-macro wake-up
 
-`signoff sim signoff/poppy_vband.toml wakeup --corner tt --out build/bias_wake21` (schematic, on a copy of the last commit with this cell, which also runs tt at 85 C). EN rises at 1 ns and falls at 12 ns, with -10 and +6 dBm available at RFIN.
+`signoff sim signoff/poppy_vband.toml wakeup --corner CORNER --out build/h2_wake_CORNER` (pa_core extracted, the other cells schematic), which also runs each corner at 85 C. EN rises at 1 ns and falls at 12 ns, with -10 and +6 dBm available at RFIN.
 
 | Condition | t_on | Peak Vce, any HBT | Driver | Pre-driver | Cascode | Switch | Bias HBTs |
 |---|---|---|---|---|---|---|---|
-| tt | 5.51 ns | 1.395 V | 1.395 V | 1.317 V | 1.300 V | 0.777 V | 1.362 V |
-| tt, 85 C | 5.48 ns | 1.333 V | 1.333 V | 1.237 V | 1.195 V | 0.708 V | 1.224 V |
+| tt | 8.91 ns | 1.331 V | 1.273 V | 1.173 V | 1.050 V | 0.718 V | 1.331 V |
+| tt, 85 C | 8.34 ns | 1.241 V | 1.224 V | 1.108 V | 0.974 V | 0.665 V | 1.241 V |
+| slow_cold | 9.96 ns | 1.486 V | 1.193 V | 1.029 V | 0.942 V | 0.774 V | 1.486 V |
+| slow_cold, 85 C | 8.01 ns | 1.272 V | 1.097 V | 0.908 V | 0.797 V | 0.700 V | 1.272 V |
+| fast_cold | 8.27 ns | 1.492 V | 1.492 V | 1.285 V | 1.323 V | 0.719 V | 1.479 V |
+| fast_cold, 85 C | 7.46 ns | 1.340 V | 1.340 V | 1.161 V | 1.181 V | 0.616 V | 1.298 V |
 
-With the previous cell, the same bench gave 3.53 ns and a driver peak of 1.558 V at 3.56 ns at tt, because the driver came up before the switch bases were biased.
+The last whole run, with the first version, gave t_on of 8.68, 9.91 and 7.92 ns and peaks of 1.333, 1.533 and 1.491 V at tt, slow_cold and fast_cold (README). The bias peak at slow_cold fell by 47 mV, the driver's at fast_cold rose by 1 mV, and t_on rose by 0.05 to 0.35 ns. slow_cold keeps only 0.04 ns of margin to the 10 ns row.
 
 ### Device count and run time
 
@@ -147,13 +169,19 @@ The run times come from the run logs of the commands above on a shared machine, 
 - **Kick on VB_PRE and VB_DRV.** Kicking the VB nodes directly lifted VB_PRE to 0.8 V in the hold, and the pre-driver turned on before the switch.
 - **Driver cut at the falling edge.** With CKDRV kicking the driver's C node down with the others, the driver collector peaked at 1.406 V at 12.39 ns at tt (wakeup bench, +6 dBm), against a steady 1.345 V. Without CKDRV the peak is 1.395 V.
 - **Cascode level shift.** An nmos MDCAS let QRCAS reach 1.47 V at the enable edge at tt, and 1.60 V at slow_cold. A 2 um pmos MDCAS saturated QRCAS at VBIAS 3.6 V, and VB_CAS fell by 151 mV under 0.7 mA at fast, 85 C. MDCAS is now 8 um wide.
+- **Slow return after a kick.** The cell first missed kick_decay (3.74 ns at tt, 4.06 ns at fast_cold), because MFCAS idled at 33 uA and CMCAS bootstrapped its gate (see the cascode reference).
+- **Sink current alone.** A 10 kohm sink on VB_CAS, with 163 uA in MFCAS, gave 3.34 ns at tt. A 240 um follower at 293 uA, with the loop slowed by 5 pF on GCAS, still gave 1.82 ns. The follower's 1/gm in series with the 330 ohm feed is too slow for 1.3 pF at any current the budget allows. These were trial netlists on the kick bench.
+- **Speed-up capacitor alone.** CFCAS without CBCAS gave 0.87 to 1.25 ns at every corner, but it carried the whole enable step to the base of QRCAS. QRCAS then held GCAS down, VB_CAS was still at 1.11 V at 20 ns, and the cascode level came up 6.2 ns after the switch bias (`make block-bias_tt`). CBCAS now matches the capacitive divider to the resistive one.
+- **Matched divider without the emitter bypass.** With CFCAS and CBCAS but no CECAS the loop had only the degenerated gm of QRCAS and rang, which gave 2.33 ns at tt. A divider of a quarter of the resistance with no capacitors gave 2.64 ns, and 2.00 ns with CECAS.
+- **Exact capacitive ratio.** CBCAS at 12.3 um removed the creep of VB_CAS after enable, but the bias HBT peak at slow_cold rose from 1.486 to 1.520 V on the wakeup bench, over the 1.5 V row. CBCAS stays at 12 um.
+
 ## Open points
 
-- The peak Vce of the bias HBTs reaches 1.58 V at slow_cold in the block bench, above the 1.4 V row, at the enable edge. The device has not been pinned down. QRCAS at the edge, before its base is up, is the likely one.
-- VB_CAS overshoots by up to 0.29 V at enable. R1CAS is now 16.5 um for about 1.30 V at tt (from 17.9 um and 1.345 V), and the level is read from the whole-macro runs (psat.vb_cas_low_v). A smaller CKPG kick is the next step for the overshoot.
-- The idle bias power is 2.7 to 3.4 mW against the 2 mW budget, and 2.12 mW of it is the three one-emitter references at the RF density.
+- The peak Vce of the bias HBTs is QRCAS's at the rising edge. It reaches 1.46 V at slow_cold and 1.48 V at fast_cold in the block bench, and 1.486 V at slow_cold on the wakeup bench, under the 1.5 V row but above the 1.4 V budget of the plan. It moves by about 0.1 V per um of CBCAS, so the divider capacitors trade it against the creep of VB_CAS.
+- VB_CAS now overshoots by 15 to 75 mV at enable and lands about 10 mV low, from where it creeps to its level over some 20 ns. The whole-macro t_on rose by 0.05 to 0.35 ns with this change, and slow_cold is at 9.96 ns against the 10 ns row.
+- The idle bias power is 2.8 to 3.7 mW against the 2 mW budget, and 2.12 mW of it is the three one-emitter references at the RF density. RSKCAS and the lower divider add 0.19 mW at tt, at idle and at Psat, where pdc is pending at 86.3 mW.
 - The switch idles 5% under 20 mA at tt because of RPU and RCSW (see the stage mirrors).
 - The falling edge cuts the pre-driver and the switch together and the driver 0.4 ns later, which is not the strict reverse of the rising order. It meets the 1.4 V row at tt (wakeup bench).
-- The whole-macro wakeup has been run at tt and tt, 85 C only. At fast_cold it has not been rerun on this cell with the committed pa_predriver, and a run with the 20-emitter pa_predriver of the working tree and the previous MDCAS (2 um) gave 5.39 ns and 1.428 V (driver, at the rising edge) at fast_cold, and 6.84 ns and 1.228 V at fast, 85 C.
+- The whole-macro wakeup has been run on this cell at tt, slow_cold and fast_cold with their 85 C conditions, but not at slow_hot.
 - RBPRE and RBDRV copy the stage feeds at 40 and 50 times: the pre-driver's feed is now 1.6 kohm (RBPRE 64 kohm, rppd 0.5 x 125.7 um) and the driver's 200 ohm (RBDRV 10 kohm, 0.5 x 19.4 um), so that the drop under the rectified base current holds both stages' DC current down when the input is overdriven.
 - Fault A with the cascode reference's off switch MGCAS on EN is not caught by the off bench (5.0 nA at 85 C, the same as the clean cell), because the released GCAS stays at VSS in simulation. Fault A is therefore the copy line's enable switch MNPS on ENB (tests/faults/copy_switch_on_enb.patch), which runs the whole copy line while the macro is disabled.
