@@ -44,6 +44,9 @@ block-%: netlists build/blocks/corner_tt.spice build/blocks/corner_ss.spice buil
 	cd build/blocks && ngspice -b ../../benches/blocks/$*.sp > $*.log 2>&1; status=$$?; \
 	  grep -E '^[a-z_0-9]+ += ' $*.log; exit $$status
 
+# the kick benches simulate the extracted core
+block-kick_tt block-kick_slow_hot block-kick_slow_cold block-kick_fast_cold: extracted
+
 unit-dc: block-unit_dc
 
 base-ac: block-base_ac

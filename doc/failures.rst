@@ -156,6 +156,30 @@ Bias
   --corner tt``, schematic), against a steady 1.384 V, while the switch bias
   was still rising behind the driver's.
 
+- **Slow cascode reference.** A kick of 20 fC into CASB took 2.3 to 4.1 ns
+  to ring down below 10% (stability bench, every corner), against 2 ns. The
+  follower MFCAS idled at 33 uA, a 7 um capacitor from its gate to VB_CAS
+  lifted the gate with the kick, and the loop through the 30 kohm divider
+  rang with a period of about 6 ns. Trials on the kick bench
+  (``make block-kick_tt``): a 10 kohm sink alone gave 3.34 ns, a 240 um
+  follower at 293 uA gave 1.82 ns, matched divider capacitors without an
+  emitter bypass 2.33 ns, a divider at a quarter of the resistance 2.64 ns
+  (2.00 ns with the bypass), and a feed-forward capacitor alone brought the
+  whole enable step to QRCAS's base, so VB_CAS came up 6.2 ns after the
+  switch bias. The gate capacitor is gone, the divider is halved and
+  bypassed by matched capacitors (16 um to VB_CAS, 12 um to VSS), RECAS is
+  bypassed, and a 25 kohm sink keeps the follower at 77 to 114 uA. The kick
+  now decays in 0.93 to 1.34 ns at every corner, for 0.19 mW more idle bias
+  power. A divider capacitor of 12.3 um removed a 10 mV creep of VB_CAS
+  after enable but raised QRCAS's peak at the slow_cold enable edge to
+  1.520 V, so it stays at 12 um.
+
+- **Enable kick capacitor below the part's range.** CKCAS was a 6 um
+  rfcmim, below the 7 um side that the kit's part allows. At 7 um the
+  slow_cold wake-up stays at 9.96 ns and QRCAS's peak at the enable edge
+  moves from 1.486 to 1.491 V (``signoff sim ... wakeup --corner
+  slow_cold``).
+
 Drawn core
 ----------
 

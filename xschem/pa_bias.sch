@@ -336,7 +336,7 @@ C {lab_pin.sym} 1200 -470 0 1 {name=l185 sig_type=std_logic lab=GCAS}
 C {lab_pin.sym} 1160 -440 0 0 {name=l186 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1200 -410 0 1 {name=l187 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -440 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_rfcmim.sym} 1340 -440 0 0 {name=CKCAS model=cap_rfcmim w=6e-6 l=6e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 1340 -440 0 0 {name=CKCAS model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 1340 -470 0 0 {name=l189 sig_type=std_logic lab=ENP}
 C {lab_pin.sym} 1340 -410 0 0 {name=l190 sig_type=std_logic lab=GCAS}
 C {lab_pin.sym} 1310 -440 0 0 {name=l191 sig_type=std_logic lab=VSS}

@@ -69,7 +69,7 @@ CBCAS is kept a little below the exact ratio on purpose. The capacitive divider 
 | Node | Made by | EN rising | EN falling |
 |---|---|---|---|
 | ENB | inverter on EN (MENN, MENP) | falls at once, releases GCAS (MGCAS) | rises at once, pulls GCAS |
-| ENP | inverter on ENB (MEPN, MEPP) | closes MNPS, kicks CSW (CKSW, 14 um) and GCAS (CKCAS, 6 um) up | opens MNPS, kicks CSW, GCAS and CPRE (CKPRE, 7 um) down |
+| ENP | inverter on ENB (MEPN, MEPP) | closes MNPS, kicks CSW (CKSW, 14 um) and GCAS (CKCAS, 7 um) up | opens MNPS, kicks CSW, GCAS and CPRE (CKPRE, 7 um) down |
 | PG | MPD and MNPS, kicked by CKPG (8 um) from ENB | drops below its level, so every copy runs high for about 1 ns | rises to VBIAS, every copy stops |
 | HOLDS | ENB through RDLYS | releases VB_SW (MBDSW) within 0.1 ns | pulls VB_SW within 0.1 ns |
 | HOLDD | ENB through RDLYD and CDLYD | releases CPRE and CDRV (MCDPRE, MCDDRV) about 2.5 ns later | pulls them about 0.4 ns later |
