@@ -26,10 +26,10 @@ vcas_src vcas_src 0 1.50
 rcas vcas_src casref 30
 
 * CORE AND BUSES
-xlbb swb_bus swb ind_q15 l=6p rdc=0.02
+xlbb swb_bus swb ind_q15 l=10p rdc=0.13
 xcore swb casref top vee 0 pa_core
-xlcb top top_bus ind_q15 l=6p rdc=0.02
-xlcee vee 0 ind_q15 l=3p rdc=0.01
+xlcb top top_bus ind_q15 l=12p rdc=0.25
+xlcee vee 0 ind_q15 l=7p rdc=0.07
 
 * LOAD
 xout top_bus rfout vpa 0 pa_match_out

@@ -21,13 +21,12 @@ xis is_in swb_bus vb_sw GND pa_interstage
 
 * CORE BUSES
 * base and collector buses of the 2x2 array, and the emitter return to the RF ground
-* These are the estimates made before the core was drawn. The drawn buses come to about 10 pH and
-* 0.13 ohm (SWB), 12 pH and 0.25 ohm (TOP) and 7 pH and 0.07 ohm (VEE), which pa_match_out and
-* pa_interstage are not yet designed for.
-xlbb swb_bus swb ind_q15 l=6p rdc=0.02
+* Values from the drawn bus lengths (pa_core layout notes, "Bus resistance and inductance"),
+* vias included. TOP holds the 0.2 ohm of the cascode collector stacks.
+xlbb swb_bus swb ind_q15 l=10p rdc=0.13
 xcore swb vb_cas top core_vee GND pa_core
-xlcb top top_bus ind_q15 l=6p rdc=0.02
-xlcee core_vee GND ind_q15 l=3p rdc=0.01
+xlcb top top_bus ind_q15 l=12p rdc=0.25
+xlcee core_vee GND ind_q15 l=7p rdc=0.07
 
 * OUTPUT
 xout top_bus out_m VPA GND pa_match_out

@@ -122,6 +122,9 @@ Most of the gain lost at the slow corner is in the driver and stage, whose small
 | mu of -1.2 at 39 GHz and -1.7 at 45 GHz | LBASE of 30 to 42 pH with LFEED of 30 to 60 pH and a 7 to 9 um DC block left the pre-driver too much gain below f0 | lower collector load and a small LBASE |
 | S11 read as +6 dB and mu as -5 | the AC source in series with the drive was reversed, so the stimulus was -1 V | AC source turned round (chain_tt.sp has the same orientation, which its peak search does not notice) |
 | 9.6 mA instead of 12 mA at VB 0.826 V | a 580 ohm base feed dropped 8 mV of base current | RB of 100 ohm, VB_PRE 0.828 V |
+| 4.57 dBm in the core testbench at tt with the drawn buses (5.42 dBm untouched) | LFEED and L0 cut by the extra 6 pH of the TOP bus, which left the top node at about 40 ohm in parallel | output network searched for its admittance at TOP behind the bus |
+| LMATCH of 8 pH with rdc 0.2 ohm | rdc above ωL/15, so ind_q15's parallel loss came out negative (about -1.3 kohm) | rdc 0.1 ohm |
+| Gain at Psat - 1 dB of 7.00 dB with Psat 9.30 dBm (psat, tt) | interstage tuned in the core testbench, whose fixed 13 ohm source hides the driver's load, small-signal S21 12.85 dB | interstage set for the chain's S21 at 60 GHz |
 
 ## Open points
 
@@ -133,7 +136,95 @@ Most of the gain lost at the slow corner is in the driver and stage, whose small
 
 ## With the drawn core and the drawn buses
 
-The chain was retuned once with the drawn core's extraction and the bus values measured on the drawing (SWB 10 pH, TOP 12 pH, emitter return 3 pH in that attempt), with mirror-like biases at each corner. The retune was not kept, because it left Psat below 8 dBm at tt. Figures from the front benches of that attempt (`make block-front_tt` and its corner copies, extracted core):
+The top level now carries the buses estimated from the drawn core (pa_core layout notes, "Bus resistance and inductance", vias included), and pa_match_out and pa_interstage were retuned for them. Every figure in this section is on the extracted pa_core.
+
+| Section | Before the layout | Drawn |
+|---|---|---|
+| SWB bus (xlbb) | 6 pH, 0.02 ohm | 10 pH, 0.13 ohm |
+| TOP bus (xlcb) | 6 pH, 0.02 ohm | 12 pH, 0.25 ohm |
+| Emitter return (xlcee) | 3 pH, 0.01 ohm | 7 pH, 0.07 ohm |
+
+| Element | Before | Now |
+|---|---|---|
+| pa_match_out LFEED | 16 pH | 48 pH |
+| pa_match_out C0 | 12 um | 40 um |
+| pa_match_out L0 | 21 pH | removed |
+| pa_match_out LMATCH | 44 pH, rdc 0.2 ohm | 8 pH, rdc 0.1 ohm |
+| pa_match_out CMATCH | 8 um | 10.25 um |
+| pa_interstage CBLK1 to CBLK4 | 9 um | 10 um |
+| pa_interstage shunt arm | 4 x 7 um | 3 x 7 um |
+| pa_interstage LSER | 10 pH | 4 pH |
+
+### Output network
+
+The TOP bus sits between the core and both branches of pa_match_out, so it carries the feed's current that resonates the top node as well as the load current. At Q = 15 its loss at f0 follows its inductance, not its rdc. We first kept the reactances seen from the top node (LFEED 10 pH, L0 15 pH, LSER 6 pH). That lightens the top node to about 40 ohm in parallel and gave 4.57 dBm in the core testbench at tt, less than the untouched networks (5.42 dBm).
+
+We then modelled ind_q15 and the kit's rfcmim at f0 (a nodal script outside the project, checked against ngspice AC) and searched the network for its admittance at TOP behind the bus. The old network gave 18.8 ohm in parallel with +j8.3 ohm at 63.5% efficiency, the 6 pH bus included. Behind the 12 pH bus the same admittance costs about 58%. The core testbench prefers a heavier load now, and the kept network gives about 10 ohm in parallel with +j9 ohm at 61%:
+
+- C0 is a 40 um rfcmim, self-resonant near 21 GHz. At f0 it is 0.8 + j7.8 ohm and takes over the series inductance of L0.
+- The feed is close to a choke. The series branch now holds the inductive part of the top node's tuning, so the early failure with a 35 to 80 pH feed (top node capacitive) does not come back. Any LFEED from 34 to 64 pH is within 0.1 dB in the core testbench.
+- Pout falls fast on the heavy side. CMATCH 11 um instead of 10.25 um cost 0.7 dB in the core testbench before the interstage was retuned.
+- LMATCH keeps its rdc below ωL/15 (0.1 ohm at 8 pH), see Design failures.
+
+    make extracted block-buses_ac
+
+| At 60 GHz, small signal, tt | Value |
+|---|---|
+| Load at TOP, through the 12 pH bus | 10.0 ohm in parallel with +j9.0 ohm |
+| Network efficiency, TOP to the 50 ohm load | 61.2% |
+| Interstage input at the line's end | 7.1 - j0.6 ohm |
+| Peak of the switch base voltage | 51.75 GHz |
+
+### Interstage
+
+The core testbench drives the interstage from a fixed 13 ohm source, so it cannot see the driver's load. Tuned there, the interstage went to LSER 7 pH and four 7.5 um DC blocks, and the whole macro lost its gain (second column of the results). We then set the interstage for the chain's small-signal S21 at 60 GHz from the stability deck at tt, with the new output network. The drawn buses alone cut S21 from 15.40 to 9.60 dB (about 2.2 to 2.7 dB for each bus), the new output network brings it to 12.17 dB, and the new interstage to 15.36 dB with the peak at 60 GHz.
+
+### Results
+
+| psat, tt, 27 C (whole macro) | Before, estimated buses | Core-testbench tune | Kept |
+|---|---|---|---|
+| Psat | 8.72 dBm | 9.30 dBm | 8.86 dBm |
+| Gain at Psat - 1 dB | 11.83 dB | 7.00 dB | 9.38 dB |
+| Small-signal gain at -20 dBm | 15.2 dB | 12.6 dB | 15.1 dB |
+| Peak PAE | 7.81% | 7.15% | 7.74% |
+| DC power at Psat | 86.3 mW | 88.5 mW | 81.0 mW |
+| Peak Vce, every HBT | 1.276 V | 1.247 V | 1.223 V |
+
+The first column is the last whole run on a clean clone. The others come from
+
+    signoff sim signoff/poppy_vband.toml psat --corner tt
+
+on each netlist. The same command also runs tt at 85 C, which gave 7.83 dBm and 6.59 dB of gain at Psat - 1 dB with the kept networks.
+
+| Pav (dBm) | -20 | -10 | -6 | -4 | -2 | 0 | 2 | 4 | 6 |
+|---|---|---|---|---|---|---|---|---|---|
+| Pout (dBm), kept | -4.92 | 3.73 | 6.20 | 7.16 | 7.75 | 8.18 | 8.48 | 8.71 | 8.86 |
+| Gain (dB), kept | 15.08 | 13.73 | 12.20 | 11.16 | 9.75 | 8.18 | 6.48 | 4.71 | 2.86 |
+| PAE (%), kept | 0.92 | 4.83 | 6.73 | 7.46 | 7.73 | 7.66 | 7.19 | 6.23 | 4.58 |
+
+Psat - 1 dB falls near -1.5 dBm of drive, where the gain has already dropped to 9.4 dB. Before the layout the output was flat within 0.6 dB from -2 dBm up, so Psat - 1 dB fell near -4 dBm at 11.8 dB of gain. The kept networks lose about 0.6 dB of output from -6 to 0 dBm and still gain 0.4 dB from +2 to +6 dBm. A lighter load did not sharpen the curve: 13.5 and 16.4 ohm at TOP (LFEED 32 pH, LMATCH 12 pH, CMATCH 10 um, and LFEED 20 pH, C0 52 um, CMATCH 9.5 um) gave 8.63 and 8.44 dBm with 9.48 and 9.47 dB of gain in copies of the same deck run by plain ngspice and benches/psat.tcl.
+
+| core, pa_core extracted | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Pout, estimated buses and old networks | 8.31 dBm | 6.88 dBm | 6.52 dBm | 9.04 dBm |
+| Pout, drawn buses and old networks | 5.42 dBm | | | |
+| Pout, kept | 7.38 dBm | 6.30 dBm | 4.21 dBm | 7.56 dBm |
+| Peak Vce, kept | 0.610 V | 0.734 V | 0.602 V | 0.730 V |
+| Top node peak, kept | 1.20 V | | | 1.20 V |
+
+    signoff sim signoff/pa_core.toml core --corner tt    # and slow_hot, slow_cold, fast_cold
+
+The core deck does not print the top node, so its peak comes from a copy of the deck that also measures v(top) over the same window.
+
+The stability deck (`signoff sim signoff/poppy_vband.toml stability --corner tt`) gives mu_min 1.0166 at 1 GHz, S21 15.36 dB at 60 GHz with its peak there, S11 -38.1 dB and kick_decay_ns 3.62 (3.74 ns in the last whole run, the row stays pending).
+
+The core testbench gives 7.38 dBm at tt with the kept networks against 8.03 dBm with the core-testbench tune. Its fixed 13 ohm source no longer matches the interstage input (7.1 - j0.6 ohm in small signal), so its Pout no longer follows the macro's Psat.
+
+The emitter return costs the most at the slow corners. In the core testbench at slow_cold the 7 pH return took 1 dB of Pout and 6 mW of DC power against 3 pH (core-testbench tune), and no setting of the interstage won any of it back. The testbench holds the switch bias at a fixed 0.80 V, which starves the stage at -20 C, while pa_bias tracks Vbe in the macro. A shorter emitter return needs a second ground connection of the VEE spine (pa_core layout notes, open points).
+
+### First attempt
+
+An earlier retune used the drawn core's extraction with SWB 10 pH, TOP 12 pH and a 3 pH emitter return, and mirror-like biases at each corner. It was not kept, because it left Psat below 8 dBm at tt. Figures from the front testbenches of that attempt (`make block-front_tt` and its corner copies, extracted core):
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
@@ -144,4 +235,4 @@ The chain was retuned once with the drawn core's extraction and the bus values m
 | Peak PAE, every supply | 5.67% | 2.24% | 3.73% | 6.51% |
 | Peak Vce, driver | 1.33 V | 1.13 V | 1.25 V | 1.45 V |
 
-The loss splits as follows at tt: the drawn core 0.85 dB (73 fF more at TOP, 190 fF at SWB), the 12 pH TOP bus 2.2 dB and the 10 pH SWB bus 0.3 dB. Retuning pa_match_out (LFEED 14 pH, C0 16 um, L0 5 pH, LMATCH 30 pH, CMATCH 10 um) and the interstage (LSER 4 pH, three shunt MIMs) brought back about 1.5 dB, and raising the driver and stage idle currents to 24 and 28 mA another 0.2 dB. A passive AC check of the output network found no setting of the Q = 15 coils that gives both the old admittance at TOP and the old 66% network efficiency behind the 12 pH bus; the best reach about 55%. The TOP bus therefore has to be shortened, or the load network has to take the bus in as its first element, before the top level can carry the drawn values.
+In that attempt the loss split at tt into the drawn core 0.85 dB (73 fF more at TOP, 190 fF at SWB), the 12 pH TOP bus 2.2 dB and the 10 pH SWB bus 0.3 dB. Retuning pa_match_out (LFEED 14 pH, C0 16 um, L0 5 pH, LMATCH 30 pH, CMATCH 10 um) and the interstage (LSER 4 pH, three shunt MIMs) brought back about 1.5 dB, and raising the driver and stage idle currents to 24 and 28 mA another 0.2 dB. Its output network gives 6.71 dBm in today's core testbench at tt.
