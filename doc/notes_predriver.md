@@ -216,6 +216,10 @@ Psat - 1 dB falls near -1.5 dBm of drive, where the gain has already dropped to 
 
 The core deck does not print the top node, so its peak comes from a copy of the deck that also measures v(top) over the same window.
 
+At fast_cold (`signoff sim signoff/poppy_vband.toml psat --corner fast_cold`) the kept networks give 10.97 dBm, 13.07 dB of gain at Psat - 1 dB, 9.94% peak PAE and 120.5 mW, against 10.03 dBm and 16.77 dB in the last whole run. The driver's collector now peaks at 1.506 V, above the 1.5 V row, which the last whole run met at 1.496 V. The core's devices stay at 0.645 V (switch) and 0.832 V (cascode). The same command's fast_cold run at 85 C gives 9.74 dBm, 8.06 dB and 1.278 V.
+
+In a shortened copy of the fast_cold deck (one step from -20 to +6 dBm, peak over the last 3 ns) a fourth shunt MIM in the interstage lowered the driver's peak from 1.489 to 1.436 V, and 9 um DC blocks to 1.470 V. The fourth MIM costs 0.7 dB of small-signal S21 at tt (14.64 dB). Neither was run through the full psat deck.
+
 The stability deck (`signoff sim signoff/poppy_vband.toml stability --corner tt`) gives mu_min 1.0166 at 1 GHz, S21 15.36 dB at 60 GHz with its peak there, S11 -38.1 dB and kick_decay_ns 3.62 (3.74 ns in the last whole run, the row stays pending).
 
 The core testbench gives 7.38 dBm at tt with the kept networks against 8.03 dBm with the core-testbench tune. Its fixed 13 ohm source no longer matches the interstage input (7.1 - j0.6 ohm in small signal), so its Pout no longer follows the macro's Psat.
