@@ -10,19 +10,19 @@ rpa_src vpa_src vpa_l 0.1
 lpa_src vpa_l vpa 0.3n
 
 * DRIVE
-* The driver at Psat is a 13 ohm source, the collector load that the
-* interstage presents. 9.5 dBm available puts about 8.9 mW into the line.
-.param rdrv=13 pav_dbm=9.5
+* The driver at Psat as a 7 ohm source, near the interstage's input (7.1 - j0.6 ohm in small
+* signal). 10.5 dBm available puts 9.3 mW into the line and gives the macro's Psat at tt.
+.param rdrv=7 pav_dbm=10.5
 vdrv_src drv_emf 0 dc 0 sin(0 {sqrt(8*rdrv*1e-3*pwr(10, pav_dbm/10))} {f0})
 rdrv drv_emf drv_out {rdrv}
 xlis drv_out is_in 0 line_q15 len=40
 xis is_in swb_bus vb_sw 0 pa_interstage
 
 * BIAS
-* stand-ins for the pa_bias followers
-vsw_src vsw_src 0 0.80
+* stand-ins for the pa_bias followers at their tt levels
+vsw_src vsw_src 0 0.799
 rsw vsw_src vb_sw 30
-vcas_src vcas_src 0 1.50
+vcas_src vcas_src 0 1.30
 rcas vcas_src casref 30
 
 * CORE AND BUSES

@@ -6,7 +6,7 @@
 
 * The units share one drive and one bias, so the front stages and pa_bias move every unit
 * alike. The deck keeps only the cells whose devices split the current: the core's stimulus
-* of the core bench (the driver at Psat as a 13 ohm source) and pa_bias's levels at tt.
+* of the core bench (the driver at Psat as a 7 ohm source) and pa_bias's levels at tt.
 
 * SUPPLY
 vpa_src vpa_src 0 {vdd}
@@ -14,7 +14,7 @@ rpa_src vpa_src vpa_l 0.1
 lpa_src vpa_l vpa 0.3n
 
 * DRIVE
-.param rdrv=13 pav_dbm=9.5
+.param rdrv=7 pav_dbm=10.5
 vdrv_src drv_emf 0 dc 0 sin(0 {sqrt(8*rdrv*1e-3*pwr(10, pav_dbm/10))} {f0})
 rdrv drv_emf drv_out {rdrv}
 xlis drv_out is_in 0 line_q15 len=40
@@ -29,10 +29,10 @@ rcas vcas_src casref 30
 
 * CORE AND BUSES
 * the top level's buses
-xlbb swb_bus swb ind_q15 l=6p rdc=0.02
+xlbb swb_bus swb ind_q15 l=10p rdc=0.13
 xcore swb casref top vee 0 pa_core
-xlcb top top_bus ind_q15 l=6p rdc=0.02
-xlcee vee 0 ind_q15 l=3p rdc=0.01
+xlcb top top_bus ind_q15 l=12p rdc=0.25
+xlcee vee 0 ind_q15 l=7p rdc=0.07
 
 * LOAD
 xout top_bus rfout vpa 0 pa_match_out

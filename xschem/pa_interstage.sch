@@ -37,7 +37,11 @@ C {sg13g2_pr/cap_rfcmim.sym} 400 250 0 0 {name=CSH3 model=cap_rfcmim w=7e-6 l=7e
 C {lab_pin.sym} 400 220 0 0 {name=l16 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 400 280 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 370 250 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {shunt arm, 3 x 7 um (0.25 pF at f0). The smallest rfcmim has a Q near 70, larger ones far less} -60 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_rfcmim.sym} 600 250 0 0 {name=CSH4 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 600 220 0 0 {name=l19 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 600 280 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 250 0 0 {name=l21 sig_type=std_logic lab=VSS}
+T {shunt arm, 4 x 7 um (about 0.33 pF at f0); the fourth holds the driver peak at fast_cold to 1.44 V. The smallest rfcmim has a Q near 70, larger ones far less} -60 310 0 0 0.2 0.2 {}
 C {ind_q15.sym} 0 500 0 0 {name=LSER l=4p rdc=0 srf=600g spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l37 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 0 530 0 0 {name=l38 sig_type=std_logic lab=OUT}
