@@ -222,6 +222,41 @@ Drawn core
 - **Extraction refused.** signoff will not extract while the configured own
   netlist is missing, so the build extracts with ``-D extracted=`` first.
 
+Drawn buses
+-----------
+
+The top level now carries the buses of the drawn core (SWB 10 pH, TOP 12 pH,
+emitter return 7 pH), and pa_match_out and pa_interstage were retuned for
+them (``doc/notes_predriver.md``, "With the drawn core and the drawn buses").
+
+- **Buses alone.** The drawn buses with the old networks cut the chain's
+  small-signal S21 at 60 GHz from 15.40 to 9.60 dB (stability deck, tt), and
+  the core bench's Pout from 8.31 to 5.64 dBm.
+- **Reactances kept.** Shortening LFEED, L0 and LSER by the buses' extra
+  inductance left the top node at about 40 ohm in parallel and gave 4.57 dBm
+  in the core bench at tt, less than no retune (5.42 dBm). The network was
+  then searched for its admittance at TOP behind the bus instead.
+- **Coil with too large an rdc.** LMATCH at 8 pH with rdc 0.2 ohm put
+  ind_q15's parallel loss at about -1.3 kohm, because rdc exceeded wL/15.
+  Its rdc is 0.1 ohm.
+- **Interstage tuned on the core bench.** The core bench's fixed source hides
+  the driver's load. An interstage tuned there gave 9.30 dBm but 7.00 dB of
+  gain at Psat - 1 dB and 12.85 dB of S21 in the macro (``signoff sim ...
+  psat --corner tt``). The interstage is set for the chain's S21 at 60 GHz
+  instead, and the core bench now drives from 7 ohm at 10.5 dBm with
+  pa_bias's tt levels, which gives the macro's Psat at tt.
+- **Driver peak at fast_cold.** The retuned interstage lifted the driver's
+  collector to 1.506 V at fast_cold (``signoff sim ... psat --corner
+  fast_cold``), over the 1.5 V row. A fourth 7 um shunt MIM in the
+  interstage brings it to 1.436 V and 9 um DC blocks to 1.470 V at +6 dBm
+  (the absmax deck at fast_cold). At tt the fourth MIM gave 9.18 dBm, 8.64 dB
+  of gain and 85.4 mW, over the 85 mW row, and the 9 um blocks 9.04 dBm,
+  8.95 dB and 83.9 mW (``signoff sim ... psat --corner tt``). The 9 um
+  blocks are kept.
+- **Emitter return.** The 7 pH return costs about 1 dB of Pout and 6 mW at
+  slow_cold in the core bench against 3 pH, and no interstage setting won it
+  back. A second ground connection of the VEE spine would shorten it.
+
 Simulation time
 ---------------
 

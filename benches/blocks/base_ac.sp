@@ -27,12 +27,12 @@ xmatch_in rfin base 0 pa_match_in
 xdriver base driver_out vb_drv vdrv vee_drv 0 pa_driver
 xline_drv driver_out interstage_in ind_q15 l=16p rdc=0.4
 xinterstage interstage_in swb_bus vb_sw 0 pa_interstage
-xbus_base swb_bus swb ind_q15 l=6p rdc=0.02
+xbus_base swb_bus swb ind_q15 l=10p rdc=0.13
 xcore swb vb_cas top vee_core 0 pa_core
-xbus_top top top_bus ind_q15 l=6p rdc=0.02
+xbus_top top top_bus ind_q15 l=12p rdc=0.25
 xmatch_out top_bus rfout vpa 0 pa_match_out
 rload rfout 0 50
-xbus_core vee_core 0 ind_q15 l=3p rdc=0.01
+xbus_core vee_core 0 ind_q15 l=7p rdc=0.07
 xbus_drv vee_drv 0 ind_q15 l=4p rdc=0.02
 
 .ac dec 400 20g 120g

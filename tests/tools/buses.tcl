@@ -29,3 +29,4 @@ proc same_buses {path} {
 
 test buses_core_bench {same_buses benches/core.sp}
 test buses_share_bench {same_buses benches/share.sp}
+test buses_bias_fixture {same_buses benches/blocks/bias_fixture.sp}

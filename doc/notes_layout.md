@@ -145,9 +145,11 @@ TOP carries 107 fF in all (87 fF in the second layout). About 16 fF of the incre
 
 ## Core bench
 
-benches/core.sp drives the extracted core at its bases through pa_interstage, the top level's 40 um line and the SWB bus, from a 13 ohm source with 9.5 dBm available. The core works into pa_match_out through the TOP bus, with the VEE return. The buses are the top level's present sections, all ind_q15: SWB 6 pH and 0.02 ohm, TOP 6 pH and 0.02 ohm, VEE 3 pH and 0.01 ohm. These are the estimates made before the core was drawn; the drawn values below are not yet in the top level, because pa_match_out is not designed for them.
+benches/core.sp drives the extracted core at its bases through pa_interstage, the top level's 40 um line and the SWB bus, from a 7 ohm source with 10.5 dBm available, which gives the macro's Psat at tt. The core works into pa_match_out through the TOP bus, with the VEE return. The bias nodes are held at pa_bias's tt levels (0.799 V and 1.30 V) through 30 ohm. The buses are the top level's sections from the drawn lengths, all ind_q15: SWB 10 pH and 0.13 ohm, TOP 12 pH and 0.25 ohm, VEE 7 pH and 0.07 ohm. A test (`make test`, tests/tools/buses.tcl) holds the bench's copies equal to the top level's.
 
-The figures below come from the whole `.ci/run` on a clean clone (`signoff run signoff/pa_core.toml`), on the netlist without dummies.
+Until the networks were retuned, the core bench carried the estimates made before the core was drawn (SWB 6 pH, TOP 6 pH, VEE 3 pH, 0.01 to 0.02 ohm each), a 13 ohm source at 9.5 dBm and a 1.50 V cascode level. The runs in the rest of this section used that bench.
+
+The figures below come from the whole `.ci/run` on a clean clone made before the retune (`signoff run signoff/pa_core.toml`, the earlier bench), on the netlist without dummies.
 
 | Corner | vce_peak_v | Pout |
 |---|---|---|
@@ -178,7 +180,7 @@ We found the loss by replacing groups of capacitors in the extracted netlist wit
 
 ## Open points
 
-- pa_match_out and pa_interstage need tuning again for the 12 pH TOP and 10 pH SWB sections, which cost 2.5 dB at tt on this layout. The drawn core then needs a new run of the core bench.
-- VEE comes to about 6.9 pH from its spine, against the 3 pH in the top level, and 7 pH costs 0.2 dB in the core bench. A lower value needs a second ground connection, for example a VEE spine along the bottom edge under the lower dummy row.
+- pa_match_out and pa_interstage were tuned again for the drawn buses (predriver notes, "With the drawn core and the drawn buses").
+- VEE comes to about 6.9 pH from its spine, which the top level now carries, and the return costs about 1 dB at slow_cold against 3 pH (predriver notes). A lower value needs a second ground connection, for example a VEE spine along the bottom edge under the lower dummy row.
 - The collector stacks put about 0.2 ohm in series with TOP, four times the bus. Stacks 1.22 um high (15 cuts a level) bring this to about 0.13 ohm but add 2.3 fF on TOP, which the simulated Pout does not repay, so they were not kept.
 - The 0.5 um cascode base stubs are sized for their DC current, and their series resistance at 60 GHz is not known.

@@ -151,7 +151,7 @@ The top level now carries the buses estimated from the drawn core (pa_core layou
 | pa_match_out L0 | 21 pH | removed |
 | pa_match_out LMATCH | 44 pH, rdc 0.2 ohm | 8 pH, rdc 0.1 ohm |
 | pa_match_out CMATCH | 8 um | 10.25 um |
-| pa_interstage CBLK1 to CBLK4 | 9 um | 10 um |
+| pa_interstage CBLK1 to CBLK4 | 9 um | 9 um (10 um in the runs below, see the driver peak) |
 | pa_interstage shunt arm | 4 x 7 um | 3 x 7 um |
 | pa_interstage LSER | 10 pH | 4 pH |
 
@@ -218,7 +218,16 @@ The core deck does not print the top node, so its peak comes from a copy of the 
 
 At fast_cold (`signoff sim signoff/poppy_vband.toml psat --corner fast_cold`) the kept networks give 10.97 dBm, 13.07 dB of gain at Psat - 1 dB, 9.94% peak PAE and 120.5 mW, against 10.03 dBm and 16.77 dB in the last whole run. The driver's collector now peaks at 1.506 V, above the 1.5 V row, which the last whole run met at 1.496 V. The core's devices stay at 0.645 V (switch) and 0.832 V (cascode). The same command's fast_cold run at 85 C gives 9.74 dBm, 8.06 dB and 1.278 V.
 
-In a shortened copy of the fast_cold deck (one step from -20 to +6 dBm, peak over the last 3 ns) a fourth shunt MIM in the interstage lowered the driver's peak from 1.489 to 1.436 V, and 9 um DC blocks to 1.470 V. The fourth MIM costs 0.7 dB of small-signal S21 at tt (14.64 dB). Neither was run through the full psat deck.
+In a shortened copy of the fast_cold deck (one step from -20 to +6 dBm, peak over the last 3 ns) a fourth shunt MIM in the interstage lowered the driver's peak from 1.489 to 1.436 V, and 9 um DC blocks to 1.470 V. The fourth MIM costs 0.7 dB of small-signal S21 at tt (14.64 dB). The absmax deck at fast_cold and +6 dBm (`signoff sim` with the deck as a bench) gave the same 1.436 and 1.470 V. Through the psat deck at tt the two give:
+
+| psat, tt | Fourth shunt MIM | 9 um DC blocks |
+|---|---|---|
+| Psat | 9.18 dBm | 9.04 dBm |
+| Gain at Psat - 1 dB | 8.64 dB | 8.95 dB |
+| Peak PAE | 7.75% | 7.70% |
+| DC power at Psat | 85.4 mW | 83.9 mW |
+
+The fourth MIM raises the output at the top levels and the DC power with it, past the 85 mW row, so the 9 um DC blocks are kept. The whole run gives the figures of the kept cell at every corner (README).
 
 The stability deck (`signoff sim signoff/poppy_vband.toml stability --corner tt`) gives mu_min 1.0166 at 1 GHz, S21 15.36 dB at 60 GHz with its peak there, S11 -38.1 dB and kick_decay_ns 3.62 (3.74 ns in the last whole run, the row stays pending).
 
