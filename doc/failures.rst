@@ -251,8 +251,10 @@ them (``doc/notes_predriver.md``, "With the drawn core and the drawn buses").
   interstage brings it to 1.436 V and 9 um DC blocks to 1.470 V at +6 dBm
   (the absmax deck at fast_cold). At tt the fourth MIM gave 9.18 dBm, 8.64 dB
   of gain and 85.4 mW, over the 85 mW row, and the 9 um blocks 9.04 dBm,
-  8.95 dB and 83.9 mW (``signoff sim ... psat --corner tt``). The 9 um
-  blocks are kept.
+  8.95 dB and 83.9 mW (``signoff sim ... psat --corner tt``). With the 9 um
+  blocks the driver still reached 1.508 V at the fast_cold enable edge with
+  +6 dBm present (``signoff sim ... wakeup --corner fast_cold``). The fourth
+  MIM is kept for the driver's margin, and pdc stays open at 85.4 mW.
 - **Emitter return.** The 7 pH return costs about 1 dB of Pout and 6 mW at
   slow_cold in the core bench against 3 pH, and no interstage setting won it
   back. A second ground connection of the VEE spine would shorten it.

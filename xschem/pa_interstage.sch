@@ -8,23 +8,23 @@ C {iopin.sym} -200 -300 0 0 {name=p1 lab=IN}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -200 -240 0 0 {name=p3 lab=VB}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/cap_rfcmim.sym} 0 0 0 0 {name=CBLK1 model=cap_rfcmim w=9e-6 l=9e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 0 0 0 0 {name=CBLK1 model=cap_rfcmim w=10e-6 l=10e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=MID}
 C {lab_pin.sym} -30 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_rfcmim.sym} 200 0 0 0 {name=CBLK2 model=cap_rfcmim w=9e-6 l=9e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 200 0 0 0 {name=CBLK2 model=cap_rfcmim w=10e-6 l=10e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l4 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 200 30 0 0 {name=l5 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 170 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_rfcmim.sym} 400 0 0 0 {name=CBLK3 model=cap_rfcmim w=9e-6 l=9e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 400 0 0 0 {name=CBLK3 model=cap_rfcmim w=10e-6 l=10e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 400 30 0 0 {name=l8 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 370 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_rfcmim.sym} 600 0 0 0 {name=CBLK4 model=cap_rfcmim w=9e-6 l=9e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 600 0 0 0 {name=CBLK4 model=cap_rfcmim w=10e-6 l=10e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l200 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 600 30 0 0 {name=l201 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 570 0 0 0 {name=l202 sig_type=std_logic lab=VSS}
-T {DC block, four 9 um in parallel. Cancels part of the 16 pH line to the driver; 10 um blocks let the driver collector reach 1.51 V at fast_cold} -60 60 0 0 0.2 0.2 {}
+T {DC block, four 10 um in parallel. About -3.4 ohm at f0, cancels part of the 16 pH line to the driver} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_rfcmim.sym} 0 250 0 0 {name=CSH1 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 0 {name=l10 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 0 280 0 0 {name=l11 sig_type=std_logic lab=VSS}
@@ -37,7 +37,11 @@ C {sg13g2_pr/cap_rfcmim.sym} 400 250 0 0 {name=CSH3 model=cap_rfcmim w=7e-6 l=7e
 C {lab_pin.sym} 400 220 0 0 {name=l16 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 400 280 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 370 250 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {shunt arm, 3 x 7 um (0.25 pF at f0). The smallest rfcmim has a Q near 70, larger ones far less} -60 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_rfcmim.sym} 600 250 0 0 {name=CSH4 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 600 220 0 0 {name=l19 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 600 280 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 250 0 0 {name=l21 sig_type=std_logic lab=VSS}
+T {shunt arm, 4 x 7 um (about 0.33 pF at f0); the fourth holds the driver peak at fast_cold to 1.44 V. The smallest rfcmim has a Q near 70, larger ones far less} -60 310 0 0 0.2 0.2 {}
 C {ind_q15.sym} 0 500 0 0 {name=LSER l=4p rdc=0 srf=600g spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l37 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 0 530 0 0 {name=l38 sig_type=std_logic lab=OUT}

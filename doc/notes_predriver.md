@@ -151,8 +151,8 @@ The top level now carries the buses estimated from the drawn core (pa_core layou
 | pa_match_out L0 | 21 pH | removed |
 | pa_match_out LMATCH | 44 pH, rdc 0.2 ohm | 8 pH, rdc 0.1 ohm |
 | pa_match_out CMATCH | 8 um | 10.25 um |
-| pa_interstage CBLK1 to CBLK4 | 9 um | 9 um (10 um in the runs below, see the driver peak) |
-| pa_interstage shunt arm | 4 x 7 um | 3 x 7 um |
+| pa_interstage CBLK1 to CBLK4 | 9 um | 10 um |
+| pa_interstage shunt arm | 4 x 7 um | 4 x 7 um (3 x 7 um in the runs below, see the driver peak) |
 | pa_interstage LSER | 10 pH | 4 pH |
 
 ### Output network
@@ -227,7 +227,7 @@ In a shortened copy of the fast_cold deck (one step from -20 to +6 dBm, peak ove
 | Peak PAE | 7.75% | 7.70% |
 | DC power at Psat | 85.4 mW | 83.9 mW |
 
-The fourth MIM raises the output at the top levels and the DC power with it, past the 85 mW row, so the 9 um DC blocks are kept. The whole run gives the figures of the kept cell at every corner (README).
+The fourth MIM raises the output at the top levels and the DC power with it, past the 85 mW row. The 9 um DC blocks meet that row but let the driver reach 1.508 V at the fast_cold enable edge with +6 dBm present (`signoff sim signoff/poppy_vband.toml wakeup --corner fast_cold`), over the 1.5 V row. The fourth MIM is kept, because the driver's breakdown margin comes first, and pdc stays open at 85.4 mW. The whole run gives the figures of the kept cell at every corner (README).
 
 The stability deck (`signoff sim signoff/poppy_vband.toml stability --corner tt`) gives mu_min 1.0166 at 1 GHz, S21 15.36 dB at 60 GHz with its peak there, S11 -38.1 dB and kick_decay_ns 3.62 (3.74 ns in the last whole run, the row stays pending).
 
