@@ -220,8 +220,10 @@ was measured on the schematic at tt unless another corner is named.
      - pa_bias rebuilt as plain npn13G2 mirrors at each stage's density,
        with beta-helper followers and cascoded reference collectors.
      - ``psat.idle_pre_ma``, ``psat.idle_drv_ma``, ``psat.idle_sw_ma`` at
-       every corner; ``make block-bias_tt`` and the other bias corners;
-       ``make crossings``
+       every corner; ``stability.idle_*_ma`` at every corner and crossing;
+       ``make block-bias_tt`` and the other bias corners;
+       ``make block-bias_headroom`` (Vds against Vdsat at VBIAS 3.0 V and
+       -20 C); ``make crossings``
    * - F2
      - The chain had no small-signal gain: S21 of -0.26 dB at 60 GHz and a
        peak of +2.56 dB at 50 GHz. The 6.2 dB at -12 dBm was gain expansion.

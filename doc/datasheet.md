@@ -90,6 +90,60 @@ The plot is written by `scripts/plot_psat.tcl` from the AM-AM table of the
 psat run at tt of the same whole run (pa_core extracted); `make psat` remakes
 it from `signoff sim signoff/poppy_vband.toml psat --corner tt`.
 
+## Class-F terminations
+
+The driver's harmonic terminations were removed one at a time and the psat
+bench rerun at tt (`make classf`, pa_core extracted, every other block on its
+schematic). Removing the 2f0 trap drops the series LC from the driver's
+collector to ground; shorting 3f0 adds a series 3 pH coil and 7 um rfcmim
+from the collector to ground.
+
+| Driver terminations | Psat | Gain at Psat - 1 dB | Peak PAE | Driver collector efficiency at Psat | h3 at the driver collector | Driver peak Vce |
+|---|---|---|---|---|---|---|
+| as designed | 9.18 dBm | 8.64 dB | 7.75 % | 58.3 % | -15.6 dB | 1.225 V |
+| without the 2f0 trap | 8.20 dBm | 6.79 dB | 5.66 % | 34.0 % | -8.0 dB | 1.516 V |
+| 3f0 shorted at the collector | 9.24 dBm | 7.54 dB | 7.38 % | 53.3 % | -30.1 dB | 1.221 V |
+
+The 2f0 trap is worth 1 dB of Psat, 2.1 points of PAE and 24 points of
+driver efficiency, and without it the driver's collector passes the 1.5 V
+limit. Opening 3f0 adds 5 points of driver efficiency and 0.4 points of PAE
+over a short, so the collector wave is flattened as the Class-F driver
+intends, although the stage, not the driver, sets most of the macro's
+efficiency.
+
+## Crossings
+
+Corners that the locked set leaves out, each run once outside CI
+(`make crossings`, pa_core extracted). The drive run holds +6 dBm for 8 ns
+and takes the peaks over its last 4 ns; the idle currents, S21, mu and the
+cascode base kick come from the stability bench and the disabled current from
+the off bench at the same crossing.
+
+| Crossing | Process | Temperature | VPA, VDRV, VBIAS |
+|---|---|---|---|
+| slow_cold_vbias3 | mos ss, hbt, cap, res wcs | -20 C | 0.72, 0.62, 3.0 V |
+| fast_hot_low | mos ff, hbt, cap, res bcs | 85 C | 0.72, 0.62, 3.0 V |
+| ff_passives_cold | mos ff, hbt bcs, cap, res wcs | -20 C | 0.80, 0.68, 3.6 V |
+| ff_passives_hot | mos ff, hbt bcs, cap, res wcs | 85 C | 0.80, 0.68, 3.6 V |
+| ss_passives_cold | mos ss, hbt wcs, cap, res bcs | -20 C | 0.80, 0.68, 3.6 V |
+| ss_passives_hot | mos ss, hbt wcs, cap, res bcs | 85 C | 0.80, 0.68, 3.6 V |
+
+| Crossing | Pout at +6 dBm | Peak Vce (group) | Top node peak | S21 at 60 GHz | mu_min | Kick decay | Idle pre / drv / sw | Disabled current |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold_vbias3 | 7.35 dBm | 1.184 V (bias) | 1.24 V | 12.2 dB | 1.0185 | 1.36 ns | 11.04 / 11.14 / 17.35 mA | 3.7 nA |
+| fast_hot_low | 8.84 dBm | 1.164 V (driver) | 1.16 V | 12.2 dB | 1.0144 | 2.22 ns | 11.51 / 11.57 / 17.73 mA | 6.1 nA |
+| ff_passives_cold | 10.62 dBm | 1.488 V (driver) | 1.61 V | 20.9 dB | 1.0183 | 1.32 ns | 12.18 / 12.23 / 18.90 mA | 4.5 nA |
+| ff_passives_hot | 9.71 dBm | 1.352 V (driver) | 1.50 V | 15.9 dB | 1.0182 | 1.38 ns | 12.22 / 12.30 / 19.07 mA | 7.6 nA |
+| ss_passives_cold | 8.67 dBm | 1.168 V (driver) | 1.23 V | 11.8 dB | 1.0147 | 0.99 ns | 11.72 / 11.78 / 18.09 mA | 4.3 nA |
+| ss_passives_hot | 5.90 dBm | 1.081 V (driver) | 1.08 V | 6.0 dB | 1.0145 | 1.03 ns | 11.67 / 11.78 / 18.04 mA | 4.7 nA |
+
+Every stage idles within 9% of its tt current (11.69, 11.77 and 18.85 mA in
+the stability bench at tt), and every HBT stays below 1.5 V. Two crossings
+miss a row. At fast_hot_low the kicked cascode base takes 2.22 ns to ring down
+against the 2 ns of the project's kick_decay row, and at ss_passives_hot the
+output at +6 dBm is 5.90 dBm, below the 8 dBm of psat, which the slow corners
+already miss. Both stand in `signoff/pending`.
+
 ## Simulation
 
 Every figure comes from an ngspice transient run to steady state, because

@@ -107,6 +107,24 @@ Each corner deck runs three transients through bias_runs.sp. The first is 20 ns 
 
 Every stage stays within 6% of its typical current (the plan allows 25%).
 
+### Headroom at VBIAS 3.0 V and -20 C
+
+`make block-bias_headroom` runs pa_bias with its loads at slow models, -20 C and VBIAS 3.0 V, and reads each mirror branch's Vds against PSP's own saturation voltage (vdss) at 20 ns, after EN rose at 0. The copies on PG keep the least margin.
+
+| Device | Vds | Vdsat | Margin |
+|---|---|---|---|
+| MNP | 1.583 V | 0.319 V | 1.264 V |
+| MPPRE | 0.563 V | 0.359 V | 0.204 V |
+| MPDRV | 0.574 V | 0.359 V | 0.215 V |
+| MPSW | 0.584 V | 0.359 V | 0.225 V |
+| MPCAS | 0.620 V | 0.360 V | 0.260 V |
+| MFPRE | 1.530 V | 0.109 V | 1.422 V |
+| MFDRV | 1.539 V | 0.108 V | 1.431 V |
+| MFSW | 1.553 V | 0.111 V | 1.443 V |
+| MFCAS | 1.621 V | 0.128 V | 1.494 V |
+
+MREF, MPD, MDCAS and the nmos diodes MC are diode-connected and saturated by construction. The switches (MNPS, MCD, MBDSW, MGCAS and the inverters) are meant to be fully on or off and are not in the table.
+
 ### Bias power, load shift, disabled current and stress
 
 | Corner | VBIAS power, idle | VBIAS power with the Psat loads | Largest shift, stage nodes | Shift of VB_CAS | Disabled current at 85 C | Peak Vce of the bias HBTs |

@@ -229,7 +229,7 @@ In a shortened copy of the fast_cold deck (one step from -20 to +6 dBm, peak ove
 
 The fourth MIM raises the output at the top levels and the DC power with it, past the 85 mW row. The 9 um DC blocks meet that row but let the driver reach 1.508 V at the fast_cold enable edge with +6 dBm present (`signoff sim signoff/poppy_vband.toml wakeup --corner fast_cold`), over the 1.5 V row. The fourth MIM is kept, because the driver's breakdown margin comes first, and pdc stays open at 85.4 mW. The whole run gives the figures of the kept cell at every corner (README).
 
-The stability deck (`signoff sim signoff/poppy_vband.toml stability --corner tt`) gives mu_min 1.0166 at 1 GHz, S21 15.36 dB at 60 GHz with its peak there, S11 -38.1 dB and kick_decay_ns 3.62 (3.74 ns in the last whole run, the row stays pending).
+The stability deck (`signoff sim signoff/poppy_vband.toml stability --corner tt`) gives mu_min 1.0166 at 1 GHz, S21 15.36 dB at 60 GHz with its peak there, S11 -38.1 dB and kick_decay_ns 3.62 with the cascode reference of that time (3.74 ns in the last whole run); the cascode reference was changed afterwards and the row is met (bias notes).
 
 The core testbench gives 7.38 dBm at tt with the kept networks against 8.03 dBm with the core-testbench tune. Its fixed 13 ohm source no longer matches the interstage input (7.1 - j0.6 ohm in small signal), so its Pout no longer follows the macro's Psat.
 
