@@ -87,7 +87,14 @@ Whole circuit at the corners
   current at the hot end.
 - **Driver peak during wake-up (open).** At fast_cold with +6 dBm present the
   driver's Vce reaches 1.50 V at 4.7 ns, while its bias is still rising. Its
-  steady peak is 1.37 V.
+  steady peak is 1.37 V. The attempts on the vce_peak_wakeup row at
+  fast_cold, each from the wakeup bench (``signoff sim ... wakeup --corner
+  fast_cold`` or the whole run): 1.5045 V with the first bias; 1.491 V with
+  the lean bias and the earlier networks; 1.4925 V with the cascode
+  reference that meets kick_decay; and with the drawn buses 1.508 V (9 um
+  interstage DC blocks) and 1.5003 V (four shunt MIMs, kept, whole run).
+  The driver's load during the enable edge sets it, and the row stays
+  pending at 1.5003 V.
 - **Bias from weak followers.** With sg13_hv source followers the stage idled
   at 125 mA, because a follower's level rose 80 to 100 mV when the rectified
   base current fell away (psat at tt, 129 mW at -12 dBm). The driver and
@@ -316,6 +323,22 @@ is from ``signoff sim signoff/poppy_vband.toml psat --corner tt`` or ``wakeup
   5 um, pre-driver 9 mA) stopped the output settling within 1 dB before EN
   fell at slow_cold, with either driver feed.
 
+With the drawn buses and the retuned output network and interstage, the DC
+power at Psat and the driver's peak at fast_cold trade against each other
+(``signoff sim ... psat --corner tt``, the driver peaks from the absmax deck
+at fast_cold and the wakeup bench):
+
+========================================= ========= ============ =======================
+Interstage                                 pdc (mW)  Psat (dBm)   driver peak, fast_cold
+========================================= ========= ============ =======================
+three shunt MIMs, 10 um DC blocks            81.0      8.86         1.506 V (psat)
+three shunt MIMs, 9 um DC blocks             83.9      9.04         1.508 V (wake-up)
+four shunt MIMs, 10 um DC blocks (kept)      85.4      9.18         1.436 V (absmax)
+========================================= ========= ============ =======================
+
+The row stays pending at 85.4 mW, because the driver's breakdown margin comes
+first.
+
 Peak PAE (open)
 ---------------
 
@@ -357,8 +380,13 @@ miss them, slow_hot by far. Each attempt below names the run that gave it.
    2.28 dB at slow_hot and 7.69 dBm and 8.42 dB at slow_cold (whole
    ``.ci/run`` on a clean clone, pa_core extracted). S21 at 60 GHz is 6.5 dB
    at slow_hot against 15.4 dB at tt.
+4. With the drawn buses in the top level (SWB 10 pH, TOP 12 pH, emitter
+   return 7 pH) and pa_match_out and pa_interstage retuned for them, the
+   whole run gives 5.23 dBm and 1.12 dB at slow_hot and 7.37 dBm and
+   6.22 dB at slow_cold, against 9.18 dBm and 8.64 dB at tt (``.ci/run`` on
+   a clean clone, pa_core extracted).
 
 Holding the idle currents was worth about 1 dB of Psat at slow_hot. The rest
 is the speed of the wcs devices at 85 C, which a mirror at fixed density
-cannot buy back, and about 1.5 dB lost to the drawn core's wiring at every
-corner.
+cannot buy back, and the drawn core's wiring, above all the 7 pH emitter
+return, which costs the slow corners more than tt.
