@@ -27,98 +27,99 @@ carried to SiGe HBTs with lower supplies so that every device stays below
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone, which ran
-`signoff run` on `signoff/pa_core.toml` and `signoff/poppy_vband.toml`. In the
-macro's runs pa_core is its drawn core, extracted by Magic without its shorted
-dummies (`make extracted`), and every other block is its schematic netlist;
-signoff labels these rows schematic for that reason. The tables are made from
-each run's `spec/values.csv` by `make results` (`scripts/results_table.tcl`).
-The share column at tt is the worst of 10 mismatch samples.
+Every figure below is from one whole `.ci/run` on a clean clone of the commit
+before the one that records it, which ran `signoff run` on
+`signoff/pa_core.toml` and `signoff/poppy_vband.toml`. In the macro's runs
+pa_core is its drawn core, extracted by Magic without its shorted dummies
+(`make extracted`), the top level carries the buses estimated from the
+drawing (SWB 10 pH, TOP 12 pH, emitter return 7 pH), and every other block is
+its schematic netlist; signoff labels these rows schematic for that reason.
+The tables are made from each run's `spec/values.csv` by `make results`
+(`scripts/results_table.tcl`). The share column at tt is the worst of 10
+mismatch samples.
 
 signoff is the project's sign-off, and only its last line SIGNOFF PASS means
 signed off. pa_core ends SIGNOFF PASS (DRC clean, LVS matched, its row met and
-fault C caught). The macro is not signed off: the rows marked pending stand in
-`signoff/pending` with their reasons. The run read here ended SIGNOFF FAIL on
-kick_decay alone, which was then added to `signoff/pending`. A second whole
-`.ci/run` on a clean clone of that commit ended SIGNOFF OPEN for the macro and
-exited 0, in 8774 s of user CPU time (146 CPU-minutes) and 27 minutes of wall
-time on 8 cores with nothing else running. pdc and kick_decay were met by the first,
-two-stage circuit and are missed now; they are pending with the analysis in
-`doc/failures.rst`.
+fault C caught). The macro ends SIGNOFF OPEN and the run exits 0: every row
+that fails stands in `signoff/pending` with its reason, and no row outside
+that list fails. The rows marked pending below are not met. psat, gain,
+pae_peak, pdc and vce_peak_wakeup have their attempts in `doc/failures.rst`,
+and the model row waits for the real-number model.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| psat_typical | >= 8 dBm | 8.7216 | - | - | - | - | schematic | met |
-| psat | >= 8 dBm | 8.7216 | 5.9155 | 7.6945 | 10.026 | - | schematic | pending |
-| settle | <= 0.1 dB | 0.0463 | 0.0529 | 0.0953 | 0.0365 | - | schematic | met |
-| pae_peak | >= 12 % | 7.8142 | - | - | - | - | schematic | pending |
-| gain | >= 8 dB | 11.831 | 2.2823 | 8.4203 | 16.766 | - | schematic | pending |
-| pdc | <= 85 mW | 86.327 | - | - | - | - | schematic | pending |
-| vce_peak | <= 1.5 V | 1.2759 | 1.1063 | 1.2142 | 1.4956 | - | schematic | met |
-| vce_peak_wakeup | <= 1.5 V | 1.3327 | 1.2858 | 1.5328 | 1.4907 | - | schematic | pending |
-| wakeup | <= 10 ns | 8.6761 | 7.9609 | 9.9105 | 7.9245 | - | schematic | met |
-| off_current | <= 2 uA, at 85 C | 0.0048235 | 0.004043 | 0.004043 | - | 0.0075931 | schematic | met |
-| stability | >= 1 | 1.0003 | 1.0004 | 1.0004 | 1.0003 | - | schematic | met |
-| share | <= 10 % | 5.5858 | - | - | - | - | schematic | met |
+| psat_typical | >= 8 dBm | 9.1797 | - | - | - | - | schematic | met |
+| psat | >= 8 dBm | 9.1797 | 5.2338 | 7.3748 | 11.204 | - | schematic | pending |
+| settle | <= 0.1 dB | 0.0447 | 0.0302 | 0.053 | 0.0249 | - | schematic | met |
+| pae_peak | >= 12 % | 7.7507 | - | - | - | - | schematic | pending |
+| gain | >= 8 dB | 8.6424 | 1.1182 | 6.2179 | 12.286 | - | schematic | pending |
+| pdc | <= 85 mW | 85.402 | - | - | - | - | schematic | pending |
+| vce_peak | <= 1.5 V | 1.2247 | 1.0649 | 1.186 | 1.4525 | - | schematic | met |
+| vce_peak_wakeup | <= 1.5 V | 1.3329 | 1.2786 | 1.491 | 1.5003 | - | schematic | pending |
+| wakeup | <= 10 ns | 8.9928 | 7.8775 | 9.9272 | 8.4079 | - | schematic | met |
+| off_current | <= 2 uA, at 85 C | 0.0048237 | 0.004043 | 0.004043 | - | 0.0075964 | schematic | met |
+| stability | >= 1 | 1.0165 | 1.0184 | 1.0185 | 1.0146 | - | schematic | met |
+| share | <= 10 % | 6.5759 | - | - | - | - | schematic | met |
 | model | <= 0.5 dB | - | - | - | - | - | - | pending |
-| psat_stretch | >= 10 dBm | 8.7216 | 5.9155 | 7.6945 | 10.026 | - | schematic | stretch, printed only |
-| pae_sat_stretch | >= 10 % | 4.0185 | -0.1207 | 2.4524 | 5.2689 | - | schematic | stretch, printed only |
-| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.3404 | schematic | met |
-| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.3399 | schematic | met |
-| spur | <= -30 dBc | -50.421 | -47.498 | -46.866 | -48.589 | - | schematic | met |
-| kick_decay | <= 2 ns | 3.7383 | 2.3088 | 2.6278 | 4.0616 | - | schematic | pending |
+| psat_stretch | >= 10 dBm | 9.1797 | 5.2338 | 7.3748 | 11.204 | - | schematic | stretch, printed only |
+| pae_sat_stretch | >= 10 % | 5.0325 | -1.0944 | 1.9959 | 7.2842 | - | schematic | stretch, printed only |
+| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2758 | schematic | met |
+| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.2979 | schematic | met |
+| spur | <= -30 dBc | -50.243 | -49.989 | -49.198 | -55.13 | - | schematic | met |
+| kick_decay | <= 2 ns | 1.1957 | 1.3967 | 1.3643 | 0.96288 | - | schematic | met |
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_vce_peak | <= 1.5 V | 0.95465 | 0.87179 | 0.78417 | 1.0814 | - | layout | met |
-
-The top level still carries the bus estimates made before the core was drawn
-(SWB 6 pH, TOP 6 pH, emitter return 3 pH). The drawn buses give 10 pH, 12 pH
-and 7 pH, which cost about 2.5 dB at tt with the present output network
-(`doc/notes_layout.md`, `doc/notes_predriver.md`), and this stands in
-`signoff/pending`.
+| core_vce_peak | <= 1.5 V | 0.77758 | 0.86078 | 0.73504 | 0.69169 | - | layout | met |
 
 ### Idle currents
 
-Emitter current of each stage at the lowest drive level (-20 dBm) of the psat
-bench, from the same run (`psat.idle_*_ma`). The mirrors hold each stage
-within 25% of its tt value except the switch at fast_cold, which is 32% high.
+Emitter current of each stage, from the same run. The psat figures are taken
+at the lowest drive level (-20 dBm, `psat.idle_*_ma`), and the stability
+figures with no drive over the nanosecond before the kick
+(`stability.idle_*_ma`). Every stage stays within 13% of its tt value.
 
-| Stage | tt | slow_hot | slow_cold | fast_cold | fast_cold, 85 C |
-|---|---|---|---|---|---|
-| Pre-driver (mA) | 11.74 | 11.21 | 11.08 | 12.22 | 12.16 |
-| Driver (mA) | 12.12 | 11.42 | 11.33 | 13.32 | 12.67 |
-| Switch (mA) | 21.61 | 18.69 | 19.53 | 28.61 | 22.21 |
+| Stage | Bench | tt | slow_hot | slow_cold | fast_cold | fast_cold, 85 C |
+|---|---|---|---|---|---|---|
+| Pre-driver (mA) | psat | 11.76 | 11.21 | 11.09 | 12.22 | 12.15 |
+| Driver (mA) | psat | 12.28 | 11.45 | 11.43 | 13.48 | 12.69 |
+| Switch (mA) | psat | 19.85 | 18.04 | 18.40 | 22.36 | 19.95 |
+| Pre-driver (mA) | stability | 11.69 | 11.19 | 11.04 | 12.08 | - |
+| Driver (mA) | stability | 11.77 | 11.34 | 11.14 | 12.12 | - |
+| Switch (mA) | stability | 18.20 | 17.65 | 17.35 | 18.49 | - |
+
+The crossings (`make crossings`, `doc/datasheet.md`) stay within 9% of tt.
 
 ### Small signal
 
-From the stability bench of the same run: S21 at 60 GHz is 15.4 dB at tt
-(6.5 dB at slow_hot, 12.5 dB at slow_cold, 22.1 dB at fast_cold), its peak
-over 40 to 80 GHz lies at 58 GHz at tt and 56 to 60 GHz elsewhere, and S11 at
-60 GHz is -24.9 dB at tt and at most -14.0 dB at every corner. mu's minimum,
-1.0003 to 1.0004, sits at 1 GHz at every corner, where both ports are nearly
-shorted.
+From the stability bench of the same run: S21 at 60 GHz is 14.6 dB at tt
+with its peak there (6.4 dB at slow_hot, 12.2 dB at slow_cold, 18.7 dB at
+fast_cold, with peaks at 57, 57 and 62 GHz), and S11 at 60 GHz is -30.3 dB at
+tt and at most -12.1 dB at every corner. mu's minimum, 1.0146 to 1.0185, sits
+at 1 GHz at every corner, where both ports are nearly shorted.
 
 ### Simulation time
 
-The whole `.ci/run` took 9715 s of user CPU time (162 CPU-minutes) and 32
-minutes of wall time on 8 cores, measured with `/usr/bin/time`, while other
-simulations shared the machine; that is over the 150 CPU-minute budget and
-stands in `signoff/pending`. ngspice's analysis time from the run logs
-(`rusage`), summed over each bench's runs:
+The whole `.ci/run` took 7474 s of user CPU time and 42 s of system time
+(125 CPU-minutes, against a budget of 150) and 29 minutes of wall time on 8
+cores with nothing else running, measured with `/usr/bin/time`. ngspice's
+analysis time from the run logs (`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
 |---|---|---|---|
-| psat | 40 ns | 5 | 4664 s |
-| wakeup | 2 x 15 ns | 5 | 3018 s |
-| share | 12 ns | 10 | 2883 s |
+| psat | 40 ns | 5 | 3934 s |
+| wakeup | 2 x 15 ns | 5 | 1318 s |
+| share | 12 ns, drawn core alone | 10 | 523 s |
 | stability | S-parameters and 8 ns | 4 | not printed by the deck |
 | off | 200 ns at 10 ps, no carrier | 4, and 4 more for fault A | not printed by the deck |
+| core (pa_core) | 6 ns | 4 | not printed by the deck |
 
-The psat bench ran at about 23 s of analysis per ns of circuit time in this
-run. Without other runs beside it, 4 ns of the same deck at tt took 46 s with
-ideal stand-ins for pa_bias and 133 s with the first mirrors of 62 MOS; the
-mirrors now have 24 MOS (`doc/notes_bias.md`).
+The psat bench ran at 13 to 25 s of analysis per ns of circuit time, the
+slow corners fastest. The share bench drives the drawn core alone, as the core
+bench does, because the front stages and pa_bias move every unit alike; a
+sample takes about 50 s against 250 s for the whole macro. Halving every
+level of the psat staircase moved Pout by up to 0.1 dB at the low levels,
+so the levels keep their length (`doc/failures.rst`, Simulation time).
 
 ## Commands
 
@@ -137,10 +138,13 @@ from source (`make netlists extracted`), runs `make test` and then
 `signoff run` whole on `signoff/poppy_vband.toml` and `signoff/pa_core.toml`.
 
 Records too long for CI are make targets whose output is copied into `doc/`:
-`make stage-sweep` (k, cascode reference and load of the stage),
-`make classf` (the Class-F terminations), `make absmax` (peak Vce at the
-absolute maximum input power), `make crossings` (corners that the locked set
-leaves out) and `make share-100` (100 mismatch samples).
+`make stage-sweep` (k, cascode reference and load of the stage,
+`doc/notes_stage.md`), `make classf` (the Class-F terminations), `make absmax`
+(peak Vce at the absolute maximum input power), `make crossings` (corners that
+the locked set leaves out), `make share-100` (100 mismatch samples) and
+`make block-bias_headroom` (the mirror branches at VBIAS 3.0 V and -20 C,
+`doc/notes_bias.md`). The last four were run on the netlists of the whole run
+above and their tables are in `doc/datasheet.md`.
 
 ## Required tools
 

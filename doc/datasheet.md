@@ -42,7 +42,7 @@ IV, which used 65 nm CMOS at 1.5 V. We changed it as follows.
 
 | Item | Rating | Run |
 |---|---|---|
-| Input power at RFIN | +6 dBm | `make absmax`, extracted core: every HBT at or below 1.487 V at fast_cold and 1.337 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V); +8 dBm takes the driver to 1.526 V at fast_cold |
+| Input power at RFIN | +6 dBm | `make absmax`, extracted core, steady drive: every HBT at or below 1.436 V at fast_cold and 1.270 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V); +8 dBm takes the driver to 1.497 V and +10 dBm to 1.542 V at fast_cold. At the fast_cold enable edge with +6 dBm present the driver reaches 1.5003 V (wakeup bench, whole run), which is open |
 | VPA | 0.80 V | the specification's range |
 | VDRV | 0.68 V | the specification's range |
 | VBIAS | 3.6 V | the range of the bias supply |
@@ -69,20 +69,21 @@ pending there are not yet met.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Psat | 8.72 dBm | 5.92 dBm (slow_hot) | at least 8 dBm |
-| Gain at Psat - 1 dB | 11.83 dB | 2.28 dB (slow_hot) | at least 8 dB |
-| Peak PAE | 7.81 % | | at least 12 % at tt |
-| DC power at Psat | 86.3 mW | | at most 85 mW at tt |
-| Peak Vce, drive sweep | 1.28 V | 1.50 V (fast_cold) | at most 1.5 V |
-| Peak Vce, enable edges | 1.33 V | 1.53 V (slow_cold) | at most 1.5 V |
-| Wake-up to 1 dB of final | 8.68 ns | 9.91 ns (slow_cold) | at most 10 ns |
+| Psat | 9.18 dBm | 5.23 dBm (slow_hot) | at least 8 dBm |
+| Gain at Psat - 1 dB | 8.64 dB | 1.12 dB (slow_hot) | at least 8 dB |
+| Peak PAE | 7.75 % | | at least 12 % at tt |
+| DC power at Psat | 85.4 mW | | at most 85 mW at tt |
+| Peak Vce, drive sweep | 1.22 V | 1.45 V (fast_cold) | at most 1.5 V |
+| Peak Vce, enable edges | 1.33 V | 1.5003 V (fast_cold) | at most 1.5 V |
+| Wake-up to 1 dB of final | 8.99 ns | 9.93 ns (slow_cold) | at most 10 ns |
 | Disabled current at 85 C | 4.8 nA | 7.6 nA (fast_cold) | at most 2 uA |
-| Worst unit current over 10 samples | 5.59 % | | at most 10 % |
-| Small-signal S21 at 60 GHz | 15.4 dB | 6.5 dB (slow_hot) | |
-| Stage collector efficiency at Psat | 23.9 % | 18.0 % (slow_hot) | budget 40 % |
-| Driver collector efficiency at Psat | 65.1 % | 50.1 % (slow_hot) | budget 50 % |
-| Output network loss | 2.00 dB | 2.14 dB (slow_hot) | budget 1.5 dB |
-| Driver collector h3 at Psat | -19.0 dB | | |
+| Worst unit current over 10 samples | 6.58 % | | at most 10 % |
+| Cascode base kick, ring-down to 10 % | 1.20 ns | 1.40 ns (slow_hot) | at most 2 ns |
+| Small-signal S21 at 60 GHz | 14.6 dB | 6.4 dB (slow_hot) | |
+| Stage collector efficiency at Psat | 29.4 % | 19.9 % (slow_hot) | budget 40 % |
+| Driver collector efficiency at Psat | 58.3 % | 45.3 % (fast_cold) | budget 50 % |
+| Output network loss | 2.17 dB | 2.62 dB (slow_hot) | budget 1.5 dB |
+| Driver collector h3 at Psat | -15.6 dB | | |
 
 ![AM-AM at tt](psat_tt.png)
 
@@ -143,6 +144,25 @@ miss a row. At fast_hot_low the kicked cascode base takes 2.22 ns to ring down
 against the 2 ns of the project's kick_decay row, and at ss_passives_hot the
 output at +6 dBm is 5.90 dBm, below the 8 dBm of psat, which the slow corners
 already miss. Both stand in `signoff/pending`.
+
+## Current sharing
+
+The share row takes the worst of the four switch units' mean collector
+currents against their average over 10 fixed-seed mismatch samples at tt.
+The bench drives the drawn core as the core bench does (the driver at Psat
+as a 7 ohm source through pa_interstage, pa_bias's tt levels, the drawn
+buses, pa_match_out into 50 ohms), because the front stages and pa_bias move
+every unit alike. `make share-100` runs the same bench for 100 samples.
+
+| Run | Samples | Median | 90th percentile | Worst |
+|---|---|---|---|---|
+| whole run (CI) | 10 | 3.39 % | not computed | 6.58 % |
+| `make share-100` | 99 of 100 | 4.12 % | 6.89 % | 9.03 % |
+
+The 90th percentile stays under the 8% at which the plan would add
+instances, so each switch keeps six instances a unit. Sample 11 of the
+100 stopped at the last time point with "timestep too small" in a cascode
+instance and gave no figure; it stays listed in `signoff/pending`.
 
 ## Simulation
 

@@ -147,6 +147,17 @@ TOP carries 107 fF in all (87 fF in the second layout). About 16 fF of the incre
 
 benches/core.sp drives the extracted core at its bases through pa_interstage, the top level's 40 um line and the SWB bus, from a 7 ohm source with 10.5 dBm available, which gives the macro's Psat at tt. The core works into pa_match_out through the TOP bus, with the VEE return. The bias nodes are held at pa_bias's tt levels (0.799 V and 1.30 V) through 30 ohm. The buses are the top level's sections from the drawn lengths, all ind_q15: SWB 10 pH and 0.13 ohm, TOP 12 pH and 0.25 ohm, VEE 7 pH and 0.07 ohm. A test (`make test`, tests/tools/buses.tcl) holds the bench's copies equal to the top level's.
 
+The whole `.ci/run` on a clean clone (`signoff run signoff/pa_core.toml`) gives, with the present bench and networks:
+
+| Corner | vce_peak_v | Pout |
+|---|---|---|
+| tt | 0.778 V | 9.14 dBm |
+| slow_hot | 0.861 V | 7.42 dBm |
+| slow_cold | 0.735 V | 6.62 dBm |
+| fast_cold | 0.692 V | 9.79 dBm |
+
+The bench holds the bias levels at their tt values at every corner, so its slow and fast figures show the core and its networks, not the macro.
+
 Until the networks were retuned, the core bench carried the estimates made before the core was drawn (SWB 6 pH, TOP 6 pH, VEE 3 pH, 0.01 to 0.02 ohm each), a 13 ohm source at 9.5 dBm and a 1.50 V cascode level. The runs in the rest of this section used that bench.
 
 The figures below come from the whole `.ci/run` on a clean clone made before the retune (`signoff run signoff/pa_core.toml`, the earlier bench), on the netlist without dummies.
