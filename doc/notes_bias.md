@@ -58,7 +58,7 @@ The first version of this cell had a 7 um rfcmim (CMCAS) from GCAS to VB_CAS, an
 | slow_cold | 1.385 V | 77 uA | 13.2 mV | 2.63 ns | 1.32 ns | 1.0004 |
 | fast_cold | 1.364 V | 91 uA | 15.4 mV | 4.06 ns | 0.93 ns | 1.0003 |
 
-kick_decay and mu_min come from `signoff sim signoff/poppy_vband.toml stability --corner CORNER --out build/h2_stab_CORNER` with the extracted pa_core and the other cells as schematics. The first version's kick_decay is that of the last whole run (README). VB_CAS is the level at 20 ns of `make block-bias_CORNER`, and the follower current and the kick peak come from `make block-kick_CORNER`, which repeats the stability bench's kick with the same measure and writes the waveforms of CASB, VB_CAS, GCAS and KCAS to build/blocks/kick_wave_CORNER.txt. VB_CAS is 1.190 V at fast, 85 C. The stage sweep found the best efficiency near 1.30 V at tt, which is where VB_CAS now sits.
+kick_decay and mu_min come from `signoff sim signoff/poppy_vband.toml stability --corner CORNER --out build/stab_CORNER` with the extracted pa_core and the other cells as schematics. The first version's kick_decay is that of the whole run before this change; the last whole run (README) gives 1.20, 1.40, 1.36 and 0.96 ns at tt, slow_hot, slow_cold and fast_cold. VB_CAS is the level at 20 ns of `make block-bias_CORNER`, and the follower current and the kick peak come from `make block-kick_CORNER`, which repeats the stability bench's kick with the same measure and writes the waveforms of CASB, VB_CAS, GCAS and KCAS to build/blocks/kick_wave_CORNER.txt. VB_CAS is 1.190 V at fast, 85 C. The stage sweep found the best efficiency near 1.30 V at tt, which is where VB_CAS now sits.
 
 RSKCAS and the lower divider cost about 58 uA from VBIAS through MFCAS, 0.19 mW at tt. A smaller sink is not enough: RSKCAS at 13 um (about 36 kohm) gave 1.91 ns at fast_cold in a trial netlist, because the follower then sits at 70 uA and the loop rings.
 
@@ -74,7 +74,7 @@ CBCAS is kept a little below the exact ratio on purpose. The capacitive divider 
 | HOLDS | ENB through RDLYS | releases VB_SW (MBDSW) within 0.1 ns | pulls VB_SW within 0.1 ns |
 | HOLDD | ENB through RDLYD and CDLYD | releases CPRE and CDRV (MCDPRE, MCDDRV) about 2.5 ns later | pulls them about 0.4 ns later |
 
-On the rising edge the cascode level comes up first, 0.9 to 3.1 ns ahead of the switch bias (see the lead below), and the driver and pre-driver follow once HOLDD falls below the nmos threshold. The kicks charge each follower base by about one Vbe at the edge, which the copy currents alone would take 5 ns to do for the switch mirror. The asymmetry of HOLDD comes from the low threshold of MCDPRE and MCDDRV, which release at about 1.5 RC and engage at about 0.25 RC.
+On the rising edge the cascode level comes up first, 0.9 to 3.1 ns ahead of the switch bias (see the head start below), and the driver and pre-driver follow once HOLDD falls below the nmos threshold. The kicks charge each follower base by about one Vbe at the edge, which the copy currents alone would take 5 ns to do for the switch mirror. The asymmetry of HOLDD comes from the low threshold of MCDPRE and MCDDRV, which release at about 1.5 RC and engage at about 0.25 RC.
 
 On the falling edge the pre-driver and switch followers are cut at once by the kicks, the driver's C node is pulled about 0.4 ns later, and VB_CAS decays last through RSKCAS and its divider. This is not the strict reverse of the rising order. A kick on the driver's C node as well cut the driver with the others, and its collector then peaked at 1.406 V at tt as its bias fell with drive present (first failure below), so the driver now keeps its bias for the extra 0.4 ns.
 
@@ -149,11 +149,11 @@ The idle bias power is 3.25 mW at tt against the 2 mW budget (3.06 mW in the fir
 | fast_cold | 8.0 ns | 8.7 ns | 8.9 ns | 14.6 ns | 50 mV | 1.32 ns |
 | fast, 85 C | 7.2 ns | 8.1 ns | 9.5 ns | 12.8 ns | 75 mV | 0.91 ns |
 
-Each settling time runs from the EN edge to the last moment the node is more than 1.5 mV from its level at 20 ns. The lead is the time from VB_CAS at 90% to VB_SW at 80% of its final level. VB_CAS overshoots by 15 to 75 mV when the copies run high after the PG kick (0.14 to 0.29 V in the first version), is within about 10 mV of its level some 6 ns after EN, and then creeps up through the divider (see the cascode reference). Its settling time to 1.5 mV is that creep. On the same bench at tt the first version gave 17.6 ns for VB_CAS, 183 mV of overshoot and a lead of 1.21 ns.
+Each settling time runs from the EN edge to the last moment the node is more than 1.5 mV from its level at 20 ns. The head start is the time from VB_CAS at 90% to VB_SW at 80% of its final level. VB_CAS overshoots by 15 to 75 mV when the copies run high after the PG kick (0.14 to 0.29 V in the first version), is within about 10 mV of its level some 6 ns after EN, and then creeps up through the divider (see the cascode reference). Its settling time to 1.5 mV is that creep. On the same bench at tt the first version gave 17.6 ns for VB_CAS, 183 mV of overshoot and a head start of 1.21 ns.
 
 ### Whole-macro wake-up
 
-`signoff sim signoff/poppy_vband.toml wakeup --corner CORNER --out build/h2_wake_CORNER` (pa_core extracted, the other cells schematic), which also runs each corner at 85 C. EN rises at 1 ns and falls at 12 ns, with -10 and +6 dBm available at RFIN.
+`signoff sim signoff/poppy_vband.toml wakeup --corner CORNER --out build/wake_CORNER` (pa_core extracted, the other cells schematic), which also runs each corner at 85 C. EN rises at 1 ns and falls at 12 ns, with -10 and +6 dBm available at RFIN. These runs used CKCAS of 6 um and the output network and interstage from before the drawn buses entered the top level.
 
 | Condition | t_on | Peak Vce, any HBT | Driver | Pre-driver | Cascode | Switch | Bias HBTs |
 |---|---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ Each settling time runs from the EN edge to the last moment the node is more tha
 | fast_cold | 8.27 ns | 1.492 V | 1.492 V | 1.285 V | 1.323 V | 0.719 V | 1.479 V |
 | fast_cold, 85 C | 7.46 ns | 1.340 V | 1.340 V | 1.161 V | 1.181 V | 0.616 V | 1.298 V |
 
-The last whole run, with the first version, gave t_on of 8.68, 9.91 and 7.92 ns and peaks of 1.333, 1.533 and 1.491 V at tt, slow_cold and fast_cold (README). The bias peak at slow_cold fell by 47 mV, the driver's at fast_cold rose by 1 mV, and t_on rose by 0.05 to 0.35 ns. slow_cold keeps only 0.04 ns of margin to the 10 ns row.
+The whole run before this change, with the first version, gave t_on of 8.68, 9.91 and 7.92 ns and peaks of 1.333, 1.533 and 1.491 V at tt, slow_cold and fast_cold. The bias peak at slow_cold fell by 47 mV, the driver's at fast_cold rose by 1 mV, and t_on rose by 0.05 to 0.35 ns. slow_cold keeps only 0.04 ns of margin to the 10 ns row. With CKCAS at 7 um, the drawn buses and the retuned networks, the last whole run (README) gives t_on of 8.99, 7.88, 9.93 and 8.41 ns and peaks of 1.333, 1.279, 1.491 and 1.5003 V at tt, slow_hot, slow_cold and fast_cold. The fast_cold peak is the driver's at the enable edge and is open (failures).
 
 ### Device count and run time
 

@@ -181,7 +181,7 @@ The core testbench drives the interstage from a fixed 13 ohm source, so it canno
 
 ### Results
 
-| psat, tt, 27 C (whole macro) | Before, estimated buses | Core-testbench tune | Kept |
+| psat, tt, 27 C (whole macro) | Before, estimated buses | Core-testbench tune | Three shunt MIMs |
 |---|---|---|---|
 | Psat | 8.72 dBm | 9.30 dBm | 8.86 dBm |
 | Gain at Psat - 1 dB | 11.83 dB | 7.00 dB | 9.38 dB |
@@ -190,7 +190,7 @@ The core testbench drives the interstage from a fixed 13 ohm source, so it canno
 | DC power at Psat | 86.3 mW | 88.5 mW | 81.0 mW |
 | Peak Vce, every HBT | 1.276 V | 1.247 V | 1.223 V |
 
-The first column is the last whole run on a clean clone. The others come from
+The first column is the whole run on a clean clone before the retune. The others come from
 
     signoff sim signoff/poppy_vband.toml psat --corner tt
 
@@ -198,9 +198,9 @@ on each netlist. The same command also runs tt at 85 C, which gave 7.83 dBm and 
 
 | Pav (dBm) | -20 | -10 | -6 | -4 | -2 | 0 | 2 | 4 | 6 |
 |---|---|---|---|---|---|---|---|---|---|
-| Pout (dBm), kept | -4.92 | 3.73 | 6.20 | 7.16 | 7.75 | 8.18 | 8.48 | 8.71 | 8.86 |
-| Gain (dB), kept | 15.08 | 13.73 | 12.20 | 11.16 | 9.75 | 8.18 | 6.48 | 4.71 | 2.86 |
-| PAE (%), kept | 0.92 | 4.83 | 6.73 | 7.46 | 7.73 | 7.66 | 7.19 | 6.23 | 4.58 |
+| Pout (dBm), three shunt MIMs | -4.92 | 3.73 | 6.20 | 7.16 | 7.75 | 8.18 | 8.48 | 8.71 | 8.86 |
+| Gain (dB), three shunt MIMs | 15.08 | 13.73 | 12.20 | 11.16 | 9.75 | 8.18 | 6.48 | 4.71 | 2.86 |
+| PAE (%), three shunt MIMs | 0.92 | 4.83 | 6.73 | 7.46 | 7.73 | 7.66 | 7.19 | 6.23 | 4.58 |
 
 Psat - 1 dB falls near -1.5 dBm of drive, where the gain has already dropped to 9.4 dB. Before the layout the output was flat within 0.6 dB from -2 dBm up, so Psat - 1 dB fell near -4 dBm at 11.8 dB of gain. The kept networks lose about 0.6 dB of output from -6 to 0 dBm and still gain 0.4 dB from +2 to +6 dBm. A lighter load did not sharpen the curve: 13.5 and 16.4 ohm at TOP (LFEED 32 pH, LMATCH 12 pH, CMATCH 10 um, and LFEED 20 pH, C0 52 um, CMATCH 9.5 um) gave 8.63 and 8.44 dBm with 9.48 and 9.47 dB of gain in copies of the same deck run by plain ngspice and benches/psat.tcl.
 
@@ -208,15 +208,15 @@ Psat - 1 dB falls near -1.5 dBm of drive, where the gain has already dropped to 
 |---|---|---|---|---|
 | Pout, estimated buses and old networks | 8.31 dBm | 6.88 dBm | 6.52 dBm | 9.04 dBm |
 | Pout, drawn buses and old networks | 5.42 dBm | | | |
-| Pout, kept | 7.38 dBm | 6.30 dBm | 4.21 dBm | 7.56 dBm |
-| Peak Vce, kept | 0.610 V | 0.734 V | 0.602 V | 0.730 V |
-| Top node peak, kept | 1.20 V | | | 1.20 V |
+| Pout, three shunt MIMs | 7.38 dBm | 6.30 dBm | 4.21 dBm | 7.56 dBm |
+| Peak Vce, three shunt MIMs | 0.610 V | 0.734 V | 0.602 V | 0.730 V |
+| Top node peak, three shunt MIMs | 1.20 V | | | 1.20 V |
 
     signoff sim signoff/pa_core.toml core --corner tt    # and slow_hot, slow_cold, fast_cold
 
 The core deck does not print the top node, so its peak comes from a copy of the deck that also measures v(top) over the same window.
 
-At fast_cold (`signoff sim signoff/poppy_vband.toml psat --corner fast_cold`) the kept networks give 10.97 dBm, 13.07 dB of gain at Psat - 1 dB, 9.94% peak PAE and 120.5 mW, against 10.03 dBm and 16.77 dB in the last whole run. The driver's collector now peaks at 1.506 V, above the 1.5 V row, which the last whole run met at 1.496 V. The core's devices stay at 0.645 V (switch) and 0.832 V (cascode). The same command's fast_cold run at 85 C gives 9.74 dBm, 8.06 dB and 1.278 V.
+At fast_cold (`signoff sim signoff/poppy_vband.toml psat --corner fast_cold`) the kept networks give 10.97 dBm, 13.07 dB of gain at Psat - 1 dB, 9.94% peak PAE and 120.5 mW, against 10.03 dBm and 16.77 dB in the whole run before the retune. The driver's collector now peaks at 1.506 V, above the 1.5 V row, which that run met at 1.496 V. The core's devices stay at 0.645 V (switch) and 0.832 V (cascode). The same command's fast_cold run at 85 C gives 9.74 dBm, 8.06 dB and 1.278 V.
 
 In a shortened copy of the fast_cold deck (one step from -20 to +6 dBm, peak over the last 3 ns) a fourth shunt MIM in the interstage lowered the driver's peak from 1.489 to 1.436 V, and 9 um DC blocks to 1.470 V. The fourth MIM costs 0.7 dB of small-signal S21 at tt (14.64 dB). The absmax deck at fast_cold and +6 dBm (`signoff sim` with the deck as a bench) gave the same 1.436 and 1.470 V. Through the psat deck at tt the two give:
 
@@ -234,6 +234,8 @@ The stability deck (`signoff sim signoff/poppy_vband.toml stability --corner tt`
 The core testbench gives 7.38 dBm at tt with the kept networks against 8.03 dBm with the core-testbench tune. Its fixed 13 ohm source no longer matches the interstage input (7.1 - j0.6 ohm in small signal), so its Pout no longer follows the macro's Psat.
 
 The emitter return costs the most at the slow corners. In the core testbench at slow_cold the 7 pH return took 1 dB of Pout and 6 mW of DC power against 3 pH (core-testbench tune), and no setting of the interstage won any of it back. The testbench holds the switch bias at a fixed 0.80 V, which starves the stage at -20 C, while pa_bias tracks Vbe in the macro. A shorter emitter return needs a second ground connection of the VEE spine (pa_core layout notes, open points).
+
+The kept cell (four shunt MIMs, 10 um DC blocks) gives in the last whole run (README): Psat 9.18 dBm, 8.64 dB of gain at Psat - 1 dB, 7.75% peak PAE and 85.4 mW at tt, and S21 of 14.6 dB at 60 GHz with its peak there. The core bench, with its 7 ohm source at 10.5 dBm and the tt bias levels, gives 9.14 dBm at tt (layout notes).
 
 ### First attempt
 
