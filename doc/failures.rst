@@ -286,6 +286,14 @@ Simulation time
   Psat - 1 dB moved by 0.07 dB and settle_db rose from 0.046 to 0.081 dB.
   The halved staircase took 448 s of analysis against 766 s. The low levels
   miss the 0.05 dB aim when halved, so the staircase keeps its lengths.
+- **Share sample stopped (open).** In ``make share-100``, sample 11 stopped
+  at 12 ns, the deck's last time point, with "timestep too small" in a
+  cascode instance (xqc4_1); the other 99 ran. The cause is not known and the
+  sample stays listed in ``signoff/pending``.
+- **Share statistics read the wrong log.** scripts/share_stats.tcl looked for
+  dev_pct in each run's run.log, where ngspice writes, but the post script
+  prints it into post.log, so the first 100-sample run gave no statistics.
+  It reads post.log now and counts the runs without a figure as failed.
 - **Cascode of one instance a unit.** One npn13G2 of Nx=24 per unit stopped
   the transient at 8 ps with 'timestep too small', so the cascode stays at
   three Nx=8 instances.

@@ -114,6 +114,12 @@ analysis time from the run logs (`rusage`), summed over each bench's runs:
 | off | 200 ns at 10 ps, no carrier | 4, and 4 more for fault A | not printed by the deck |
 | core (pa_core) | 6 ns | 4 | not printed by the deck |
 
+The three benches that print their time account for 5775 s of the 7474 s;
+the rest is stability, off, fault A, the core bench, DRC, LVS, extraction,
+netlisting and the tests. On a 2-core machine the same 125 CPU-minutes take
+about 63 minutes of wall time, and the longest single run (psat at fast_cold,
+85 C, 983 s) is far shorter than that.
+
 The psat bench ran at 13 to 25 s of analysis per ns of circuit time, the
 slow corners fastest. The share bench drives the drawn core alone, as the core
 bench does, because the front stages and pa_bias move every unit alike; a
