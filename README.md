@@ -116,8 +116,8 @@ analysis time from the run logs (`rusage`), summed over each bench's runs:
 
 The three benches that print their time account for 5775 s of the 7474 s;
 the rest is stability, off, fault A, the core bench, DRC, LVS, extraction,
-netlisting and the tests. On a 2-core machine the same 125 CPU-minutes take
-about 63 minutes of wall time, and the longest single run (psat at fast_cold,
+netlisting and the tests. On a 2-core machine the same 125 CPU-minutes would take
+about 63 minutes of wall time (not run on 2 cores), and the longest single run (psat at fast_cold,
 85 C, 983 s) is far shorter than that.
 
 The psat bench ran at 13 to 25 s of analysis per ns of circuit time, the
