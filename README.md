@@ -102,7 +102,9 @@ at 1 GHz at every corner, where both ports are nearly shorted.
 
 The whole `.ci/run` took 7474 s of user CPU time and 42 s of system time
 (125 CPU-minutes, against a budget of 150) and 29 minutes of wall time on 8
-cores with nothing else running, measured with `/usr/bin/time`. ngspice's
+cores with nothing else running, measured with `/usr/bin/time`. A second
+clean-clone run of the commit after it, which changed only documents, gave the
+same figures in 8058 s of user CPU time (134 CPU-minutes) and 32 minutes. ngspice's
 analysis time from the run logs (`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
