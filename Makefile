@@ -64,6 +64,32 @@ share-100: netlists
 	signoff sim $(CONFIG) share --corner tt --samples 100 -j 6 --out build/share_100 | tee build/share_100.txt
 	$(TCLSH) scripts/share_stats.tcl build/share_100
 
+# DATASHEET CURVES
+# AM-AM and wake-up from the whole run under SPEC, S-parameters and unit waveforms from block decks
+SPEC ?= build/signoff/poppy_vband/spec
+RUN ?= signoff run
+
+.PHONY: curves curve-amam curve-wakeup curve-sparam curve-unit-waves block-diagram
+
+curves: curve-amam curve-wakeup curve-sparam curve-unit-waves block-diagram
+
+curve-amam:
+	$(TCLSH) scripts/plot_amam.tcl $(SPEC) doc/amam_corners.png "poppy_vband AM-AM, $(RUN), pa_core extracted, other blocks schematic"
+
+curve-wakeup:
+	$(TCLSH) scripts/plot_wakeup.tcl $(SPEC)/wakeup/tt/wakeup_lo.txt $(SPEC)/wakeup/tt/wakeup_hi.txt doc/wakeup_tt.png "poppy_vband wake-up, tt, $(RUN), pa_core extracted, other blocks schematic"
+
+curve-sparam: block-sparam_tt
+	$(TCLSH) scripts/plot_sparam.tcl build/blocks/sparam_tt.txt doc/sparam_tt.png
+
+curve-unit-waves: block-unit_waves_tt
+	$(TCLSH) scripts/plot_unit_waves.tcl build/blocks/unit_waves_tt.txt doc/unit_waves_tt.png
+
+block-diagram:
+	$(TCLSH) scripts/plot_block_diagram.tcl doc/block_diagram.png
+
+block-sparam_tt block-unit_waves_tt: extracted
+
 # README table from the last whole run
 results:
 	$(TCLSH) scripts/results_table.tcl poppy_vband build/signoff/poppy_vband/spec/values.csv

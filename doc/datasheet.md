@@ -9,6 +9,10 @@ feeds 50 ohms through a finite-DC-feed Class-E load network. Bias comes from
 plain npn13G2 mirrors of a 100 uA bench reference, one for each stage, that
 EN switches.
 
+![Block diagram](block_diagram.png)
+
+The diagram is drawn by `scripts/plot_block_diagram.tcl` (`make block-diagram`).
+
 ## Changes from the original design
 
 The design follows "A 65nm CMOS 60 GHz Class F-E Power Amplifier for WPAN
@@ -91,6 +95,53 @@ The plot is written by `scripts/plot_psat.tcl` from the AM-AM table of the
 psat run at tt of the same whole run (pa_core extracted); `make psat` remakes
 it from `signoff sim signoff/poppy_vband.toml psat --corner tt`.
 
+## Typical curves
+
+The AM-AM and wake-up curves come from the whole `signoff run` on a clean
+clone of commit 9154407, which gave the figures of the performance table,
+with pa_core extracted and every other block on its schematic. The
+S-parameter and unit curves come from two block decks on the same circuit at
+tt with the extracted core. `make curves` redraws all four and reruns both decks. It
+reads the last whole run under `build/signoff/poppy_vband/spec` unless SPEC
+names another run's folder, and RUN gives the run's name for the titles.
+
+![AM-AM at four corners](amam_corners.png)
+
+Pout, gain and PAE against available input power, from the AM-AM tables of
+the psat bench at each corner (`scripts/plot_amam.tcl`). At +6 dBm the output
+is 9.18 dBm at tt, 5.23 dBm at slow_hot, 7.37 dBm at slow_cold and 11.20 dBm
+at fast_cold. PAE peaks between -2 and 0 dBm of drive at every corner, at
+7.75 % at tt and 1.91 % at slow_hot.
+
+![S21 and S11 at tt](sparam_tt.png)
+
+Small-signal S21 and S11 of the enabled macro from 40 to 80 GHz in 1 GHz
+steps (`make block-sparam_tt`, `benches/blocks/sparam_tt.sp`, tt, pa_core
+extracted). S21 peaks at 14.6 dB at 60 GHz and stays within 3 dB of its peak
+from 57 to 64 GHz, and S11 is -30.3 dB at 60 GHz, the same figures as the
+stability bench of the whole run.
+
+![Wake-up at tt](wakeup_tt.png)
+
+Fundamental output power of every carrier period after EN rises, at -10 and
++6 dBm of drive, from the tables of the wakeup bench at tt in the whole run
+(`scripts/plot_wakeup.tcl`). The dashed lines are the 1 dB band around the
+final power over the 60 periods before EN falls, and the dots are the bench's
+own t_on figures (8.99 and 6.64 ns). While disabled the output is 61 dB
+below the drive, and it stays there for about 3.3 ns after EN rises.
+
+![Unit waveforms at tt](unit_waves_tt.png)
+
+Node voltages and switch collector current of unit 1 over the last three
+carrier periods of a 6 ns run at Psat drive (`make block-unit_waves_tt`,
+`benches/blocks/unit_waves_tt.sp`, tt, pa_core extracted). The deck is the
+core bench's circuit, with the driver as a 7 ohm source at 10.5 dBm
+available, and gives 9.14 dBm over these periods. The top node peaks at
+1.29 V and the switch collector at 0.60 V, and the cascode base follows the
+top node between 1.00 and 1.30 V through the MIM ratio. Note that the emitter node swings by 0.32 V either side of
+ground on the 7 pH return, so the device voltages are differences to vee.
+The six switches of the unit carry 35.7 mA at peak and 15.2 mA on average.
+
 ## Class-F terminations
 
 The driver's harmonic terminations were removed one at a time and the psat
@@ -163,6 +214,10 @@ The 90th percentile stays under the 8% at which the plan would add
 instances, so each switch keeps six instances a unit. Sample 11 of the
 100 stopped at the last time point with "timestep too small" in a cascode
 instance and gave no figure; it stays listed in `signoff/pending`.
+
+## Model
+
+The agreement table of the real-number model follows from the model bench.
 
 ## Simulation
 
