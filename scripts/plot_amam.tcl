@@ -32,7 +32,7 @@ if {$png eq ""} {
     set png doc/amam_corners.png
 }
 if {$title eq ""} {
-    set title "poppy_vband AM-AM (signoff run, psat bench), pa_core extracted, other blocks schematic"
+    set title "poppy_vband AM-AM, psat bench at four corners\\nsignoff run, pa_core extracted, other blocks schematic"
 }
 
 # ONE TABLE PER CORNER

@@ -71,7 +71,7 @@ if {$png eq ""} {
     set png doc/wakeup_tt.png
 }
 if {$title eq ""} {
-    set title "poppy_vband wake-up, tt (signoff run, wakeup bench), pa_core extracted, other blocks schematic"
+    set title "poppy_vband wake-up, wakeup bench at tt\\nsignoff run, pa_core extracted, other blocks schematic"
 }
 set times [printed_times [file join [file dirname $file_lo] post.log]]
 
