@@ -93,7 +93,7 @@ proc post_fails {script args} {
 
 # RUN
 
-foreach file [lsort [concat [glob -directory [file join $root tests rfmeas] *.tcl] [glob -directory [file join $root tests tools] *.tcl]]] {
+foreach file [lsort [concat [glob -directory [file join $root tests rfmeas] *.tcl] [glob -directory [file join $root tests tools] *.tcl] [glob -directory [file join $root tests model] *.tcl]]] {
     source $file
 }
 
