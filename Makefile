@@ -64,6 +64,11 @@ share-100: netlists
 	signoff sim $(CONFIG) share --corner tt --samples 100 -j 6 --out build/share_100 | tee build/share_100.txt
 	$(TCLSH) scripts/share_stats.tcl build/share_100
 
+# model AM-AM and EN bursts at every corner with a fitted parameter file (MODEL_PARAMS=folder to point elsewhere)
+.PHONY: model-amam model-bursts
+model-amam model-bursts:
+	$(TCLSH) scripts/model_records.tcl $(patsubst model-%,%,$@) $(MODEL_PARAMS)
+
 # README table from the last whole run
 results:
 	$(TCLSH) scripts/results_table.tcl poppy_vband build/signoff/poppy_vband/spec/values.csv

@@ -102,7 +102,7 @@ module model_run;
         int bursts;
         en = 1'b0;
         pin_dbm = -120.0;
-        wait (dut.loaded);
+        wait (dut.wake_ps > 0.0);  // the model has read its file
         vpa = dut.vpa_v;
         vdrv = dut.vdrv_v;
         vbias = dut.vbias_v;
@@ -112,7 +112,7 @@ module model_run;
 
         if ($value$plusargs("bursts=%d", bursts)) begin
             run_bursts(bursts);
-            $finish;
+            $finish(0);
         end
 
         en = 1'b1;
@@ -127,7 +127,7 @@ module model_run;
             $display("level %.4f pout_dbm %.4f ipa_ma %.4f idrv_ma %.4f ibias_ma %.4f",
                      levels[i], pout_dbm, ipa_ma, idrv_ma, ibias_ma);
         end
-        $finish;
+        $finish(0);
     end
 
     initial begin

@@ -33,7 +33,6 @@ module poppy_vband_model #(
     real wake_ns;
 
     string params_file;
-    bit    loaded;
 
     // WAKE-UP STATE
     real         tau_ps, wake_ps, settle_ps;
@@ -335,16 +334,14 @@ module poppy_vband_model #(
     endtask
 
     // BEHAVIOUR
+    // One process loads the file and then answers every input change, so that inputs set at
+    // time 0 before the file is read are still seen.
     initial begin
         load();
         wake_ps   = wake_ns * 1.0e3;
         tau_ps    = wake_ps / $ln(1.0 / (1.0 - 10.0 ** (-1.0 / 20.0)));
         settle_ps = tau_ps * $ln(1.0 / SETTLED);
-        loaded    = 1'b1;
-    end
-
-    always @(en, pin_dbm, vpa, vdrv, vbias, loaded, tick) begin
-        if (loaded) begin
+        forever begin
             if (en === 1'b1 && !enabled) begin
                 enabled = 1'b1;
                 t_en = $realtime;
@@ -353,6 +350,7 @@ module poppy_vband_model #(
                 enabled = 1'b0;
             end
             refresh();
+            @(en, pin_dbm, vpa, vdrv, vbias, tick);
         end
     end
 

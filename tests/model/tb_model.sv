@@ -78,8 +78,9 @@ module tb_model;
         if (actual !== expected) $fatal(1, "%s is %b at %.3f ps, expected %b", what, actual, $realtime, expected);
     endtask
 
-    task automatic watch(string who, real pout, real ipa, real idrv, real ibias, logic rdy);
-        if (rdy !== 1'b0 && rdy !== 1'b1) $fatal(1, "%s: ready is unknown (%b) at %.3f ps", who, rdy, $realtime);
+    task automatic watch(string who, real pout, real ipa, real idrv, real ibias, logic ready_state);
+        if (ready_state !== 1'b0 && ready_state !== 1'b1)
+            $fatal(1, "%s: ready is unknown (%b) at %.3f ps", who, ready_state, $realtime);
         if (!finite(pout)) $fatal(1, "%s: pout_dbm is unknown or NaN (%f) at %.3f ps", who, pout, $realtime);
         if (!finite(ipa)) $fatal(1, "%s: ipa_ma is unknown or NaN (%f) at %.3f ps", who, ipa, $realtime);
         if (!finite(idrv)) $fatal(1, "%s: idrv_ma is unknown or NaN (%f) at %.3f ps", who, idrv, $realtime);
