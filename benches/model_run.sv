@@ -92,7 +92,8 @@ module model_run;
         if (!ready_seen) $fatal(1, "model_run: ready never rose within a %f ns burst", on_ns);
 
         total = count * (on_ns + off_ns) * 1.0e3;
-        $display("bursts %0d on_ns %.4f off_ns %.4f pin_dbm %.4f ipa_ma %.6g idrv_ma %.6g ibias_ma %.6g pout_ready_dbm %.4f ready_pct %.4f",
+        $display({"bursts %0d on_ns %.4f off_ns %.4f pin_dbm %.4f ipa_ma %.6g idrv_ma %.6g ibias_ma %.6g",
+                  " pout_ready_dbm %.4f ready_pct %.4f"},
                  count, on_ns, off_ns, pin_dbm, ipa_charge / total, idrv_charge / total, ibias_charge / total,
                  10.0 * $log10(ready_energy / ready_time), 100.0 * ready_time / total);
     endtask

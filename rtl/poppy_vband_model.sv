@@ -124,7 +124,7 @@ module poppy_vband_model #(
         return 1'b1;
     endfunction
 
-    // Decimal notation only: atoreal stops quietly at the first stray character.
+    // Only plain decimal numbers pass, because atoreal stops quietly at the first stray character.
     function automatic bit is_number(string text);
         int i = 0;
         int digits = 0;
@@ -300,7 +300,7 @@ module poppy_vband_model #(
         if (in_range || !inputs_finite) begin
             supply_warned = 1'b0;
         end else if (enabled && !supply_warned) begin
-            $warning("poppy_vband_model: supplies vpa %f vdrv %f vbias %f outside the fitted range of %s, ready held low",
+            $warning("poppy_vband_model: vpa %f vdrv %f vbias %f outside the range fitted at %s, ready held low",
                      vpa, vdrv, vbias, corner);
             supply_warned = 1'b1;
         end

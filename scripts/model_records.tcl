@@ -65,7 +65,8 @@ proc amam {corner params image out} {
                 pav pout ipa idrv ibias]} {
             set pdc_mw [expr {$ipa * [dict get $supply vpa_v] + $idrv * [dict get $supply vdrv_v] \
                 + $ibias * [dict get $supply vbias_v]}]
-            lappend rows [list $pav $pout [expr {$pout - $pav}] [rfmeas::pae $pout $pav [expr {1e-3 * $pdc_mw}]] $pdc_mw]
+            set pae [rfmeas::pae $pout $pav [expr {1e-3 * $pdc_mw}]]
+            lappend rows [list $pav $pout [expr {$pout - $pav}] $pae $pdc_mw]
         }
     }
     if {[llength $rows] != [llength $levels]} {
