@@ -90,6 +90,11 @@ block-diagram:
 
 block-sparam_tt block-unit_waves_tt: extracted
 
+# model AM-AM and EN bursts at every corner with a fitted parameter file (MODEL_PARAMS=folder to point elsewhere)
+.PHONY: model-amam model-bursts
+model-amam model-bursts:
+	$(TCLSH) scripts/model_records.tcl $(patsubst model-%,%,$@) $(MODEL_PARAMS)
+
 # README table from the last whole run
 results:
 	$(TCLSH) scripts/results_table.tcl poppy_vband build/signoff/poppy_vband/spec/values.csv
