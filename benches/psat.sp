@@ -10,16 +10,15 @@
 * to settle before two windows of 60 periods; each step falls at a carrier zero crossing
 .param tramp=1p
 vpav pav 0 pwl(0 -20 3n -20 {3e-9+tramp} -10 9n -10 {9e-9+tramp} -6 13n -6 {13e-9+tramp} -4
-+ 16n -4 {16e-9+tramp} -3 19n -3 {19e-9+tramp} -2 22n -2 {22e-9+tramp} -1 25n -1
-+ {25e-9+tramp} 0 28n 0 {28e-9+tramp} 1 31n 1 {31e-9+tramp} 2 34n 2 {34e-9+tramp} 4 37n 4
-+ {37e-9+tramp} 6 40n 6)
++ 16n -4 {16e-9+tramp} -2 19n -2 {19e-9+tramp} 0 22n 0 {22e-9+tramp} 2 25n 2 {25e-9+tramp} 4 28n 4
++ {28e-9+tramp} 6 31n 6)
 
 * RF SOURCE
 * EMF amplitude sqrt(8 R P) behind 50 ohm
 brf rf_emf 0 v = sqrt(0.4*pwr(10, v(pav)/10)) * sin(2*3.14159265358979*f0*time)
 rsrc rf_emf rfin 50
 
-.tran {1/(64*f0)} 40n 0 {1/(64*f0)}
+.tran {1/(64*f0)} 31n 0 {1/(64*f0)}
 .control
 save pav rfout vpa vdrv vbias vpa_src#branch vdrv_src#branch vbias_src#branch
 + xdut.xdrv.col xdut.drv_vee xdut.top xdut.core_vee xdut.xcore.casb

@@ -93,7 +93,10 @@ proc post_fails {script args} {
 
 # RUN
 
-foreach file [lsort [concat [glob -directory [file join $root tests rfmeas] *.tcl] [glob -directory [file join $root tests tools] *.tcl] [glob -directory [file join $root tests model] *.tcl]]] {
+foreach folder {rfmeas tools pamodel model} {
+    lappend test_files {*}[glob -directory [file join $root tests $folder] *.tcl]
+}
+foreach file [lsort $test_files] {
     source $file
 }
 

@@ -72,7 +72,7 @@ test model_bench_passes {
 
 test model_lint_clean {
     global model_rtl
-    lassign [model_exec verilator --lint-only -Wall $model_rtl] code output
+    lassign [model_exec verilator --lint-only -Wall --timing $model_rtl] code output
     if {$code} {
         error "verilator exited $code: $output"
     }

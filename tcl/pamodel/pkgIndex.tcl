@@ -1,0 +1,1 @@
+package ifneeded pamodel 1.0 [list source [file join $dir pamodel.tcl]]
