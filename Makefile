@@ -91,7 +91,7 @@ block-diagram:
 block-sparam_tt block-unit_waves_tt: extracted
 
 # model AM-AM and EN bursts at every corner with a fitted parameter file (MODEL_PARAMS=folder to point elsewhere)
-.PHONY: model-amam model-bursts
+.PHONY: model-amam model-bursts model-agreement
 model-amam model-bursts:
 	$(TCLSH) scripts/model_records.tcl $(patsubst model-%,%,$@) $(MODEL_PARAMS)
 
@@ -133,3 +133,7 @@ layout-png: build/layout/pa_core.gds
 extracted: netlists layout
 	signoff extract -D extracted= signoff/pa_core.toml pa_core
 	$(TCLSH) scripts/drop_dummies.tcl build/extracted/pa_core.spice build/extracted/pa_core_active.spice
+
+# the model's AM-AM against the psat bench of the whole run under SPEC
+model-agreement:
+	$(TCLSH) scripts/model_agreement.tcl $(SPEC)

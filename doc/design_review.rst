@@ -53,7 +53,9 @@ check is not yet built stands in ``signoff/pending``.
      - At 10 minutes a staircase CI needs about 60 minutes.
      - breaks the CI aim
      - Off bench at a 10 ps step, capped bench lengths, ``minutes`` set on
-       every bench from measured times.
+       every bench from measured times. The model bench fits on block runs
+       (25 ns of bias with no carrier, 8 ns of the RF blocks without pa_bias)
+       and runs the whole macro for 3 ns a corner.
      - bench times in the README, read from the logs of a whole run
    * - R6
      - The shared cascode base with 50 to 80 pH of bus inductance shows

@@ -347,6 +347,35 @@ four shunt MIMs, 10 um DC blocks (kept)      85.4      9.18         1.436 V (abs
 The row stays pending at 85.4 mW, because the driver's breakdown margin comes
 first.
 
+Model
+-----
+
+- **Bias output resistance.** The first bias run pulled the rectified base
+  currents of Psat (1 mA on VB_SW) as a step and read each output's
+  resistance 5 ns later. VB_SW fell from 0.80 to 0.58 V and still rang
+  there, which gave -22 ohm. The whole runs show every bias output moving
+  less than 5 mV between idle and Psat, so the chain run's stand-ins hold
+  the idle level behind 5 ohm and the step was dropped.
+- **Transient step in a control block.** ``tran {1/(64*60e9)} ...`` inside
+  ``.control`` takes no expression and stops the run; the step is written
+  as a number.
+- **Whole run too short.** A 2.5 ns whole run from the operating point still
+  rose 0.21 dB between its two windows at tt. It is now 3 ns (0.11 dB at tt,
+  0.19 dB at slow_hot).
+- **Parameter file in Icarus.** Icarus reads ``"\r"`` as a plain r, so the
+  parser split ``corner`` at its r. The whitespace characters are now given
+  by their codes.
+- **Record time in Icarus.** 200 bursts took 44 s, because automatic task
+  calls cost about 1 us each in Icarus. The steady law is now kept until the
+  drive or VPA changes, and the per-tick tasks are static (20 s).
+- **Time-zero race.** Reading the parameter file and reacting to the inputs
+  in two processes could miss inputs set at time 0; both are one process.
+- **Icarus 12.** The older Icarus has no ``break``, ``continue`` or task
+  ``return``, and ``$fgets`` reads only into a reg; the model avoids all
+  four, so it runs on Icarus 12 and 13.
+- **Verilator 5.032.** Debian's Verilator refuses delays without
+  ``--timing``, so the lint runs with it.
+
 Peak PAE (open)
 ---------------
 

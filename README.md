@@ -136,10 +136,16 @@ table and writes its plot to `doc/psat_tt.png`:
 
     make psat
 
-The tests (rfmeas and the netlist tools on synthetic inputs with known
-answers):
+The tests (rfmeas, the model's fit and the netlist tools on synthetic inputs
+with known answers, and the real-number model's self-checking Icarus bench,
+its lint and its planted bug):
 
     make test
+
+One corner of the model bench, which fits the real-number model
+(`rtl/poppy_vband_model.sv`) and compares it with a whole-macro run:
+
+    signoff sim signoff/poppy_vband.toml model --corner tt --out build/model_tt
 
 CI (`.ci/run`) installs what it needs, builds the netlists and the drawn core
 from source (`make netlists extracted`), runs `make test` and then
@@ -154,6 +160,13 @@ the locked set leaves out), `make share-100` (100 mismatch samples) and
 `doc/notes_bias.md`). The last four were run on the netlists of the whole run
 above and their tables are in `doc/datasheet.md`.
 
+The model's records read the parameter files that the model bench writes:
+`make model-amam` (AM-AM and PAE at every corner in 0.25 dB steps),
+`make model-bursts` (200 EN bursts with +6 dBm present, and their average
+supply currents) and `make model-agreement` (the model's AM-AM against the psat
+bench). `make curves` remakes the datasheet's plots (`SPEC` names the run
+folder, `RUN` the run in their titles).
+
 ## Required tools
 
 | Tool | Use |
@@ -163,8 +176,10 @@ above and their tables are in `doc/datasheet.md`.
 | xschem | leaf cells, netlisted by the Makefile |
 | Magic, netgen, KLayout (Python module under `$PYTHON_EXE`) | the drawn core, its DRC, LVS and extraction |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models, symbols, PCells and rule decks |
-| tclsh 8.6 and tcllib | rfmeas, the post scripts and the build tools |
-| gnuplot | the datasheet plot |
+| tclsh 8.6 and tcllib | rfmeas, the model's fit, the post scripts and the build tools |
+| Icarus Verilog 12 or 13, Verilator 5 | the real-number model, its bench and its lint |
+| patch | planted bugs in the tests |
+| gnuplot | the datasheet plots |
 
 ## Files
 
@@ -174,8 +189,10 @@ above and their tables are in `doc/datasheet.md`.
 | `layout/` | `pa_core.tcl` (Magic) and `devices.py` (the kit's PCells for its devices) |
 | `spice/ind_q15.spice` | coil and line model with Q = 15 at 60 GHz |
 | `spice/poppy_vband.spice` | top level with its lines, buses and emitter returns |
-| `benches/` | psat, wakeup, off, stability, share, core and absmax decks, their post scripts, and block benches in `benches/blocks/` |
+| `benches/` | psat, wakeup, off, stability, share, core and absmax decks, their post scripts, the model bench (`model.tcl`, its decks in `benches/model/` and the Icarus runner `model_run.sv`), and block benches in `benches/blocks/` |
+| `rtl/` | the real-number SystemVerilog model |
 | `tcl/rfmeas/` | waveform measurement package |
+| `tcl/pamodel/` | the model's AM-AM and current laws, their fit and the parameter files |
 | `scripts/` | the stage sweep, corner runs, share statistics, the dummy filter for the extracted core, the results table and the plots |
 | `signoff/` | both configurations, the locked limits and the open items |
 | `doc/` | datasheet notes, design review, failures and block notes |

@@ -217,7 +217,111 @@ instance and gave no figure; it stays listed in `signoff/pending`.
 
 ## Model
 
-The agreement table of the real-number model follows from the model bench.
+rtl/poppy_vband_model.sv is a real-number SystemVerilog model of the macro
+for the chip's own simulations. It takes the available input power in dBm, EN
+and the three supplies, and gives the output power, the current of each
+supply and a ready flag. Icarus runs it, and `verilator --lint-only -Wall`
+accepts it. The AM-AM law has four parameters:
+
+    x  = 10^(Pin/10)                      available input power, mW
+    S  = 10^(sat_dbm/10) (VPA/vpa_v)^2    saturation power, mW
+    y0 = x 10^(gain_db/10),  r = y0/S
+    y  = y0 10^((expansion_db/10) r/(1 + r))
+    P  = y / (1 + (y/S)^knee)^(1/knee)    output power, mW
+
+Each supply current is I_idle + I_rise (P/S)^power, and the VPA current
+scales with VPA. After EN rises the output amplitude follows
+1 - exp(-t/tau), with tau set so that the output is 1 dB low at wake_ns,
+when ready rises. While EN is low the outputs are the disabled currents and
+a -120 dBm floor, since the disabled feed-through is not modelled. The model
+holds ready low while VDRV or VBIAS is more than 10 % from its fitted value.
+
+The model bench (`model` in signoff/poppy_vband.toml, `benches/model.tcl`)
+makes the parameters at each corner from three runs:
+
+- a bias run of pa_bias loaded by the undriven RF blocks, for the bias
+  levels, the idle and disabled currents and the wake-up time, 25 ns with no
+  carrier;
+- a chain run of the RF blocks with the bench's own lines and buses and the
+  bias outputs as stand-ins at their idle levels, at -20, -8, -2, +2 and
+  +8 dBm, 8 ns;
+- a whole run of the macro from spice/poppy_vband.spice at +6 dBm, a level
+  the fit does not use, 3 ns.
+
+tcl/pamodel fits the law to the chain run's five levels by least squares
+and each current law by a search of its power, the model runs in Icarus at
+the fitted levels and at +6 dBm, and the bench prints the model's and the
+transistors' Psat. The fitted expansion is negative at every corner: the
+macro's gain droops from small signal and shows no expansion, because the
+pre-driver and driver are class-A stages that compress first.
+
+| Parameter | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| gain_db | 14.54 | 6.23 | 12.01 | 18.92 |
+| expansion_db | -3.57 | -3.83 | -5.74 | -5.60 |
+| sat_dbm | 9.36 | 6.33 | 7.54 | 11.26 |
+| knee | 1.65 | 1.46 | 2.93 | 1.93 |
+| ipa_idle_ma, ipa_rise_ma, ipa_power | 18.2, 45.0, 0.88 | 17.6, 30.9, 0.84 | 17.4, 39.5, 0.89 | 18.6, 69.1, 0.91 |
+| idrv_idle_ma, idrv_rise_ma, idrv_power | 23.5, 30.3, 1.32 | 22.5, 21.4, 1.05 | 22.2, 27.4, 1.28 | 24.3, 56.5, 2.17 |
+| ibias_idle_ma, ibias_rise_ma, ibias_power | 0.98, 0.71, 1.81 | 1.04, 0.66, 1.37 | 0.92, 0.80, 1.31 | 0.99, 0.59, 1.63 |
+| disabled VPA, VDRV, VBIAS current (nA) | 0.03, 0.67, 3.3 | 0.15, 0.75, 3.1 | 0.03, 0.64, 3.0 | 0.03, 0.70, 3.8 |
+| wake_ns | 10.22 | 11.05 | 12.64 | 9.39 |
+
+The parameters are from `signoff sim signoff/poppy_vband.toml model --corner
+CORNER` (pa_core extracted, every other block on its schematic), and the
+disabled currents are at each corner's own temperature. The agreement below
+is from the same runs.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | Limit |
+|---|---|---|---|---|---|
+| Psat of the model at +6 dBm | 9.233 dBm | 5.366 dBm | 7.500 dBm | 11.200 dBm | |
+| Psat of the whole run at +6 dBm | 9.229 dBm | 5.174 dBm | 7.450 dBm | 11.224 dBm | |
+| psat_error_db | 0.004 | 0.192 | 0.050 | 0.024 | at most 0.5 |
+| Whole run, change between its two windows | 0.11 dB | 0.19 dB | 0.08 dB | 0.03 dB | |
+| Worst fit error at the fitted levels | 0.046 dB | 0.033 dB | 0.078 dB | 0.061 dB | |
+| DC power at +6 dBm, model and whole run | 86.9, 86.4 mW | 60.1, 58.8 mW | 76.4, 75.4 mW | 129.1, 128.0 mW | |
+
+The 3 ns whole run starts from the operating point with the drive on, so at
+slow_hot its output still rises 0.19 dB between its two windows of 45
+periods. The chain run's levels are 1.5 ns long, so they run a little cooler
+than the psat bench's 3 ns levels. Against the psat bench of the whole
+`signoff run` of 9154407 (`make model-agreement
+SPEC=...`, with the model's AM-AM from `make model-amam`), the model reads
+high by at most 0.25 dB at tt, 0.40 dB at slow_hot, 0.30 dB at slow_cold and
+0.18 dB at fast_cold over the twelve levels, and its Psat differs from the
+psat bench's by -0.004 to +0.13 dB. The wake-up time of the bias run is the
+last time that the chain's small-signal gain, estimated from the three
+stages' idle currents, lies outside 1 dB of its final value. It is 1.2 to
+3.2 ns longer than the wakeup bench's, so the model's ready flag is late,
+on the safe side.
+
+The bus-swap fault (tests/faults/bus_sections_swapped.patch) exchanges the
+core's collector bus and emitter return in the top level. The bench's own
+bus copies do not see it, and at tt the whole run then gives 7.65 dBm against
+the model's 9.23 dBm, a psat_error_db of 1.58 (`signoff sim` of the patched
+copy at tt), so the model row fails.
+
+### Records through the model
+
+`make model-amam` runs the model at every corner from -20 to +8 dBm in
+0.25 dB steps and writes build/model/amam_CORNER.txt. `make model-bursts`
+runs 200 EN bursts of 100 ns on and 900 ns off with +6 dBm present. Both read
+the parameter files of the model bench; the figures below used those of the
+runs above.
+
+| Record | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Psat (+6 dBm) | 9.23 dBm | 5.37 dBm | 7.50 dBm | 11.20 dBm |
+| Gain at Psat - 1 dB | 9.17 dB | 1.58 dB | 6.87 dB | 12.33 dB |
+| Peak PAE | 7.81 % | 2.18 % | 5.36 % | 9.54 % |
+| Burst average VPA, VDRV, VBIAS current | 5.92, 5.02, 0.158 mA | 4.11, 3.75, 0.145 mA | 5.33, 4.64, 0.161 mA | 8.32, 7.60, 0.150 mA |
+| Output while ready | 9.19 dBm | 5.31 dBm | 7.44 dBm | 11.16 dBm |
+| Share of time ready | 8.98 % | 8.90 % | 8.74 % | 9.06 % |
+
+The model's gain at Psat - 1 dB reads higher than the psat bench's (9.17
+against 8.64 dB at tt), because its curve is smooth where the bench
+interpolates between levels 1 to 2 dB apart, and because it reads up to
+0.25 dB high near the compression point.
 
 ## Simulation
 
