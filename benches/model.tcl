@@ -64,6 +64,21 @@ proc number {value what} {
     return $value
 }
 
+# Lines "KEY pav pout P early P ipa I idrv I ibias I" of a run, as lists of the six numbers
+proc drive_levels {lines key} {
+    set levels {}
+    foreach line $lines {
+        if {[regexp "^$key (\\S+) pout (\\S+) early (\\S+) ipa (\\S+) idrv (\\S+) ibias (\\S+)\$" $line -> pav pout early ipa idrv ibias]} {
+            set level {}
+            foreach value [list $pav $pout $early $ipa $idrv $ibias] {
+                lappend level [number $value "$key line '$line'"]
+            }
+            lappend levels $level
+        }
+    }
+    return $levels
+}
+
 # BIAS RUN
 # levels and draws of the four bias outputs, idle and disabled currents, wake-up
 
@@ -96,15 +111,7 @@ foreach output {pre drv sw cas} {
     set idle_draw [expr {$idle_draw + 1e3 * $draw}]
 }
 deck chain $stand_ins
-set levels {}
-foreach line [simulate chain] {
-    if {[regexp {^level (\S+) pout (\S+) early (\S+) ipa (\S+) idrv (\S+) ibias (\S+)$} $line -> pav pout early ipa idrv ibias]} {
-        foreach value [list $pav $pout $early $ipa $idrv $ibias] {
-            number $value "chain level '$line'"
-        }
-        lappend levels [list $pav $pout $early $ipa $idrv $ibias]
-    }
-}
+set levels [drive_levels [simulate chain] level]
 if {[llength $levels] != 5} {
     fail "the chain run printed [llength $levels] levels, expected 5"
 }
@@ -146,15 +153,7 @@ pamodel::write_params $params $parameters
 # WHOLE RUN
 
 deck whole [list ".include [file join $root spice poppy_vband.spice]"]
-set whole {}
-foreach line [simulate whole] {
-    if {[regexp {^whole (\S+) pout (\S+) early (\S+) ipa (\S+) idrv (\S+) ibias (\S+)$} $line -> pav pout early ipa idrv ibias]} {
-        foreach value [list $pav $pout $early $ipa $idrv $ibias] {
-            number $value "whole run '$line'"
-        }
-        set whole [list $pav $pout $early $ipa $idrv $ibias]
-    }
-}
+set whole [lindex [drive_levels [simulate whole] whole] 0]
 if {$whole eq {}} {
     fail "the whole run printed no level"
 }

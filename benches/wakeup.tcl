@@ -9,25 +9,10 @@ proc wakeup_time {table samples periods} {
     set vout [rfmeas::table_column $table vout]
 
     # EN edges
-    set low [rfmeas::extreme min $en]
-    set high [rfmeas::extreme max $en]
-    if {$high <= $low} {
-        error "EN never moves in $path"
+    if {[catch {rfmeas::pulse_edges $en} edges]} {
+        error "EN in $path: $edges"
     }
-    set rise ""
-    set fall ""
-    foreach crossing [rfmeas::crossings $en [expr {0.5 * ($low + $high)}]] {
-        lassign $crossing position direction
-        if {$rise eq "" && $direction eq "rising"} {
-            set rise $position
-        } elseif {$rise ne "" && $direction eq "falling"} {
-            set fall $position
-            break
-        }
-    }
-    if {$rise eq "" || $fall eq ""} {
-        error "EN does not rise and then fall in $path"
-    }
+    lassign $edges rise fall
 
     # final power over the periods before EN falls
     set first_period [expr {int(floor($rise / $samples))}]

@@ -6,24 +6,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts textfile.tcl]
 set spec [expr {$argc > 0 ? [lindex $argv 0] : "build/signoff/poppy_vband/spec"}]
 
-# rows {pav pout gain pae pdc} of the last AM-AM table in a psat post.log
-proc psat_table {path} {
-    set rows {}
-    foreach line [split [read_file $path] \n] {
-        if {[string match "# AM-AM*" $line]} {
-            set rows {}
-        }
-        set fields [string range $line 1 end]
-        if {[string match "#*" $line] && [llength $fields] == 5 && [string is double -strict [lindex $fields 0]]} {
-            lappend rows $fields
-        }
-    }
-    if {[llength $rows] < 2} {
-        error "$path holds no AM-AM table"
-    }
-    return $rows
-}
-
 proc model_table {path} {
     set rows {}
     foreach line [lrange [split [string trim [read_file $path]] \n] 1 end] {
@@ -49,7 +31,7 @@ foreach corner $corners {
     set worst 0.0
     set worst_pav {}
     set count 0
-    foreach row [psat_table [file join $spec psat $corner post.log]] {
+    foreach row [am_am [file join $spec psat $corner post.log]] {
         lassign $row pav pout
         set key [format %.2f $pav]
         if {![dict exists $model $key]} {

@@ -1,27 +1,6 @@
 #!/usr/bin/env tclsh
 
-proc am_am {log} {
-    set rows {}
-    set reading 0
-    set channel [open $log]
-    foreach line [split [read $channel] \n] {
-        if {[string match "# AM-AM*" $line]} {
-            set rows {}
-            set reading 1
-            continue
-        }
-        if {!$reading || ![string match "#*" $line]} continue
-        set fields [string range $line 1 end]
-        if {[llength $fields] == 5 && [string is double -strict [lindex $fields 0]]} {
-            lappend rows $fields
-        }
-    }
-    close $channel
-    if {[llength $rows] < 2} {
-        error "$log holds no AM-AM table"
-    }
-    return $rows
-}
+source [file join [file dirname [file normalize [info script]]] textfile.tcl]
 
 set corners {tt slow_hot slow_cold fast_cold}
 lassign $argv spec png title

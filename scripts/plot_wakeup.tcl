@@ -12,21 +12,10 @@ proc envelope {path frequency periods} {
     set vout [rfmeas::table_column $table vout]
 
     # EN edges at half swing
-    set level [expr {0.5 * ([rfmeas::extreme min $en] + [rfmeas::extreme max $en])}]
-    set rise ""
-    set fall ""
-    foreach crossing [rfmeas::crossings $en $level] {
-        lassign $crossing position direction
-        if {$rise eq "" && $direction eq "rising"} {
-            set rise $position
-        } elseif {$rise ne "" && $direction eq "falling"} {
-            set fall $position
-            break
-        }
+    if {[catch {rfmeas::pulse_edges $en} edges]} {
+        error "EN in $path: $edges"
     }
-    if {$rise eq "" || $fall eq ""} {
-        error "EN does not rise and then fall in $path"
-    }
+    lassign $edges rise fall
 
     set whole [expr {[llength $vout] / $samples}]
     set powers [rfmeas::envelope [lrange $vout 0 [expr {$whole * $samples - 1}]] $samples]

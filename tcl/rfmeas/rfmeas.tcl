@@ -675,6 +675,25 @@ proc rfmeas::crossings {values level} {
     return $crossings
 }
 
+# First rising edge at half swing and the first falling edge after it, as sample positions
+proc rfmeas::pulse_edges {values} {
+    set low [extreme min $values]
+    set high [extreme max $values]
+    if {$high <= $low} {
+        error "the signal never moves"
+    }
+    set rise ""
+    foreach crossing [crossings $values [expr {0.5 * ($low + $high)}]] {
+        lassign $crossing position direction
+        if {$rise eq "" && $direction eq "rising"} {
+            set rise $position
+        } elseif {$rise ne "" && $direction eq "falling"} {
+            return [list $rise $position]
+        }
+    }
+    error "the signal does not rise and then fall"
+}
+
 # 10-90% rise time of every period as a fraction of the period. Each period is taken as
 # circular, so an edge that straddles the period boundary is still found whole.
 proc rfmeas::rise_times {values samples} {

@@ -53,6 +53,18 @@ test extreme_on_phase {
     fails {rfmeas::extreme min $margin [rfmeas::above $current 2.0]} "*no sample*"
 }
 
+test pulse_edges_of_a_pulse {
+    lassign [rfmeas::pulse_edges {0 0 1 2 3 3 2 1 0 1 3}] rise fall
+    near $rise 2.5 1e-12 "rising edge"
+    near $fall 6.5 1e-12 "falling edge"
+    lassign [rfmeas::pulse_edges {3 0 2 4 4 0}] rise fall
+    near $rise 2.0 1e-12 "rising edge after a falling one"
+    near $fall 4.5 1e-12 "falling edge after it"
+    fails {rfmeas::pulse_edges {1 1 1}} "*never moves*"
+    fails {rfmeas::pulse_edges {0 1 2 3}} "*does not rise and then fall*"
+    fails {rfmeas::pulse_edges {3 2 1 0}} "*does not rise and then fall*"
+}
+
 test crossings_of_a_ramp {
     set crossings [rfmeas::crossings {0 0 1 2 3 3 2 1 0} 1.5]
     same [llength $crossings] 2 count
