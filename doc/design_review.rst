@@ -119,34 +119,35 @@ check is not yet built stands in ``signoff/pending``.
 Where the fixes stand
 ---------------------
 
-The whole ``.ci/run`` on a clean clone (pa_core extracted, the other blocks
-on their schematics) shows the following. Every open item stands in
-``signoff/pending``.
+The whole ``.ci/run`` on a clean clone of 9721021 (pa_core extracted, the
+other blocks on their schematics) shows the following. Every open item
+stands in ``signoff/pending``.
 
-- R1, R7, R8, V1, V2, F4: every HBT stays at or below 1.50 V over the drive
-  sweep at every corner (1.496 V, the driver at fast_cold), and at 1.34 V at
-  fast, 85 C. Over the enable edges a bias HBT reaches 1.53 V at slow_cold
-  and the driver 1.49 V at fast_cold (open). ``make absmax`` gives +6 dBm as
+- R1, R7, R8, V1, V2, F4: every HBT stays at or below 1.452 V over the drive
+  sweep at every corner (the driver at fast_cold), and at 1.276 V at fast,
+  85 C. Over the enable edges a bias HBT reaches 1.491 V at slow_cold and
+  the driver 1.5003 V at fast_cold (open). ``make absmax`` gives +6 dBm as
   the absolute maximum input power.
-- R2, V3: the stage's efficiency at TOP is 23.9% at tt with the drawn core and
-  18.0% at slow_hot; the stage sweep found 31 to 34% on the schematic in every
-  case (open). The network loses 2.0 to 2.1 dB.
-- R3: wake-up takes at most 9.9 ns (slow_cold).
-- R4, V4: the worst unit departs 5.6% from the mean over 10 samples. The
-  100-sample run is built and was not run (open).
-- R6: no tone off the harmonics comes within 46 dB of the carrier, but the
-  kicked cascode base now takes 2.3 to 4.1 ns to recover (open).
-- R9, F5: h3 at the driver collector is -19 dB at tt and the driver's
-  collector efficiency is 65%. ``make classf`` is built and was not run
-  (open).
-- R11, F2, F7: S21 at 60 GHz is 15.4 dB at tt and peaks at 58 GHz; mu's
-  minimum sits at 1 GHz at every corner.
+- R2, V3: the stage's efficiency at TOP is 29.4% at tt and 19.9% at
+  slow_hot; the stage sweep found 31 to 34% on the schematic in every case
+  (open). The output network loses 1.8 to 2.6 dB.
+- R3: wake-up takes at most 9.93 ns (slow_cold).
+- R4, V4: the worst unit departs 6.58% from the mean over 10 samples;
+  ``make share-100`` gave 9.03% as the worst of 99 samples (one sample
+  stopped, open).
+- R6: no tone off the harmonics comes within 48 dB of the carrier, and the
+  kicked cascode base rings down in 0.96 to 1.40 ns.
+- R9, F5: h3 at the driver collector is -15.6 dB at tt and the driver's
+  collector efficiency is 58.3%. ``make classf`` puts the 2f0 trap's worth
+  at 1 dB of Psat and 2.1 points of PAE.
+- R11, F2, F7: S21 at 60 GHz is 14.6 dB at tt with its peak there; mu's
+  minimum, 1.0146 to 1.0185, sits at 1 GHz at every corner.
 - R12: VPA at the pin is 0.754 V at tt.
 - R13: the bias nodes move at most 4.9 mV from the lowest level to Psat.
-- F1: the idle currents hold within 25% of tt except the switch at
-  fast_cold (+32%).
-- F3: pa_bias draws 3.06 mW idle from VBIAS (open).
-- F6, V5: the whole run took 162 CPU-minutes (open).
+- F1: the idle currents hold within 13% of tt.
+- F3: pa_bias draws 3.25 mW idle from VBIAS (open).
+- F6, V5: the whole run took 133 CPU-minutes, the model bench and its fault
+  rerun included.
 
 Second review
 -------------

@@ -297,6 +297,13 @@ Simulation time
 - **Cascode of one instance a unit.** One npn13G2 of Nx=24 per unit stopped
   the transient at 8 ps with 'timestep too small', so the cascode stays at
   three Nx=8 instances.
+- **No room for the model bench.** The model bench and its fault rerun at
+  four corners add about 1260 s of analysis to a run that already took
+  125 to 134 CPU-minutes. The psat staircase dropped its -3, -1 and +1 dBm
+  levels (40 to 31 ns). Against the twelve-level whole run, Psat moved by at
+  most 0.0006 dB, the gain at Psat - 1 dB by -0.005 to +0.08 dB and peak PAE
+  at tt from 7.751 to 7.765 %, and the whole run with the model bench took
+  133 CPU-minutes (``.ci/run`` on a clean clone).
 
 DC power at Psat and wake-up
 ----------------------------

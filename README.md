@@ -27,8 +27,8 @@ carried to SiGe HBTs with lower supplies so that every device stays below
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of the commit
-before the one that records it, which ran `signoff run` on
+Every figure below is from one whole `.ci/run` on a clean clone of 9721021,
+which ran `signoff run` on
 `signoff/pa_core.toml` and `signoff/poppy_vband.toml`. In the macro's runs
 pa_core is its drawn core, extracted by Magic without its shorted dummies
 (`make extracted`), the top level carries the buses estimated from the
@@ -43,29 +43,31 @@ signed off. pa_core ends SIGNOFF PASS (DRC clean, LVS matched, its row met and
 fault C caught). The macro ends SIGNOFF OPEN and the run exits 0: every row
 that fails stands in `signoff/pending` with its reason, and no row outside
 that list fails. The rows marked pending below are not met. psat, gain,
-pae_peak, pdc and vce_peak_wakeup have their attempts in `doc/failures.rst`,
-and the model row waits for the real-number model.
+pae_peak, pdc and vce_peak_wakeup have their attempts in `doc/failures.rst`.
+The model row compares the real-number model, fitted at each corner by the
+model bench, with a whole-macro run at +6 dBm; both faults of the macro
+(fault A on the off bench, fault B on the model row) were caught.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| psat_typical | >= 8 dBm | 9.1797 | - | - | - | - | schematic | met |
-| psat | >= 8 dBm | 9.1797 | 5.2338 | 7.3748 | 11.204 | - | schematic | pending |
-| settle | <= 0.1 dB | 0.0447 | 0.0302 | 0.053 | 0.0249 | - | schematic | met |
-| pae_peak | >= 12 % | 7.7507 | - | - | - | - | schematic | pending |
-| gain | >= 8 dB | 8.6424 | 1.1182 | 6.2179 | 12.286 | - | schematic | pending |
-| pdc | <= 85 mW | 85.402 | - | - | - | - | schematic | pending |
-| vce_peak | <= 1.5 V | 1.2247 | 1.0649 | 1.186 | 1.4525 | - | schematic | met |
+| psat_typical | >= 8 dBm | 9.1801 | - | - | - | - | schematic | met |
+| psat | >= 8 dBm | 9.1801 | 5.2342 | 7.3751 | 11.203 | - | schematic | pending |
+| settle | <= 0.1 dB | 0.0447 | 0.0474 | 0.053 | 0.0249 | - | schematic | met |
+| pae_peak | >= 12 % | 7.7649 | - | - | - | - | schematic | pending |
+| gain | >= 8 dB | 8.6469 | 1.1403 | 6.2979 | 12.281 | - | schematic | pending |
+| pdc | <= 85 mW | 85.41 | - | - | - | - | schematic | pending |
+| vce_peak | <= 1.5 V | 1.2247 | 1.0648 | 1.1858 | 1.4523 | - | schematic | met |
 | vce_peak_wakeup | <= 1.5 V | 1.3329 | 1.2786 | 1.491 | 1.5003 | - | schematic | pending |
 | wakeup | <= 10 ns | 8.9928 | 7.8775 | 9.9272 | 8.4079 | - | schematic | met |
 | off_current | <= 2 uA, at 85 C | 0.0048237 | 0.004043 | 0.004043 | - | 0.0075964 | schematic | met |
 | stability | >= 1 | 1.0165 | 1.0184 | 1.0185 | 1.0146 | - | schematic | met |
 | share | <= 10 % | 6.5759 | - | - | - | - | schematic | met |
-| model | <= 0.5 dB | - | - | - | - | - | - | pending |
-| psat_stretch | >= 10 dBm | 9.1797 | 5.2338 | 7.3748 | 11.204 | - | schematic | stretch, printed only |
-| pae_sat_stretch | >= 10 % | 5.0325 | -1.0944 | 1.9959 | 7.2842 | - | schematic | stretch, printed only |
-| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2758 | schematic | met |
+| model | <= 0.5 dB | 0.004 | 0.1915 | 0.05 | 0.0242 | - | schematic | met |
+| psat_stretch | >= 10 dBm | 9.1801 | 5.2342 | 7.3751 | 11.203 | - | schematic | stretch, printed only |
+| pae_sat_stretch | >= 10 % | 5.0328 | -1.0939 | 1.9965 | 7.2849 | - | schematic | stretch, printed only |
+| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2761 | schematic | met |
 | vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.2979 | schematic | met |
-| spur | <= -30 dBc | -50.243 | -49.989 | -49.198 | -55.13 | - | schematic | met |
+| spur | <= -30 dBc | -50.243 | -48.703 | -48.462 | -55.13 | - | schematic | met |
 | kick_decay | <= 2 ns | 1.1957 | 1.3967 | 1.3643 | 0.96288 | - | schematic | met |
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
@@ -74,7 +76,7 @@ and the model row waits for the real-number model.
 
 ### Idle currents
 
-Emitter current of each stage, from the same run. The psat figures are taken
+Emitter current of each stage, from the same run (also in the datasheet). The psat figures are taken
 at the lowest drive level (-20 dBm, `psat.idle_*_ma`), and the stability
 figures with no drive over the nanosecond before the kick
 (`stability.idle_*_ma`). Every stage stays within 13% of its tt value.
@@ -100,34 +102,40 @@ at 1 GHz at every corner, where both ports are nearly shorted.
 
 ### Simulation time
 
-The whole `.ci/run` took 7474 s of user CPU time and 42 s of system time
-(125 CPU-minutes, against a budget of 150) and 29 minutes of wall time on 8
-cores with nothing else running, measured with `/usr/bin/time`. A second
-clean-clone run of the commit after it, which changed only documents, gave the
-same figures in 8058 s of user CPU time (134 CPU-minutes) and 32 minutes. ngspice's
+The whole `.ci/run` took 7973 s of user CPU time and 53 s of system time
+(133 CPU-minutes, against a budget of 150) and 28 minutes of wall time on 8
+cores with nothing else running, measured with `/usr/bin/time`. ngspice's
 analysis time from the run logs (`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
 |---|---|---|---|
-| psat | 40 ns | 5 | 3934 s |
-| wakeup | 2 x 15 ns | 5 | 1318 s |
-| share | 12 ns, drawn core alone | 10 | 523 s |
+| psat | 31 ns | 5 | 3025 s |
+| wakeup | 2 x 15 ns | 5 | 2227 s |
+| model | 25 ns of bias, 8 ns of the RF blocks, 3 ns of the macro | 4, and 4 more for fault B | 604 s and 602 s |
+| share | 12 ns, drawn core alone | 10 | 538 s |
 | stability | S-parameters and 8 ns | 4 | not printed by the deck |
 | off | 200 ns at 10 ps, no carrier | 4, and 4 more for fault A | not printed by the deck |
 | core (pa_core) | 6 ns | 4 | not printed by the deck |
 
-The three benches that print their time account for 5775 s of the 7474 s;
-the rest is stability, off, fault A, the core bench, DRC, LVS, extraction,
-netlisting and the tests. On a 2-core machine the same 125 CPU-minutes would take
-about 63 minutes of wall time (not run on 2 cores), and the longest single run (psat at fast_cold,
-85 C, 983 s) is far shorter than that.
+From the times of the run folders, stability took 267 s, off 202 s and
+fault A 194 s; the rest of the 7973 s is the core bench, DRC, LVS,
+extraction, netlisting and the tests. On a 2-core machine the same
+133 CPU-minutes would take about 67 minutes of wall time (not run on 2
+cores), and the longest single run (psat at fast_cold, 85 C) is far shorter
+than that.
 
-The psat bench ran at 13 to 25 s of analysis per ns of circuit time, the
-slow corners fastest. The share bench drives the drawn core alone, as the core
-bench does, because the front stages and pa_bias move every unit alike; a
-sample takes about 50 s against 250 s for the whole macro. Halving every
-level of the psat staircase moved Pout by up to 0.1 dB at the low levels,
-so the levels keep their length (`doc/failures.rst`, Simulation time).
+The psat bench runs at 13 to 25 s of analysis per ns of circuit time, the
+slow corners fastest. Its staircase has nine levels; the levels at -3, -1
+and +1 dBm were dropped to make room for the model bench and its fault,
+which moved Psat by at most 0.0006 dB, the interpolated gain at Psat - 1 dB
+by -0.005 to +0.08 dB and peak PAE at tt from 7.751 to 7.765 % against the
+twelve-level run before it (`doc/failures.rst`, Simulation time); the model
+gives the curve in 0.25 dB steps. The share bench drives the drawn core alone, as the core
+bench does, because the front stages and pa_bias move every unit alike. The
+model bench keeps pa_bias out of its carrier-rate chain run, because pa_bias
+costs about twice the RF blocks per time step. Halving every level of the
+psat staircase moved Pout by up to 0.1 dB at the low levels, so the levels
+keep their length.
 
 ## Commands
 

@@ -47,9 +47,9 @@ IV, which used 65 nm CMOS at 1.5 V. We changed it as follows.
 | Item | Rating | Run |
 |---|---|---|
 | Input power at RFIN | +6 dBm | `make absmax`, extracted core, steady drive: every HBT at or below 1.436 V at fast_cold and 1.270 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V); +8 dBm takes the driver to 1.497 V and +10 dBm to 1.542 V at fast_cold. At the fast_cold enable edge with +6 dBm present the driver reaches 1.5003 V (wakeup bench, whole run), which is open |
-| VPA | 0.80 V | the specification's range |
-| VDRV | 0.68 V | the specification's range |
-| VBIAS | 3.6 V | the range of the bias supply |
+| VPA | 0.80 V | top of the specification's range. The psat bench at fast_cold (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V, -20 C) keeps every HBT at or below 1.452 V up to +6 dBm, and 1.276 V at 85 C (whole run of 9721021). No run goes above these supplies |
+| VDRV | 0.68 V | as VPA, the driver reaching 1.452 V at fast_cold |
+| VBIAS | 3.6 V | as VPA; over the drive sweep the bias HBTs stay at or below 0.85 V at fast_cold and 1.19 V at every corner |
 
 ## Pins
 
@@ -64,18 +64,45 @@ IV, which used 65 nm CMOS at 1.5 V. We changed it as follows.
 | EN | input | VBIAS CMOS levels | high enables the amplifier |
 | GND | ground | | emitters, substrate and decoupling |
 
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Carrier frequency | 60 GHz |
+| Stage supply VPA | 0.72 to 0.80 V |
+| Driver supply VDRV | 0.62 to 0.68 V |
+| Bias and enable supply VBIAS | 3.0 to 3.6 V |
+| Reference current IREF | 100 uA, sunk by the macro |
+| Temperature | -20 to 85 C |
+| Source and load | 50 ohm |
+
+The corners of the tables below are tt (27 C, VPA 0.76 V, VDRV 0.65 V,
+VBIAS 3.3 V), slow_hot (ss MOS, wcs HBT and passives, 85 C, 0.72, 0.62,
+3.0 V), slow_cold (the same at -20 C) and fast_cold (ff MOS, bcs HBT and
+passives, -20 C, 0.80, 0.68, 3.6 V). Two project rows also run fast_cold's
+devices and supplies at 85 C.
+
+## Layout
+
+![pa_core layout](pa_core_layout.png)
+
+pa_core is 196.4 um by 109.5 um. Its 2x2 unit array is a common centroid
+inside a ring of 41 dummies. The cascode base resistors and the four base
+MIMs stand to the right of the array, and C_top and the MIM shunt above its
+right half. `make layout-png` draws the picture from
+the GDS that `make layout` builds; doc/notes_layout.md has the floorplan.
+
 ## Performance
 
-The figures below are from the whole `.ci/run` on a clean clone (`signoff
-run`), with pa_core extracted from its drawing and every other block on its
-schematic. The README holds every row at every corner, and rows marked
-pending there are not yet met.
+The figures below are from the whole `.ci/run` on a clean clone of 9721021
+(`signoff run`), with pa_core extracted from its drawing and every other
+block on its schematic.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
 | Psat | 9.18 dBm | 5.23 dBm (slow_hot) | at least 8 dBm |
-| Gain at Psat - 1 dB | 8.64 dB | 1.12 dB (slow_hot) | at least 8 dB |
-| Peak PAE | 7.75 % | | at least 12 % at tt |
+| Gain at Psat - 1 dB | 8.65 dB | 1.14 dB (slow_hot) | at least 8 dB |
+| Peak PAE | 7.76 % | | at least 12 % at tt |
 | DC power at Psat | 85.4 mW | | at most 85 mW at tt |
 | Peak Vce, drive sweep | 1.22 V | 1.45 V (fast_cold) | at most 1.5 V |
 | Peak Vce, enable edges | 1.33 V | 1.5003 V (fast_cold) | at most 1.5 V |
@@ -88,6 +115,42 @@ pending there are not yet met.
 | Driver collector efficiency at Psat | 58.3 % | 45.3 % (fast_cold) | budget 50 % |
 | Output network loss | 2.17 dB | 2.62 dB (slow_hot) | budget 1.5 dB |
 | Driver collector h3 at Psat | -15.6 dB | | |
+| Psat of the model against the whole run | 0.004 dB | 0.19 dB (slow_hot) | at most 0.5 dB |
+
+Every row of the specification and the project at every corner, from the
+same run (`make results`, `scripts/results_table.tcl` on its
+`spec/values.csv`). signoff labels the macro's rows schematic because its
+blocks other than pa_core are schematic netlists; pa_core is extracted in
+every one of them, and the core_vce_peak row simulates the core alone from
+its layout. The model row is the real-number model's Psat against the
+whole-macro run at +6 dBm. Rows marked pending are not met and stand in
+signoff/pending; stretch rows gate nothing.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| psat_typical | >= 8 dBm | 9.1801 | - | - | - | - | schematic | met |
+| psat | >= 8 dBm | 9.1801 | 5.2342 | 7.3751 | 11.203 | - | schematic | pending |
+| settle | <= 0.1 dB | 0.0447 | 0.0474 | 0.053 | 0.0249 | - | schematic | met |
+| pae_peak | >= 12 % | 7.7649 | - | - | - | - | schematic | pending |
+| gain | >= 8 dB | 8.6469 | 1.1403 | 6.2979 | 12.281 | - | schematic | pending |
+| pdc | <= 85 mW | 85.41 | - | - | - | - | schematic | pending |
+| vce_peak | <= 1.5 V | 1.2247 | 1.0648 | 1.1858 | 1.4523 | - | schematic | met |
+| vce_peak_wakeup | <= 1.5 V | 1.3329 | 1.2786 | 1.491 | 1.5003 | - | schematic | pending |
+| wakeup | <= 10 ns | 8.9928 | 7.8775 | 9.9272 | 8.4079 | - | schematic | met |
+| off_current | <= 2 uA, at 85 C | 0.0048237 | 0.004043 | 0.004043 | - | 0.0075964 | schematic | met |
+| stability | >= 1 | 1.0165 | 1.0184 | 1.0185 | 1.0146 | - | schematic | met |
+| share | <= 10 % | 6.5759 | - | - | - | - | schematic | met |
+| model | <= 0.5 dB | 0.004 | 0.1915 | 0.05 | 0.0242 | - | schematic | met |
+| psat_stretch | >= 10 dBm | 9.1801 | 5.2342 | 7.3751 | 11.203 | - | schematic | stretch, printed only |
+| pae_sat_stretch | >= 10 % | 5.0328 | -1.0939 | 1.9965 | 7.2849 | - | schematic | stretch, printed only |
+| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2761 | schematic | met |
+| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.2979 | schematic | met |
+| spur | <= -30 dBc | -50.243 | -48.703 | -48.462 | -55.13 | - | schematic | met |
+| kick_decay | <= 2 ns | 1.1957 | 1.3967 | 1.3643 | 0.96288 | - | schematic | met |
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| core_vce_peak | <= 1.5 V | 0.77758 | 0.86078 | 0.73504 | 0.69169 | - | layout | met |
 
 ![AM-AM at tt](psat_tt.png)
 
@@ -95,10 +158,25 @@ The plot is written by `scripts/plot_psat.tcl` from the AM-AM table of the
 psat run at tt of the same whole run (pa_core extracted); `make psat` remakes
 it from `signoff sim signoff/poppy_vband.toml psat --corner tt`.
 
+## Idle currents
+
+Emitter current of each stage in the same run: the psat bench at its lowest
+drive level (-20 dBm), and the stability bench with no drive over the
+nanosecond before its kick. Every stage stays within 13 % of its tt value.
+
+| Stage | Bench | tt | slow_hot | slow_cold | fast_cold | fast_cold, 85 C |
+|---|---|---|---|---|---|---|
+| Pre-driver (mA) | psat | 11.76 | 11.21 | 11.09 | 12.22 | 12.15 |
+| Driver (mA) | psat | 12.28 | 11.45 | 11.43 | 13.48 | 12.69 |
+| Switch (mA) | psat | 19.85 | 18.04 | 18.40 | 22.36 | 19.95 |
+| Pre-driver (mA) | stability | 11.69 | 11.19 | 11.04 | 12.08 | - |
+| Driver (mA) | stability | 11.77 | 11.34 | 11.14 | 12.12 | - |
+| Switch (mA) | stability | 18.20 | 17.65 | 17.35 | 18.49 | - |
+
 ## Typical curves
 
 The AM-AM and wake-up curves come from the whole `signoff run` on a clean
-clone of commit 9154407, which gave the figures of the performance table,
+clone of commit 9721021, which gave the figures of the performance table,
 with pa_core extracted and every other block on its schematic. The
 S-parameter and unit curves come from two block decks on the same circuit at
 tt with the extracted core. `make curves` redraws all four and reruns both decks. It
@@ -109,9 +187,9 @@ names another run's folder, and RUN gives the run's name for the titles.
 
 Pout, gain and PAE against available input power, from the AM-AM tables of
 the psat bench at each corner (`scripts/plot_amam.tcl`). At +6 dBm the output
-is 9.18 dBm at tt, 5.23 dBm at slow_hot, 7.37 dBm at slow_cold and 11.20 dBm
+is 9.18 dBm at tt, 5.23 dBm at slow_hot, 7.38 dBm at slow_cold and 11.20 dBm
 at fast_cold. PAE peaks between -2 and 0 dBm of drive at every corner, at
-7.75 % at tt and 1.91 % at slow_hot.
+7.76 % at tt. The model's curves in 0.25 dB steps are in the Model section.
 
 ![S21 and S11 at tt](sparam_tt.png)
 
@@ -138,8 +216,9 @@ carrier periods of a 6 ns run at Psat drive (`make block-unit_waves_tt`,
 core bench's circuit, with the driver as a 7 ohm source at 10.5 dBm
 available, and gives 9.14 dBm over these periods. The top node peaks at
 1.29 V and the switch collector at 0.60 V, and the cascode base follows the
-top node between 1.00 and 1.30 V through the MIM ratio. Note that the emitter node swings by 0.32 V either side of
-ground on the 7 pH return, so the device voltages are differences to vee.
+top node between 1.00 and 1.30 V through the MIM ratio. Note that the
+emitter node swings by 0.32 V either side of ground on the 7 pH return, so
+the device voltages are differences to vee.
 The six switches of the unit carry 35.7 mA at peak and 15.2 mA on average.
 
 ## Class-F terminations
@@ -267,10 +346,11 @@ pre-driver and driver are class-A stages that compress first.
 | disabled VPA, VDRV, VBIAS current (nA) | 0.03, 0.67, 3.3 | 0.15, 0.75, 3.1 | 0.03, 0.64, 3.0 | 0.03, 0.70, 3.8 |
 | wake_ns | 10.22 | 11.05 | 12.64 | 9.39 |
 
-The parameters are from `signoff sim signoff/poppy_vband.toml model --corner
-CORNER` (pa_core extracted, every other block on its schematic), and the
-disabled currents are at each corner's own temperature. The agreement below
-is from the same runs.
+The parameters are from the model bench of the whole `signoff run` of
+9721021 on a clean clone (pa_core extracted, every other block on its
+schematic), and `signoff sim signoff/poppy_vband.toml model --corner CORNER`
+gives the same files. The disabled currents are at each corner's own
+temperature. The agreement below is from the same run.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
@@ -284,12 +364,11 @@ is from the same runs.
 The 3 ns whole run starts from the operating point with the drive on, so at
 slow_hot its output still rises 0.19 dB between its two windows of 45
 periods. The chain run's levels are 1.5 ns long, so they run a little cooler
-than the psat bench's 3 ns levels. Against the psat bench of the whole
-`signoff run` of 9154407 (`make model-agreement
-SPEC=...`, with the model's AM-AM from `make model-amam`), the model reads
-high by at most 0.25 dB at tt, 0.40 dB at slow_hot, 0.30 dB at slow_cold and
-0.18 dB at fast_cold over the twelve levels, and its Psat differs from the
-psat bench's by -0.004 to +0.13 dB. The wake-up time of the bias run is the
+than the psat bench's 3 ns levels. Against the psat bench of the same run
+(`make model-agreement` after `make model-amam`, both pointed at that run),
+the model reads high by at most 0.25 dB at tt, 0.38 dB at slow_hot, 0.29 dB
+at slow_cold and 0.18 dB at fast_cold over the nine levels, and its Psat
+differs from the psat bench's by -0.003 to +0.13 dB. The wake-up time of the bias run is the
 last time that the chain's small-signal gain, estimated from the three
 stages' idle currents, lies outside 1 dB of its final value. It is 1.2 to
 3.2 ns longer than the wakeup bench's, so the model's ready flag is late,
@@ -297,9 +376,10 @@ on the safe side.
 
 The bus-swap fault (tests/faults/bus_sections_swapped.patch) exchanges the
 core's collector bus and emitter return in the top level. The bench's own
-bus copies do not see it, and at tt the whole run then gives 7.65 dBm against
-the model's 9.23 dBm, a psat_error_db of 1.58 (`signoff sim` of the patched
-copy at tt), so the model row fails.
+bus copies do not see it, so the model keeps its Psat while the whole run
+loses 1.0 to 1.6 dB. In the fault check of the same whole run the patched
+copy gave psat_error_db of 1.58 dB at tt, 1.57 dB at slow_hot, 0.99 dB at
+slow_cold and 1.51 dB at fast_cold, and the model row failed.
 
 ### Records through the model
 
@@ -307,7 +387,7 @@ copy at tt), so the model row fails.
 0.25 dB steps and writes build/model/amam_CORNER.txt. `make model-bursts`
 runs 200 EN bursts of 100 ns on and 900 ns off with +6 dBm present. Both read
 the parameter files of the model bench; the figures below used those of the
-runs above.
+whole run above.
 
 | Record | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
