@@ -74,7 +74,8 @@ RUN ?= signoff run
 curves: curve-amam curve-wakeup curve-sparam curve-unit-waves block-diagram
 
 curve-amam:
-	$(TCLSH) scripts/plot_amam.tcl $(SPEC) doc/amam_corners.png "poppy_vband AM-AM, psat bench at four corners\n$(RUN), pa_core extracted, other blocks schematic"
+	$(TCLSH) scripts/model_records.tcl amam $(SPEC)/model
+	$(TCLSH) scripts/plot_amam.tcl $(SPEC) doc/amam_corners.png "poppy_vband AM-AM, psat bench (points) and model (lines) at four corners\n$(RUN), pa_core extracted, other blocks schematic" build/model
 
 curve-wakeup:
 	$(TCLSH) scripts/plot_wakeup.tcl $(SPEC)/wakeup/tt/wakeup_lo.txt $(SPEC)/wakeup/tt/wakeup_hi.txt doc/wakeup_tt.png "poppy_vband wake-up, wakeup bench at tt\n$(RUN), pa_core extracted, other blocks schematic"

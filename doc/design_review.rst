@@ -119,7 +119,7 @@ check is not yet built stands in ``signoff/pending``.
 Where the fixes stand
 ---------------------
 
-The whole ``.ci/run`` on a clean clone of 9721021 (pa_core extracted, the
+The whole ``.ci/run`` on a clean clone of 5a149e4 (pa_core extracted, the
 other blocks on their schematics) shows the following. Every open item
 stands in ``signoff/pending``.
 
@@ -146,7 +146,7 @@ stands in ``signoff/pending``.
 - R13: the bias nodes move at most 4.9 mV from the lowest level to Psat.
 - F1: the idle currents hold within 13% of tt.
 - F3: pa_bias draws 3.25 mW idle from VBIAS (open).
-- F6, V5: the whole run took 133 CPU-minutes, the model bench and its fault
+- F6, V5: the whole run took 139 CPU-minutes, the model bench and its fault
   rerun included.
 
 Second review

@@ -303,7 +303,7 @@ Simulation time
   levels (40 to 31 ns). Against the twelve-level whole run, Psat moved by at
   most 0.0006 dB, the gain at Psat - 1 dB by -0.005 to +0.08 dB and peak PAE
   at tt from 7.751 to 7.765 %, and the whole run with the model bench took
-  133 CPU-minutes (``.ci/run`` on a clean clone).
+  133 and, in a second clean-clone run, 139 CPU-minutes.
 
 DC power at Psat and wake-up
 ----------------------------

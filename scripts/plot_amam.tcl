@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] textfile.tcl]
 
 set corners {tt slow_hot slow_cold fast_cold}
-lassign $argv spec png title
+lassign $argv spec png title model
 if {$spec eq ""} {
     set spec build/signoff/poppy_vband/spec
 }
@@ -28,6 +28,22 @@ foreach corner $corners {
     }
     puts $channel "\n"
 }
+
+# the model's curves, when a folder of make model-amam tables is given
+if {$model ne ""} {
+    foreach corner $corners {
+        set path [file join $model amam_$corner.txt]
+        if {![file readable $path]} {
+            puts stderr "error: no model table $path (make model-amam writes it)"
+            exit 1
+        }
+        puts $channel "# model $corner"
+        foreach line [lrange [split [string trim [read_file $path]] \n] 1 end] {
+            puts $channel $line
+        }
+        puts $channel "\n"
+    }
+}
 close $channel
 
 # PLOT
@@ -37,6 +53,14 @@ foreach corner $corners index {0 1 2 3} color {black "#d62728" "#1f77b4" "#2ca02
     lappend curves "\"$data\" index $index using 1:2 with linespoints lw 2 pt 7 ps 0.6 lc rgb \"$color\" title \"Pout $corner\""
     lappend curves "\"$data\" index $index using 1:3 with linespoints lw 2 dt 2 pt 6 ps 0.6 lc rgb \"$color\" title \"gain $corner\""
     lappend efficiency "\"$data\" index $index using 1:4 with linespoints lw 2 pt 7 ps 0.6 lc rgb \"$color\" title \"$corner\""
+}
+if {$model ne ""} {
+    foreach index {4 5 6 7} color {black "#d62728" "#1f77b4" "#2ca02c"} {
+        set label [expr {$index == 4 ? "title \"model\"" : "notitle"}]
+        lappend curves "\"$data\" index $index using 1:2 with lines lw 1 lc rgb \"$color\" $label"
+        lappend curves "\"$data\" index $index using 1:3 with lines lw 1 lc rgb \"$color\" notitle"
+        lappend efficiency "\"$data\" index $index using 1:4 with lines lw 1 lc rgb \"$color\" $label"
+    }
 }
 set script [string map [list @PNG@ $png @TITLE@ $title @CURVES@ [join $curves ", \\\n  "] \
     @EFFICIENCY@ [join $efficiency ", \\\n  "]] {

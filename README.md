@@ -27,7 +27,7 @@ carried to SiGe HBTs with lower supplies so that every device stays below
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of 9721021,
+Every figure below is from one whole `.ci/run` on a clean clone of 5a149e4,
 which ran `signoff run` on
 `signoff/pa_core.toml` and `signoff/poppy_vband.toml`. In the macro's runs
 pa_core is its drawn core, extracted by Magic without its shorted dummies
@@ -102,25 +102,27 @@ at 1 GHz at every corner, where both ports are nearly shorted.
 
 ### Simulation time
 
-The whole `.ci/run` took 7973 s of user CPU time and 53 s of system time
-(133 CPU-minutes, against a budget of 150) and 28 minutes of wall time on 8
-cores with nothing else running, measured with `/usr/bin/time`. ngspice's
+The whole `.ci/run` took 8367 s of user CPU time and 53 s of system time
+(139 CPU-minutes, against a budget of 150) and 28 minutes of wall time on 8
+cores, measured with `/usr/bin/time`. The run of 9721021 before it, with the
+same circuits and benches and the same figures, took 7973 s (133
+CPU-minutes); the psat and wakeup runs account for most of the difference. ngspice's
 analysis time from the run logs (`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
 |---|---|---|---|
-| psat | 31 ns | 5 | 3025 s |
-| wakeup | 2 x 15 ns | 5 | 2227 s |
-| model | 25 ns of bias, 8 ns of the RF blocks, 3 ns of the macro | 4, and 4 more for fault B | 604 s and 602 s |
-| share | 12 ns, drawn core alone | 10 | 538 s |
+| psat | 31 ns | 5 | 3260 s |
+| wakeup | 2 x 15 ns | 5 | 2454 s |
+| model | 25 ns of bias, 8 ns of the RF blocks, 3 ns of the macro | 4, and 4 more for fault B | 560 s and 566 s |
+| share | 12 ns, drawn core alone | 10 | 520 s |
 | stability | S-parameters and 8 ns | 4 | not printed by the deck |
 | off | 200 ns at 10 ps, no carrier | 4, and 4 more for fault A | not printed by the deck |
 | core (pa_core) | 6 ns | 4 | not printed by the deck |
 
-From the times of the run folders, stability took 267 s, off 202 s and
-fault A 194 s; the rest of the 7973 s is the core bench, DRC, LVS,
+From the times of the run folders, stability took 281 s, off 218 s and
+fault A 212 s; the rest of the 8367 s is the core bench, DRC, LVS,
 extraction, netlisting and the tests. On a 2-core machine the same
-133 CPU-minutes would take about 67 minutes of wall time (not run on 2
+139 CPU-minutes would take about 70 minutes of wall time (not run on 2
 cores), and the longest single run (psat at fast_cold, 85 C) is far shorter
 than that.
 
@@ -201,6 +203,7 @@ folder, `RUN` the run in their titles).
 | `rtl/` | the real-number SystemVerilog model |
 | `tcl/rfmeas/` | waveform measurement package |
 | `tcl/pamodel/` | the model's AM-AM and current laws, their fit and the parameter files |
-| `scripts/` | the stage sweep, corner runs, share statistics, the dummy filter for the extracted core, the results table and the plots |
+| `scripts/` | the stage sweep, corner runs, share statistics, the dummy filter for the extracted core, the results table, the model's records and the plots |
 | `signoff/` | both configurations, the locked limits and the open items |
-| `doc/` | datasheet notes, design review, failures and block notes |
+| `tests/` | `run.tcl` and the tests of rfmeas, the model's fit, the netlist tools and the model (`tests/model/`, with its Icarus bench), their inputs in `tests/cases/`, planted bugs in `tests/faults/` and the listed misses |
+| `doc/` | the datasheet and its plots, design review, failures and block notes |

@@ -13,44 +13,6 @@ EN switches.
 
 The diagram is drawn by `scripts/plot_block_diagram.tcl` (`make block-diagram`).
 
-## Changes from the original design
-
-The design follows "A 65nm CMOS 60 GHz Class F-E Power Amplifier for WPAN
-applications" (Deltimple, Dréan, Kerhervé, Martineau, Belot), Sections II to
-IV, which used 65 nm CMOS at 1.5 V. We changed it as follows.
-
-- **Bipolar switches.** The switches and the driver are npn13G2 HBTs. Their
-  base is a large capacitance that the driver resonates, and their
-  exponential input squares the switch current.
-- **Lower supplies.** An ideal Class-E peak is 3.56 times its supply and a
-  Class-F peak about twice, and npn13G2 breaks down near 1.6 V. The stage runs
-  from 0.72 to 0.80 V and the driver from 0.62 to 0.68 V so that every device
-  stays at or below 1.5 V.
-- **Cascode kept.** The stack splits the stage's peak between two devices,
-  the cascode base swinging with the top node by a MIM ratio.
-- **Sized from simulation.** The textbook Class-E table assumes an ideal
-  switch and a lossless choke. The devices put about 0.5 pF on the top node,
-  so the load is a finite-DC-feed network tuned in transient runs, and the
-  stage runs as a saturated tuned stage with a sub-optimum Class-E load.
-- **VBIAS.** The 3.3 V I/O rail feeds the bias followers and EN switches only,
-  because a cascode base fed through a resistor can never average above its
-  source.
-- **Pre-driver.** A class-A npn13G2 stage ahead of the driver gives the chain
-  its small-signal gain, so that the driver can be driven hard enough for its
-  harmonic terminations to act.
-- **Mirrors.** Each stage's bias is a copy of the reference at its RF
-  device's current density, so its idle current follows process and
-  temperature with the device.
-
-## Absolute maximum ratings
-
-| Item | Rating | Run |
-|---|---|---|
-| Input power at RFIN | +6 dBm | `make absmax`, extracted core, steady drive: every HBT at or below 1.436 V at fast_cold and 1.270 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V); +8 dBm takes the driver to 1.497 V and +10 dBm to 1.542 V at fast_cold. At the fast_cold enable edge with +6 dBm present the driver reaches 1.5003 V (wakeup bench, whole run), which is open |
-| VPA | 0.80 V | top of the specification's range. The psat bench at fast_cold (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V, -20 C) keeps every HBT at or below 1.452 V up to +6 dBm, and 1.276 V at 85 C (whole run of 9721021). No run goes above these supplies |
-| VDRV | 0.68 V | as VPA, the driver reaching 1.452 V at fast_cold |
-| VBIAS | 3.6 V | as VPA; over the drive sweep the bias HBTs stay at or below 0.85 V at fast_cold and 1.19 V at every corner |
-
 ## Pins
 
 | Pin | Direction | Range | Description |
@@ -82,19 +44,18 @@ VBIAS 3.3 V), slow_hot (ss MOS, wcs HBT and passives, 85 C, 0.72, 0.62,
 passives, -20 C, 0.80, 0.68, 3.6 V). Two project rows also run fast_cold's
 devices and supplies at 85 C.
 
-## Layout
+## Absolute maximum ratings
 
-![pa_core layout](pa_core_layout.png)
-
-pa_core is 196.4 um by 109.5 um. Its 2x2 unit array is a common centroid
-inside a ring of 41 dummies. The cascode base resistors and the four base
-MIMs stand to the right of the array, and C_top and the MIM shunt above its
-right half. `make layout-png` draws the picture from
-the GDS that `make layout` builds; doc/notes_layout.md has the floorplan.
+| Item | Rating | Run |
+|---|---|---|
+| Input power at RFIN | +6 dBm | `make absmax`, extracted core, steady drive: every HBT at or below 1.436 V at fast_cold and 1.270 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V); +8 dBm takes the driver to 1.497 V and +10 dBm to 1.542 V at fast_cold. At the fast_cold enable edge with +6 dBm present the driver reaches 1.5003 V (wakeup bench, whole run), which is open |
+| VPA | 0.80 V | top of the specification's range. The psat bench at fast_cold (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V, -20 C) keeps every HBT at or below 1.452 V up to +6 dBm, and 1.276 V at 85 C (whole run of 5a149e4). No run goes above these supplies |
+| VDRV | 0.68 V | as VPA, the driver reaching 1.452 V at fast_cold |
+| VBIAS | 3.6 V | as VPA; over the drive sweep the bias HBTs stay at or below 0.85 V at fast_cold and 1.19 V at every corner |
 
 ## Performance
 
-The figures below are from the whole `.ci/run` on a clean clone of 9721021
+The figures below are from the whole `.ci/run` on a clean clone of 5a149e4
 (`signoff run`), with pa_core extracted from its drawing and every other
 block on its schematic.
 
@@ -176,7 +137,7 @@ nanosecond before its kick. Every stage stays within 13 % of its tt value.
 ## Typical curves
 
 The AM-AM and wake-up curves come from the whole `signoff run` on a clean
-clone of commit 9721021, which gave the figures of the performance table,
+clone of commit 5a149e4, which gave the figures of the performance table,
 with pa_core extracted and every other block on its schematic. The
 S-parameter and unit curves come from two block decks on the same circuit at
 tt with the extracted core. `make curves` redraws all four and reruns both decks. It
@@ -186,10 +147,12 @@ names another run's folder, and RUN gives the run's name for the titles.
 ![AM-AM at four corners](amam_corners.png)
 
 Pout, gain and PAE against available input power, from the AM-AM tables of
-the psat bench at each corner (`scripts/plot_amam.tcl`). At +6 dBm the output
+the psat bench at each corner (points) and from the real-number model fitted
+by the model bench of the same run (lines, `make model-amam`), drawn by
+`scripts/plot_amam.tcl`. At +6 dBm the output
 is 9.18 dBm at tt, 5.23 dBm at slow_hot, 7.38 dBm at slow_cold and 11.20 dBm
 at fast_cold. PAE peaks between -2 and 0 dBm of drive at every corner, at
-7.76 % at tt. The model's curves in 0.25 dB steps are in the Model section.
+7.76 % at tt. The Model section gives the model's agreement.
 
 ![S21 and S11 at tt](sparam_tt.png)
 
@@ -220,6 +183,45 @@ top node between 1.00 and 1.30 V through the MIM ratio. Note that the
 emitter node swings by 0.32 V either side of ground on the 7 pH return, so
 the device voltages are differences to vee.
 The six switches of the unit carry 35.7 mA at peak and 15.2 mA on average.
+
+## Layout
+
+![pa_core layout](pa_core_layout.png)
+
+pa_core is 196.4 um by 109.5 um. Its 2x2 unit array is a common centroid
+inside a ring of 41 dummies. The cascode base resistors and the four base
+MIMs stand to the right of the array, and C_top and the MIM shunt above its
+right half. `make layout-png` draws the picture from
+the GDS that `make layout` builds; doc/notes_layout.md has the floorplan.
+
+## Changes from the original design
+
+The design follows "A 65nm CMOS 60 GHz Class F-E Power Amplifier for WPAN
+applications" (Deltimple, Dréan, Kerhervé, Martineau, Belot), Sections II to
+IV, which used 65 nm CMOS at 1.5 V. We changed it as follows.
+
+- **Bipolar switches.** The switches and the driver are npn13G2 HBTs. Their
+  base is a large capacitance that the driver resonates, and their
+  exponential input squares the switch current.
+- **Lower supplies.** An ideal Class-E peak is 3.56 times its supply and a
+  Class-F peak about twice, and npn13G2 breaks down near 1.6 V. The stage runs
+  from 0.72 to 0.80 V and the driver from 0.62 to 0.68 V so that every device
+  stays at or below 1.5 V.
+- **Cascode kept.** The stack splits the stage's peak between two devices,
+  the cascode base swinging with the top node by a MIM ratio.
+- **Sized from simulation.** The textbook Class-E table assumes an ideal
+  switch and a lossless choke. The devices put about 0.5 pF on the top node,
+  so the load is a finite-DC-feed network tuned in transient runs, and the
+  stage runs as a saturated tuned stage with a sub-optimum Class-E load.
+- **VBIAS.** The 3.3 V I/O rail feeds the bias followers and EN switches only,
+  because a cascode base fed through a resistor can never average above its
+  source.
+- **Pre-driver.** A class-A npn13G2 stage ahead of the driver gives the chain
+  its small-signal gain, so that the driver can be driven hard enough for its
+  harmonic terminations to act.
+- **Mirrors.** Each stage's bias is a copy of the reference at its RF
+  device's current density, so its idle current follows process and
+  temperature with the device.
 
 ## Class-F terminations
 
@@ -347,7 +349,7 @@ pre-driver and driver are class-A stages that compress first.
 | wake_ns | 10.22 | 11.05 | 12.64 | 9.39 |
 
 The parameters are from the model bench of the whole `signoff run` of
-9721021 on a clean clone (pa_core extracted, every other block on its
+5a149e4 on a clean clone (pa_core extracted, every other block on its
 schematic), and `signoff sim signoff/poppy_vband.toml model --corner CORNER`
 gives the same files. The disabled currents are at each corner's own
 temperature. The agreement below is from the same run.
@@ -399,7 +401,7 @@ whole run above.
 | Share of time ready | 8.98 % | 8.90 % | 8.74 % | 9.06 % |
 
 The model's gain at Psat - 1 dB reads higher than the psat bench's (9.17
-against 8.64 dB at tt), because its curve is smooth where the bench
+against 8.65 dB at tt), because its curve is smooth where the bench
 interpolates between levels 1 to 2 dB apart, and because it reads up to
 0.25 dB high near the compression point.
 
