@@ -178,7 +178,11 @@ if {[catch {exec vvp -n $build +params=$params +levels=$fitted,$whole_pav 2>@1} 
 set model {}
 foreach line [split $output \n] {
     if {[regexp {^level (\S+) pout_dbm (\S+) ipa_ma (\S+) idrv_ma (\S+) ibias_ma (\S+)$} $line -> pav pout ipa idrv ibias]} {
-        dict set model [format %.2f $pav] [list [number $pout "model pout"] $ipa $idrv $ibias]
+        set values {}
+        foreach value [list $pout $ipa $idrv $ibias] {
+            lappend values [number $value "model line '$line'"]
+        }
+        dict set model [format %.2f [number $pav "model line '$line'"]] $values
     }
 }
 set fit_error 0.0
