@@ -106,7 +106,9 @@ The whole `.ci/run` took 8367 s of user CPU time and 53 s of system time
 (139 CPU-minutes, against a budget of 150) and 28 minutes of wall time on 8
 cores, measured with `/usr/bin/time`. The run of 9721021 before it, with the
 same circuits and benches and the same figures, took 7973 s (133
-CPU-minutes); the psat and wakeup runs account for most of the difference. ngspice's
+CPU-minutes), and the run of d87fb53 after it, which only checks more of the
+model's printed numbers, took 7773 s (130 CPU-minutes) with the same figures;
+the psat and wakeup runs account for most of the spread. ngspice's
 analysis time from the run logs (`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
