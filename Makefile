@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/poppy_vband.toml
 
-.PHONY: all netlists test check psat results base-ac unit-dc clean stage-sweep crossings absmax classf share-100
+.PHONY: all netlists test check psat results base-ac unit-dc clean crossings absmax classf share-100
 
 all: netlists
 
@@ -19,8 +19,8 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || { echo "netlisting $< gave no .subckt $*"; rm -f $@; exit 1; }
 
 # AM-AM at typical, its table and its plot
-psat: netlists
-	signoff sim $(CONFIG) psat --corner tt | tee build/psat_tt.txt
+psat: netlists extracted
+	signoff sim $(CONFIG) psat --corner tt > build/psat_tt.txt; status=$$?; cat build/psat_tt.txt; exit $$status
 	$(TCLSH) scripts/plot_psat.tcl build/signoff/poppy_vband.sim.psat/spec/psat/tt/post.log doc/psat_tt.png "poppy_vband, tt, pa_core extracted (signoff sim psat --corner tt)"
 
 # BLOCK BENCHES
@@ -53,16 +53,31 @@ base-ac: block-base_ac
 
 # RECORDS OUTSIDE CI
 # each writes its table under build/ and prints it; the results are copied into doc/ by hand
-stage-sweep: netlists build/blocks/corner_tt.spice build/blocks/.spiceinit
-	$(TCLSH) scripts/stage_sweep.tcl 4
-
 crossings absmax classf: netlists extracted
 	$(TCLSH) scripts/corner_runs.tcl $@ 6
 
+# load-pull of the stage at slow_hot and fast_cold, and the single switch beside the stack at tt and
+# fast_cold, each at pa_bias's own levels from the bias block benches
+.PHONY: loadpull single-switch
+loadpull: netlists extracted block-bias_slow_hot block-bias_fast_cold
+	$(TCLSH) scripts/stage_records.tcl loadpull 4
+
+single-switch: netlists extracted block-bias_tt block-bias_fast_cold
+	$(TCLSH) scripts/stage_records.tcl single 4
+
 # 100 mismatch samples of the share bench at tt, then their 90th percentile and worst
-share-100: netlists
+share-100: netlists extracted
 	signoff sim $(CONFIG) share --corner tt --samples 100 -j 6 --out build/share_100 | tee build/share_100.txt
 	$(TCLSH) scripts/share_stats.tcl build/share_100
+
+# Line-up at one corner (CORNER=tt by default, any corner of the limits file): each block's gain at
+# 60 GHz between its real neighbours, and over the psat staircase the power into and out of each
+# block, each stage's DC power and each network's loss; table in build/lineup/$(CORNER)/lineup.md.
+# Simulates the drawn core as extracted (make extracted), and stops if that is older than the layout.
+.PHONY: lineup
+CORNER ?= tt
+lineup: netlists extracted
+	$(TCLSH) scripts/lineup.tcl $(CORNER)
 
 # DATASHEET CURVES
 # AM-AM and wake-up from the whole run under SPEC, S-parameters and unit waveforms from block decks
@@ -89,7 +104,7 @@ curve-unit-waves: block-unit_waves_tt
 block-diagram:
 	$(TCLSH) scripts/plot_block_diagram.tcl doc/block_diagram.png
 
-block-sparam_tt block-unit_waves_tt: extracted
+block-buses_ac block-sparam_tt block-unit_waves_tt: extracted
 
 # model AM-AM and EN bursts at every corner with a fitted parameter file (MODEL_PARAMS=folder to point elsewhere)
 .PHONY: model-amam model-bursts model-agreement
@@ -104,7 +119,7 @@ results:
 test:
 	$(TCLSH) tests/run.tcl
 
-check: netlists test
+check: netlists extracted test
 	signoff run $(CONFIG)
 
 clean:
@@ -131,9 +146,12 @@ layout-png: build/layout/pa_core.gds
 
 # The netlist that signoff simulates, without the 41 shorted dummies that double its transient time.
 # signoff refuses to extract while the configured netlist is missing, so the extraction runs without it.
-extracted: netlists layout
+# It is a file target, so that a make target that simulates does not extract again under a running bench.
+extracted: build/extracted/pa_core_active.spice
+
+build/extracted/pa_core_active.spice: build/layout/pa_core.gds build/xschem/pa_core.spice scripts/drop_dummies.tcl signoff/pa_core.toml
 	signoff extract -D extracted= signoff/pa_core.toml pa_core
-	$(TCLSH) scripts/drop_dummies.tcl build/extracted/pa_core.spice build/extracted/pa_core_active.spice
+	$(TCLSH) scripts/drop_dummies.tcl build/extracted/pa_core.spice $@
 
 # the model's AM-AM against the psat bench of the whole run under SPEC
 model-agreement:

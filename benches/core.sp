@@ -10,9 +10,9 @@ rpa_src vpa_src vpa_l 0.1
 lpa_src vpa_l vpa 0.3n
 
 * DRIVE
-* The driver at Psat as a 7 ohm source, near the interstage's input (7.1 - j0.6 ohm in small
-* signal). 10.5 dBm available puts 9.3 mW into the line and gives the macro's Psat at tt.
-.param rdrv=7 pav_dbm=10.5
+* The driver at Psat as a 5 ohm source, near the interstage's input in small signal.
+* 8 dBm available is about what the driver puts into its line at the macro's Psat at tt.
+.param rdrv=5 pav_dbm=8
 vdrv_src drv_emf 0 dc 0 sin(0 {sqrt(8*rdrv*1e-3*pwr(10, pav_dbm/10))} {f0})
 rdrv drv_emf drv_out {rdrv}
 xlis drv_out is_in 0 line_q15 len=40
@@ -22,14 +22,15 @@ xis is_in swb_bus vb_sw 0 pa_interstage
 * stand-ins for the pa_bias followers at their tt levels
 vsw_src vsw_src 0 0.799
 rsw vsw_src vb_sw 30
-vcas_src vcas_src 0 1.30
+vcas_src vcas_src 0 1.157
 rcas vcas_src casref 30
 
 * CORE AND BUSES
-xlbb swb_bus swb ind_q15 l=10p rdc=0.13
+xlbb swb_bus swb ind_q15 l=6.3p rdc=0.113
 xcore swb casref top vee 0 pa_core
-xlcb top top_bus ind_q15 l=12p rdc=0.25
-xlcee vee 0 ind_q15 l=7p rdc=0.07
+xlcb top top_bus ind_q15 l=5.5p rdc=0.083
+xlcee vee core_ret ind_q15 l=0.33p rdc=0
+rlcee core_ret 0 0.031
 
 * LOAD
 xout top_bus rfout vpa 0 pa_match_out

@@ -21,7 +21,7 @@ rsrc rf_emf rfin 50
 .tran {1/(64*f0)} 31n 0 {1/(64*f0)}
 .control
 save pav rfout vpa vdrv vbias vpa_src#branch vdrv_src#branch vbias_src#branch
-+ xdut.xdrv.col xdut.drv_vee xdut.top xdut.core_vee xdut.xcore.casb
++ xdut.xdrv.col xdut.drv_vee xdut.top xdut.core_vee xdut.swb xdut.xcore.casb
 + xdut.xcore.mid1 xdut.xcore.mid2 xdut.xcore.mid3 xdut.xcore.mid4
 + xdut.vb_pre xdut.vb_drv xdut.vb_sw xdut.vb_cas xdut.xpre.col xdut.pre_vee
 + xdut.xbias.fpre xdut.xbias.kpre xdut.xbias.fdrv xdut.xbias.kdrv xdut.xbias.fsw xdut.xbias.ksw xdut.xbias.kcas xdut.xbias.ncas
@@ -30,6 +30,7 @@ save pav rfout vpa vdrv vbias vpa_src#branch vdrv_src#branch vbias_src#branch
 + @l.xdut.xldee.lcoil[i] @r.xdut.xldee.rloss[i] @c.xdut.xldee.cwind[i]
 + @l.xdut.xlcee.lcoil[i] @r.xdut.xlcee.rloss[i] @c.xdut.xlcee.cwind[i]
 + @l.xdut.xlcb.lcoil[i] @r.xdut.xlcb.rloss[i] @c.xdut.xlcb.cwind[i]
++ @l.xdut.xlbb.lcoil[i] @r.xdut.xlbb.rloss[i] @c.xdut.xlbb.cwind[i]
 + @q.xdut.xcore.xqs1_1.qnpn13g2[ic] @q.xdut.xcore.xqs1_2.qnpn13g2[ic] @q.xdut.xcore.xqs1_3.qnpn13g2[ic] @q.xdut.xcore.xqs1_4.qnpn13g2[ic]
 + @q.xdut.xcore.xqs1_5.qnpn13g2[ic] @q.xdut.xcore.xqs1_6.qnpn13g2[ic] @q.xdut.xcore.xqs2_1.qnpn13g2[ic] @q.xdut.xcore.xqs2_2.qnpn13g2[ic]
 + @q.xdut.xcore.xqs2_3.qnpn13g2[ic] @q.xdut.xcore.xqs2_4.qnpn13g2[ic] @q.xdut.xcore.xqs2_5.qnpn13g2[ic] @q.xdut.xcore.xqs2_6.qnpn13g2[ic]
@@ -51,6 +52,8 @@ let ibias = -i(vbias_src)
 * NODES
 let vdrvc = v(xdut.xdrv.col)
 let vtop = v(xdut.top)
+let vswb = v(xdut.swb)
+let vstack = v(xdut.top) - v(xdut.core_vee)
 let vcasb = v(xdut.xcore.casb)
 let vmid1 = v(xdut.xcore.mid1)
 let vmid2 = v(xdut.xcore.mid2)
@@ -64,6 +67,8 @@ let vbcas = v(xdut.vb_cas)
 * CURRENTS
 * TOP current is the collector bus section's coil, loss and winding currents together
 let itop = @l.xdut.xlcb.lcoil[i] + @r.xdut.xlcb.rloss[i] + @c.xdut.xlcb.cwind[i]
+* SWB current is the base bus section's, into the core
+let iswb = @l.xdut.xlbb.lcoil[i] + @r.xdut.xlbb.rloss[i] + @c.xdut.xlbb.cwind[i]
 let ic1 = @q.xdut.xcore.xqs1_1.qnpn13g2[ic] + @q.xdut.xcore.xqs1_2.qnpn13g2[ic] + @q.xdut.xcore.xqs1_3.qnpn13g2[ic] + @q.xdut.xcore.xqs1_4.qnpn13g2[ic] + @q.xdut.xcore.xqs1_5.qnpn13g2[ic] + @q.xdut.xcore.xqs1_6.qnpn13g2[ic]
 let ic2 = @q.xdut.xcore.xqs2_1.qnpn13g2[ic] + @q.xdut.xcore.xqs2_2.qnpn13g2[ic] + @q.xdut.xcore.xqs2_3.qnpn13g2[ic] + @q.xdut.xcore.xqs2_4.qnpn13g2[ic] + @q.xdut.xcore.xqs2_5.qnpn13g2[ic] + @q.xdut.xcore.xqs2_6.qnpn13g2[ic]
 let ic3 = @q.xdut.xcore.xqs3_1.qnpn13g2[ic] + @q.xdut.xcore.xqs3_2.qnpn13g2[ic] + @q.xdut.xcore.xqs3_3.qnpn13g2[ic] + @q.xdut.xcore.xqs3_4.qnpn13g2[ic] + @q.xdut.xcore.xqs3_5.qnpn13g2[ic] + @q.xdut.xcore.xqs3_6.qnpn13g2[ic]
@@ -106,7 +111,7 @@ let vce_cas2 = vtop - vmid2
 let vce_cas3 = vtop - vmid3
 let vce_cas4 = vtop - vmid4
 
-wrdata psat.txt pav vout vpa ipa vdrv idrv vbias ibias vdrvc vtop itop isw vcasb
+wrdata psat.txt pav vout vpa ipa vdrv idrv vbias ibias vdrvc vtop itop isw vcasb vswb iswb vstack
 + vmid1 vmid2 vmid3 vmid4 vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core icdrv
 + vce_pre vce_drv vce_sw1 vce_sw2 vce_sw3 vce_sw4 vce_cas1 vce_cas2 vce_cas3 vce_cas4 vce_bias
 .endc

@@ -43,7 +43,7 @@ proc measure {arguments} {
         error "$path has no vmid column"
     }
     set columns [list time pav vout vpa ipa vdrv idrv vbias ibias vdrvc vtop itop isw vcasb \
-        vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core icdrv {*}$units {*}$groups]
+        vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core icdrv vswb iswb vstack {*}$units {*}$groups]
     set table [rfmeas::table_read $path $columns $ranges]
 
     # PER LEVEL
@@ -101,7 +101,7 @@ proc measure {arguments} {
 
     # PSAT LEVEL
     lassign $window_of($pav_sat) first last_row
-    foreach name [list vdrvc icdrv vdrv isw vtop itop vpa ipa vcasb vbpre vbdrv vbsw vbcas {*}$units] {
+    foreach name [list vdrvc icdrv vdrv isw vtop itop vpa ipa vcasb vbpre vbdrv vbsw vbcas vswb iswb vstack {*}$units] {
         set sat($name) [rfmeas::table_column $table $name $first $last_row]
     }
     lassign [rfmeas::harmonic $sat(vdrvc) $samples 1] drive_first
@@ -129,6 +129,21 @@ proc measure {arguments} {
     }
     set stage_efficiency [expr {100.0 * $top_power / $stage_power}]
     set network_loss [expr {10.0 * log10($top_power / [rfmeas::watts $psat])}]
+
+    # STAGE
+    # power gain from the switch bases to TOP, the stack's low point above the emitters,
+    # and the switch current's fundamental over its mean
+    set base_power [rfmeas::cross_power $sat(vswb) $sat(iswb) $samples]
+    if {$base_power <= 0.0} {
+        error "power into the switch bases $base_power W is not positive"
+    }
+    set stage_gain [expr {10.0 * log10($top_power / $base_power)}]
+    set stack_min [rfmeas::extreme min $sat(vstack)]
+    set switch_mean [rfmeas::mean $sat(isw)]
+    if {$switch_mean <= 0.0} {
+        error "mean switch current $switch_mean A is not positive"
+    }
+    set switch_ratio [expr {[lindex [rfmeas::harmonic $sat(isw) $samples 1] 0] / $switch_mean}]
 
     set on_phase [rfmeas::above $sat(isw) [expr {0.5 * [rfmeas::extreme max $sat(isw)]}]]
     set headroom_pairs {}
@@ -168,6 +183,7 @@ proc measure {arguments} {
     }
     lappend figures settle_db $settle spur_dbc $spur h3_drv_db $h3 edge_pct $edge \
         vdrv_min_v $vdrv_min eff_drv_pct $driver_efficiency eff_stage_pct $stage_efficiency net_loss_db $network_loss \
+        stage_gain_db $stage_gain stack_min_v $stack_min i1_idc $switch_ratio \
         cas_headroom_v $headroom {*}$bias vb_shift_mv [expr {1e3 * $shift}] {*}$idle \
         vpa_pin_v [rfmeas::mean $sat(vpa)]
 

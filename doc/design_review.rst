@@ -312,8 +312,10 @@ budgets, and was reviewed again.
        finger towards the model's limit.
      - risks psat and pae_peak
      - k swept with the load retuned at each step, with the top node's
-       capacitance and the peak current per finger.
-     - ``make stage-sweep``, table in ``doc/notes_stage.md``
+       capacitance and the peak current per finger. Every larger k cost
+       efficiency, and the present core has no C_top.
+     - the first circuit's sweep in ``doc/failures.rst``; ``make loadpull``
+       and ``psat.eff_stage_pct`` for the present core
    * - V4
      - Six instances a unit could miss 10% for one seed set in six.
      - risks share
@@ -326,3 +328,107 @@ budgets, and was reviewed again.
      - CPU per ns measured on the three-stage netlist, shorter benches,
        leaner bias.
      - the README's CPU table from the logs of the last whole run
+
+Third round: a stage that switches
+----------------------------------
+
+After the corners were run on the drawn core, the stage was measured port by
+port and the plan was changed to make it switch. A reviewer who had no part in
+the change checked the new budgets against the landed figures (W rows). The G
+rows are the measured findings, and the first five W rows belong to the front
+end, which is sized for the new stage next. Rows whose test is not built yet
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The stage does not switch. The stack current is nearly class A (I1/IDC
+       1.04), the stack never falls below 0.415 V, and the 7 pH emitter return
+       swings 0.25 V. Efficiency at TOP is 29.4%.
+     - blocks pae_peak, pdc
+     - The core is drawn over a VEE plane (0.33 pH return), the cascode is
+       Nx=6 with no C_top and eight base MIMs, and VB_CAS is 1.15 V.
+     - ``psat.stack_min_v``, ``psat.i1_idc`` and ``psat.eff_stage_pct`` at
+       every corner; ``make loadpull`` (slow_hot, fast_cold)
+   * - G2
+     - The stage gives 2.3 dB at tt and under 1 dB at slow_hot, so the front
+       end spends 34 mW making its drive.
+     - every open row
+     - The plane and the harder cascode base; the interstage retuned for the
+       new bases.
+     - ``psat.stage_gain_db`` at every corner; ``make lineup`` at tt and
+       slow_hot, tables in ``doc/notes_lineup.md``
+   * - G3
+     - The 7 pH emitter return costs 4 dB of gain at Psat - 1 dB and a point
+       of PAE.
+     - blocks gain, pae_peak, pdc
+     - VEE plane over the whole cell, every switch emitter stacked up to it;
+       bus estimates from the drawing. The front stages' returns carry the
+       2 pH budget, and the driver's bases a 2 ohm resistor that keeps the
+       chain stable with it.
+     - ``signoff run signoff/pa_core.toml`` (DRC, LVS, fault C);
+       ``doc/notes_layout.md``; ``stability.mu_min`` at every corner
+   * - G4
+     - The output network passes 61% (55% at cap wcs); the 40 um series MIM
+       above its own resonance loses 17%.
+     - blocks psat, pae_peak
+     - A high-pass L-section of small MIMs below self-resonance and a shunt
+       coil at RFOUT, with the feed coil resonating the core.
+     - ``psat.net_loss_db`` at every corner; still above 1.5 dB, in
+       ``signoff/pending``
+   * - G5
+     - slow_cold misses psat by 0.6 dB and gain by 1.7 dB.
+     - blocks psat, gain at slow_cold
+     - The same changes; the network chosen for slow_cold's Psat.
+     - ``psat.psat_dbm`` and ``psat.gain_db`` at slow_cold
+   * - G6
+     - The cascode's cost at 0.76 V is not a figure.
+     - bounds pae_peak
+     - A single switch of 144 emitters under the same drive and at its own
+       best load, beside the stack.
+     - ``make single-switch`` (tt, fast_cold), table in
+       ``doc/notes_stage.md``
+   * - G7
+     - A larger switch idle current costs pdc and still leaves slow_cold
+       short.
+     - risks pdc
+     - Kept at its copy ratio; a 30% larger copy moved Psat by 0.04 dB.
+     - ``psat.idle_sw_ma``; the runs in ``doc/failures.rst``
+   * - W1
+     - Front stages near 1 mA per emitter cannot give the driver's saturated
+       power at slow_hot within its DC line.
+     - blocks psat at slow_hot
+     - Driver sized by its peak current, deep class AB (front end, next).
+     - driver peak current per emitter and collector low point at every
+       corner (``psat.vdrv_min_v`` today); in ``signoff/pending``
+   * - W2
+     - A flattened wave at the bases and a Class-F collector cannot both hold.
+     - risks gain
+     - The collector stays open at 3f0, the interstage a low-pass step-down.
+     - ``make classf`` on the new line-up
+   * - W3
+     - Moving the switch towards class B and raising the front end's gain
+       overdrives the driver at fast_cold.
+     - risks vce_peak, vce_peak_wakeup
+     - VB_SW joins the enable sequencing (front end, next).
+     - ``psat.vce_peak_v``, ``wakeup.vce_peak_v`` and ``make absmax`` at
+       fast_cold and fast, 85 C; sequencing in ``signoff/pending``
+   * - W4
+     - An RF burst onto the enabled macro takes the driver to 1.66 to 1.70 V
+       at fast_cold, and no bench runs the case.
+     - risks vce_peak
+     - A burst bench at every corner and a damped VDRV and VPA (front end,
+       next). VPA has its damper already.
+     - burst bench, in ``signoff/pending``
+   * - W5
+     - pdc is taken at +6 dBm, where the front end rectifies.
+     - risks pdc
+     - Budgeted at +6 dBm with the measured rise laws.
+     - ``psat.pdc_mw`` at tt; DC power of each stage in ``make lineup``

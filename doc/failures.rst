@@ -101,6 +101,39 @@ Whole circuit at the corners
   switch levels now come from npn emitter followers under nmos cascodes, and
   the DC power at -12 dBm fell from 129 mW to 34 mW (psat at tt, ``signoff
   sim``).
+- **Resistor vmax warnings at 85 C.** Some whole-macro decks at 85 C
+  (slow_hot, and the fast devices at 85 C) print the r3_cmc warning
+  "V(i1,c) voltage is greater than specified by vmax". At slow_hot an
+  operating point with 0 V senses at the block boundaries prints it for
+  XRPU, XR1CAS and XRSKCAS of pa_bias and for pa_core's XRFEED (X5 in the
+  extraction), and the same deck with the psat staircase prints it for
+  every rppd, rhigh and rsil of the macro. The kit's cards set no vmax, so
+  the model's default of 9.9e9 V applies, with no temperature scaling. A
+  copy of ``r3_cmc.va`` compiled with OpenVAF to print the voltages beside
+  each warning showed terminals at 3e10 V to 7e162 V, always with gmin at
+  1e-3 S. These are Newton iterates in the first step of ngspice's dynamic
+  gmin stepping, at the operating point that starts each analysis and
+  never during time steps. The senses deck needs gmin stepping at 27 C as
+  well, where it prints no warning, and the operating point that ngspice
+  reaches is normal at both temperatures. The voltages that the resistors
+  really carry at 85 C are below 3.7 V, the largest on the enable delay
+  resistor (pa_bias fixture over the 20 ns wake-up, pa_core at the enabled
+  operating point):
+
+  ================== ======================= =======================
+  Resistor            slow_hot, across / to   fast, 85 C, across / to
+                      substrate               substrate
+  ================== ======================= =======================
+  XRDLYD (pa_bias)    2.54 / 3.09 V           2.90 / 3.68 V
+  XRPU (pa_bias)      1.28 / 3.05 V           1.27 / 3.64 V
+  XRSKCAS (pa_bias)   1.26 / 1.26 V           1.28 / 1.28 V
+  XRFEED (pa_core)    0.020 / 1.22 V          0.005 / 1.19 V
+  ================== ======================= =======================
+
+  The warnings come from ngspice's operating-point search and not from the
+  design or the kit's cards, so nothing was changed. The psat bench at tt
+  and 85 C, the bias decks and a plain whole-macro operating point at
+  slow_hot print none, and where a deck prints them its figures stand.
 
 Pre-driver and input match
 --------------------------
@@ -228,6 +261,27 @@ Drawn core
   bus resistances stay below that bound.
 - **Extraction refused.** signoff will not extract while the configured own
   netlist is missing, so the build extracts with ``-D extracted=`` first.
+- **Emitter return without a plane.** The TopMetal2 plates carried the
+  emitter current to a spine at the left edge, while TOP's return had no
+  conductor near it, and the return came to about 7 pH. The core was redrawn
+  under a VEE plane on TopMetal2 over the whole cell, with SWB and TOP on
+  TopMetal1 below it and every switch's emitter stacked up to it at the
+  switch. The shared part of the return is now the emitter stacks, about
+  0.33 pH (``doc/notes_layout.md``).
+- **Cascode bases through single cuts.** Each cascode base reached its stub
+  through two jumpers with one Via1 and one Via2 each, and each stub landed on
+  its resistor through one more single-cut stack. That put about 13 ohm a unit
+  in series with the 2.5 ohm RB, which the capacitance-only extraction does
+  not show. A Metal2 plate from the whole base band to the stub (30 cuts a
+  level), Metal2 straps on the resistor strips and 0.7 um stubs bring it to
+  about 4 ohm, most of it in the stubs (open).
+- **Unit 4's MID stub.** The stub next to the near switches ran beside their
+  emitter Metal5 and landings in every slice row, and MID4 - VEE came to
+  43.6 fF against 25.5 fF for the other units. Metal5 of the near switches
+  stops 0.5 um short of it, and the units move one track on in each slice
+  row: 26.2 to 31.4 fF.
+- **TopVia1 at a strip's end.** The TopVia1 area of the MIM bands' VEE strips
+  ran to the end of their TopMetal1 (TV1.d). It is inset 0.32 um.
 
 Drawn buses
 -----------
@@ -265,6 +319,77 @@ them (``doc/notes_predriver.md``, "With the drawn core and the drawn buses").
 - **Emitter return.** The 7 pH return costs about 1 dB of Pout and 6 mW at
   slow_cold in the core bench against 3 pH, and no interstage setting won it
   back. A second ground connection of the VEE spine would shorten it.
+
+Switching stage on the ground plane
+-----------------------------------
+
+The stage was rebuilt to switch: the core drawn over a VEE plane (emitter
+return 0.33 pH), the cascode smaller and its base held harder, and a new
+output network and interstage. Unless named otherwise, each figure below is
+from a copy of the psat deck with a shortened staircase (-20, -6, 0, 3 and
+6 dBm, 3 ns and then 2.5 ns a level), run by plain ngspice at the corner on
+the netlists that signoff simulates (pa_core extracted, the other blocks
+schematic). The stage bench runs named below drive the core through an ideal
+L-section and end it in an ideal load-pull termination
+(``benches/stage_pull.sp``).
+
+- **Saturated cascode.** With C_top, four base MIMs, a cascode of Nx=8 and
+  VB_CAS at 1.30 V the cascode sat deep in saturation while TOP was low and
+  its collector current lagged the switch's by about a quarter period. The
+  stage bench gave 33 to 35% at TOP (tt, 2.4 + j4.8 ohm at TOP, schematic core
+  with estimated wiring). No C_top, eight base MIMs, a cascode of Nx=6 and
+  VB_CAS at 1.15 V gave 40 to 42% at the same load. R1CAS of pa_bias went
+  from 8.25 to 5.76 um and CBCAS from 12 to 10.5 um, which keeps the
+  divider's capacitive ratio near the resistive one.
+- **Emitter return and stability.** With the networks' grounds ideal, 2 pH
+  in the core's return left the macro potentially unstable at tt (mu 0.52
+  at 59.6 GHz, stability deck); the drawn plane's 0.33 pH gives 1.02 at
+  1 GHz. The front stages at their 2 pH budget were potentially unstable at
+  fast_cold (mu -1.42 at 63 GHz, S21 peak 41 dB). A 4 pH driver return gave
+  1.02 again, and so does a 2 ohm resistor in series with the driver's bases
+  (RSTAB) with the 2 pH return, at every corner. RSTAB is kept.
+- **Interstage into the new bases.** The switch bases now present
+  0.68 - j1.57 ohm, and the old interstage showed the driver 2.2 ohm. The
+  driver delivered 7.2 dBm (10.0 dBm before), and the interstage with its
+  line and the SWB bus lost 3.2 dB (``make lineup``, tt, with the bus
+  resistances below). Six shunt MIMs and a 6 pH LSER show the driver about
+  5.5 + j1.5 ohm and gave 8.96 against 8.77 dBm at tt, with the driver at
+  1.473 V at fast_cold against 1.577 V.
+- **Bus resistance at 60 GHz.** The skin effect gives the drawn SWB and TOP
+  buses a Q near 8.4 (``doc/notes_layout.md``). With that resistance (0.15
+  and 0.13 ohm beside the Q-15 sections) the macro gave 8.96 dBm, 11.0% and
+  an output network of 1.67 dB at tt, against 9.25 dBm, 11.9% and 1.49 dB
+  with the Q-15 sections alone, which the specification sets for every line.
+  The top level keeps Q 15, and the higher figure stands as a risk in the
+  layout notes.
+- **VPA ringing.** The bench's 0.3 nH and CDEC rang near 3 GHz after each
+  drive step and put a tone 30 dB below the carrier at slow_cold
+  (spur_dbc -30.2 dBc). RDAMP and CDAMP (5 ohm, 15 pF) take it to
+  -38.1 dBc.
+- **Switch idle current.** A switch mirror copy 17% and 30% larger moved
+  Psat by +0.03 and +0.04 dB and peak PAE from 11.86 to 11.96 and 12.01% at
+  tt. At Psat the stage is short of drive, not of idle current, so the copy
+  is unchanged.
+- **Output network against the stage (open).** The network passes more when
+  it presents a less inductive load, but the stage then loses more than the
+  network gains, because the core's 0.45 pF wants a feed that resonates it
+  with some to spare. Each row is one network (LFEED, LOUT, the series MIMs)
+  with the interstage above:
+
+  ========================= ============ ============ ============ ============
+  LFEED, LOUT, CS            net loss tt  net loss     Psat tt      Psat
+                             (dB)         slow_cold    (dBm)        slow_cold
+                                          (dB)                      (dBm)
+  ========================= ============ ============ ============ ============
+  24 pH, 40 pH, 2 x 8 um     1.50         1.57         9.25         7.80
+  20 pH, 50 pH, 2 x 7 um     1.38         1.43         8.97         7.69
+  22 pH, 38 pH, 3 x 7 um     1.57         1.65         9.16         7.68
+  16 pH, 42 pH, 2 x 7.5 um   1.61         1.69         9.29         7.99
+  15 pH, 40 pH, 2 x 7.5 um   \-           1.73         \-           8.13
+  ========================= ============ ============ ============ ============
+
+  The last row, which meets psat at slow_cold, is kept. Its loss stays above
+  the 1.5 dB budget and is listed in ``signoff/pending``.
 
 Simulation time
 ---------------

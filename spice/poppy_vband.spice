@@ -8,25 +8,28 @@ xbias IREF EN VBIAS vb_pre vb_drv vb_sw vb_cas GND pa_bias
 xlin RFIN rfin_m GND line_q15 len=30
 xin rfin_m pre_b GND pa_match_in
 xpre pre_b pre_out vb_pre VDRV pre_vee GND pa_predriver
+* The front stages are not drawn yet. Their returns carry the 2 pH budget of a ground
+* plane like the core's, and the driver's bases a 2 ohm series resistor for it.
 xlpee pre_vee GND ind_q15 l=2p rdc=0.02
 
 * DRIVER
 xlpd pre_out drv_b GND line_q15 len=30
 xdrv drv_b drv_out vb_drv VDRV drv_vee GND pa_driver
-xldee drv_vee GND ind_q15 l=4p rdc=0.02
+xldee drv_vee GND ind_q15 l=2p rdc=0.02
 
 * INTERSTAGE
 xlis drv_out is_in GND line_q15 len=40
 xis is_in swb_bus vb_sw GND pa_interstage
 
 * CORE BUSES
-* base and collector buses of the 2x2 array, and the emitter return to the RF ground
-* Values from the drawn bus lengths (pa_core layout notes, "Bus resistance and inductance"),
-* vias included. TOP holds the 0.2 ohm of the cascode collector stacks.
-xlbb swb_bus swb ind_q15 l=10p rdc=0.13
+* Base and collector buses as microstrips over the core's ground plane, each with its return,
+* and the emitter stacks up to the plane (pa_core layout notes, "Bus resistance and inductance").
+* The stacks' 31 mohm is above what a 0.33 pH section can hold, so it stands beside it.
+xlbb swb_bus swb ind_q15 l=6.3p rdc=0.113
 xcore swb vb_cas top core_vee GND pa_core
-xlcb top top_bus ind_q15 l=12p rdc=0.25
-xlcee core_vee GND ind_q15 l=7p rdc=0.07
+xlcb top top_bus ind_q15 l=5.5p rdc=0.083
+xlcee core_vee core_ret ind_q15 l=0.33p rdc=0
+rlcee core_ret GND 0.031
 
 * OUTPUT
 xout top_bus out_m VPA GND pa_match_out

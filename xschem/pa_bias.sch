@@ -312,7 +312,7 @@ C {lab_pin.sym} 1040 -580 0 1 {name=l171 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1180 -580 0 0 {name=RECAS w=0.5e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 -610 0 0 {name=l172 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 1180 -550 0 0 {name=l173 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1340 -580 0 0 {name=R1CAS w=0.5e-6 l=8.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1340 -580 0 0 {name=R1CAS w=0.5e-6 l=5.76e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1340 -610 0 0 {name=l174 sig_type=std_logic lab=VB_CAS}
 C {lab_pin.sym} 1340 -550 0 0 {name=l175 sig_type=std_logic lab=BCAS}
 C {sg13g2_pr/rhigh.sym} 700 -440 0 0 {name=R2CAS w=0.5e-6 l=13.85e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -346,7 +346,7 @@ C {lab_pin.sym} 700 -270 0 0 {name=l193 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 860 -300 0 0 {name=RSKCAS w=0.5e-6 l=8.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 -330 0 0 {name=l194 sig_type=std_logic lab=VB_CAS}
 C {lab_pin.sym} 860 -270 0 0 {name=l195 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_rfcmim.sym} 1020 -300 0 0 {name=CBCAS model=cap_rfcmim w=12e-6 l=12e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 1020 -300 0 0 {name=CBCAS model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l196 sig_type=std_logic lab=BCAS}
 C {lab_pin.sym} 1020 -270 0 0 {name=l197 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 990 -300 0 0 {name=l198 sig_type=std_logic lab=VSS}

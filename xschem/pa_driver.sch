@@ -12,28 +12,28 @@ C {iopin.sym} -200 -180 0 0 {name=p5 lab=VEE}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=COL}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {5 x Nx=10, 50 emitters keep the peak near 2 mA per emitter. No row draws mismatch here, so few instances keep the benches short} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 620 30 0 1 {name=l15 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 sig_type=std_logic lab=COL}
-C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 820 30 0 1 {name=l19 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=RB w=0.5e-6 l=1.682e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -44,6 +44,11 @@ C {ind_q15.sym} 1000 250 0 0 {name=LBASE l=18p rdc=0 srf=400g spiceprefix=X}
 C {lab_pin.sym} 1000 220 0 0 {name=l43 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1000 280 0 0 {name=l44 sig_type=std_logic lab=FEED}
 T {resonates the base capacitance and carries the bias} 940 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=RSTAB w=100e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 220 0 0 {name=l300 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1200 280 0 0 {name=l301 sig_type=std_logic lab=BASE}
+T {2 ohm in series with the bases. With the 2 pH emitter return the chain
+is potentially unstable near 63 GHz at fast_cold without it} 1140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_rfcmim.sym} 0 500 0 0 {name=CFEED1 model=cap_rfcmim w=20e-6 l=20e-6 wfeed=20e-6 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l45 sig_type=std_logic lab=FEED}
 C {lab_pin.sym} 0 530 0 0 {name=l46 sig_type=std_logic lab=VSS}

@@ -41,12 +41,21 @@ C {sg13g2_pr/cap_rfcmim.sym} 600 250 0 0 {name=CSH4 model=cap_rfcmim w=7e-6 l=7e
 C {lab_pin.sym} 600 220 0 0 {name=l19 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 600 280 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 250 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {shunt arm, 4 x 7 um (about 0.33 pF at f0); the fourth holds the driver peak at fast_cold to 1.44 V. The smallest rfcmim has a Q near 70, larger ones far less} -60 310 0 0 0.2 0.2 {}
-C {ind_q15.sym} 0 500 0 0 {name=LSER l=4p rdc=0 srf=600g spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 800 250 0 0 {name=CSH5 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 800 220 0 0 {name=l300 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 800 280 0 0 {name=l301 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 250 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_rfcmim.sym} 1000 250 0 0 {name=CSH6 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 1000 220 0 0 {name=l303 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 1000 280 0 0 {name=l304 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 970 250 0 0 {name=l305 sig_type=std_logic lab=VSS}
+T {shunt arm, 6 x 7 um (about 0.5 pF at f0). With LSER it lifts the switch bases, about 0.7 - j1.6 ohm,
+to about 5 ohm at the driver. The smallest rfcmim has a Q near 70, larger ones far less} -60 310 0 0 0.2 0.2 {}
+C {ind_q15.sym} 0 500 0 0 {name=LSER l=6p rdc=0 srf=600g spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l37 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 0 530 0 0 {name=l38 sig_type=std_logic lab=OUT}
-T {series arm, 4 pH ahead of the 10 pH SWB bus. Set with the DC block and shunt arm for the chain's gain,
-which the core testbench's fixed 13 ohm source does not show} -60 560 0 0 0.2 0.2 {}
+T {series arm, 6 pH ahead of the 6.3 pH SWB bus. Set with the DC block and shunt arm for the chain's gain
+and the driver's load, which the core testbench's fixed source does not show} -60 560 0 0 0.2 0.2 {}
 C {ind_q15.sym} 200 500 0 0 {name=LCH l=40p rdc=0 srf=400g spiceprefix=X}
 C {lab_pin.sym} 200 470 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 200 530 0 0 {name=l40 sig_type=std_logic lab=FEED}

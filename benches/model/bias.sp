@@ -44,13 +44,14 @@ xlpee pre_vee 0 ind_q15 l=2p rdc=0.02
 vprobe_drv vdrv vdrv_drv 0
 xlpd pre_out drv_b 0 model_line len=30
 xdrv drv_b drv_out vb_drv vdrv_drv drv_vee 0 pa_driver
-xldee drv_vee 0 ind_q15 l=4p rdc=0.02
+xldee drv_vee 0 ind_q15 l=2p rdc=0.02
 xlis drv_out is_in 0 model_line len=40
 xis is_in swb_bus vb_sw 0 pa_interstage
-xlbb swb_bus swb ind_q15 l=10p rdc=0.13
+xlbb swb_bus swb ind_q15 l=6.3p rdc=0.113
 xcore swb vb_cas top core_vee 0 pa_core
-xlcb top top_bus ind_q15 l=12p rdc=0.25
-xlcee core_vee 0 ind_q15 l=7p rdc=0.07
+xlcb top top_bus ind_q15 l=5.5p rdc=0.083
+xlcee core_vee core_ret ind_q15 l=0.33p rdc=0
+rlcee core_ret 0 0.031
 vprobe_sw vpa vpa_sw 0
 xout top_bus out_m vpa_sw 0 pa_match_out
 xlout out_m rfout 0 model_line len=30

@@ -34,7 +34,8 @@ proc amplitude_of {dbm} {
 # PSAT
 
 set psat_names {time pav vout vpa ipa vdrv idrv vbias ibias vdrvc vtop itop isw vcasb
-    vmid1 vmid2 vmid3 vmid4 vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core icdrv vce_drv vce_sw1 vce_cas1}
+    vmid1 vmid2 vmid3 vmid4 vbpre vbdrv vbsw vbcas ie_pre ie_drv ie_core icdrv vce_drv vce_sw1 vce_cas1
+    vswb iswb vstack}
 
 # isw over one period: rise over 4 samples, fall over 6
 set switch_shape {0 0 0 0 0 0.25 0.5 0.75 1 1}
@@ -109,9 +110,14 @@ proc psat_rows {levels periods skip} {
                 set vce_cas1 [dict get $options spike]
             }
 
+            # switch bases, and the stack above its emitters, lowest at the Psat level
+            set vswb [expr {0.8 + 0.2 * cos($theta)}]
+            set iswb [expr {0.001 + 0.05 * cos($theta - 0.5)}]
+            set vstack [expr {($sat ? 0.5 : 0.55) + 0.3 * cos($theta)}]
+
             set values [list [expr {$row * $step}] $pav $vout $vpa $ipa 0.65 $idrv 3.3 0.0005 \
                 $vdrvc $vtop $itop $isw 1.4 {*}$middles $vbpre $vbdrv $vbsw $vbcas $ie_pre $ie_drv $ie_core $icdrv \
-                $vce_drv $vce_sw1 $vce_cas1]
+                $vce_drv $vce_sw1 $vce_cas1 $vswb $iswb $vstack]
             if {$skip ne ""} {
                 set values [lreplace $values $skip $skip]
             }
@@ -214,6 +220,46 @@ proc write_lines {name lines} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+# STAGE PULL
+# Two drive levels of 3 periods each. Each level is {pav top_current efficiency_weight}: the
+# supply current sets the efficiency, so one file has its best level first and the other last.
+set stage_names {time pav vswb iswb vtop itop vstack ipa vpav isw
+    vce_sw1 vce_sw2 vce_sw3 vce_sw4 vce_cas1 vce_cas2 vce_cas3 vce_cas4}
+proc stage_rows {levels skip} {
+    global pi samples step
+    set rows {}
+    set row 0
+    foreach level $levels {
+        lassign $level pav current supply
+        for {set index 0} {$index < 3 * $samples} {incr index} {
+            set theta [expr {2.0 * $pi * ($index % $samples) / $samples}]
+            set vtop [expr {0.76 + 0.5 * cos($theta)}]
+            set itop [expr {$current * cos($theta - 0.6)}]
+            set vswb [expr {0.8 + 0.2 * cos($theta)}]
+            set iswb [expr {0.01 * cos($theta - 0.5)}]
+            set vstack [expr {0.5 + 0.3 * cos($theta)}]
+            set isw [expr {0.05 + 0.06 * cos($theta)}]
+            set units {}
+            foreach unit {1 2 3 4} {
+                lappend units [expr {0.4 + 0.1 * $unit * $current / 0.05 + 0.3 * cos($theta)}]
+            }
+            foreach unit {1 2 3 4} {
+                lappend units [expr {0.7 + 0.05 * (5 - $unit) + 0.4 * cos($theta)}]
+            }
+            set values [list [expr {$row * $step}] $pav $vswb $iswb $vtop $itop $vstack $supply 0.76 $isw {*}$units]
+            if {$skip ne ""} {
+                set values [lreplace $values $skip $skip]
+            }
+            lappend rows $values
+            incr row
+        }
+    }
+    return $rows
+}
+write_table stage_rising.txt $stage_names [stage_rows {{4 0.03 0.05} {8 0.05 0.05}} ""]
+write_table stage_falling.txt $stage_names [stage_rows {{4 0.03 0.02} {8 0.05 0.05}} ""]
+write_table stage_novtop.txt [lreplace $stage_names 4 4] [stage_rows {{4 0.03 0.05} {8 0.05 0.05}} 4]
 
 # each garbled table breaks one rule of the layout
 write_lines table_truncated.txt [lreplace $good end end [string range [lindex $good end] 0 24]]

@@ -8,6 +8,18 @@ test psat_post_small_staircase {
     set top [expr {0.5 * 1.2 * 0.04 * cos(0.3)}]
     set pae_sat [expr {100.0 * ([rfmeas::watts 12.0] - [rfmeas::watts 6.0]) / $pdc}]
     set pae_peak [expr {100.0 * ([rfmeas::watts 11.6] - [rfmeas::watts 4.0]) / $pdc}]
+    set base [expr {0.5 * 0.2 * 0.05 * cos(0.5)}]
+
+    # switch current of the generator, one period of 16 samples
+    set shape {0 0 0 0 0 0.25 0.5 0.75 1 1 0.833333 0.666667 0.5 0.333333 0.166667 0}
+    set pi [expr {acos(-1.0)}]
+    lassign {0.0 0.0 0.0} mean cosine sine
+    foreach value $shape k [lsearch -all $shape *] {
+        set mean [expr {$mean + 0.1 * $value / 16.0}]
+        set cosine [expr {$cosine + 0.1 * $value * cos(2.0 * $pi * $k / 16.0) / 8.0}]
+        set sine [expr {$sine + 0.1 * $value * sin(2.0 * $pi * $k / 16.0) / 8.0}]
+    }
+    set ratio [expr {hypot($cosine, $sine) / $mean}]
     foreach {name expected tolerance} [list \
             psat_dbm 12.0 0.001 gain_db 8.5 0.001 pae_peak_pct $pae_peak 0.001 \
             pae_sat_pct $pae_sat 0.001 pdc_mw [expr {1e3 * $pdc}] 0.001 \
@@ -17,6 +29,7 @@ test psat_post_small_staircase {
             eff_drv_pct [expr {100.0 * 0.5 * 0.5 * 0.03 / (0.65 * 0.02)}] 0.001 \
             eff_stage_pct [expr {100.0 * $top / $stage}] 0.001 \
             net_loss_db [expr {10.0 * log10($top / [rfmeas::watts 12.0])}] 0.001 \
+            stage_gain_db [expr {10.0 * log10($top / $base)}] 0.001 stack_min_v 0.2 0.0001 i1_idc $ratio 0.0001 \
             cas_headroom_v 0.95 0.0001 vb_drv_low_v 0.85 0.0001 vb_drv_sat_v 0.86 0.0001 \
             vb_sw_low_v 0.80 0.0001 vb_sw_sat_v 0.785 0.0001 vb_cas_low_v 1.40 0.0001 \
             vb_cas_sat_v 1.404 0.0001 vb_pre_low_v 0.83 0.0001 vb_pre_sat_v 0.825 0.0001 \

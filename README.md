@@ -143,8 +143,12 @@ keep their length.
 
 ## Commands
 
-The main job runs the psat bench at the typical corner, prints the AM-AM
-table and writes its plot to `doc/psat_tt.png`:
+The main job runs the psat bench at the typical corner, at 27 C and at 85 C
+(the vce_peak_fast_hot row), prints its figures and rows and plots the AM-AM
+table to `doc/psat_tt.png`. The table itself is in
+`build/signoff/poppy_vband.sim.psat/spec/psat/tt/post.log`. On a fresh clone
+the target first builds the netlists and the drawn core, and the whole job
+takes about 15 minutes on two cores:
 
     make psat
 

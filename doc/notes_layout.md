@@ -8,13 +8,13 @@ pa_core is drawn by layout/pa_core.tcl, a Magic script that places the kit's dev
 
 ![pa_core](pa_core_layout.png)
 
-The layout was redrawn because the first version lost 1.9 dB of Pout to its wiring. Most of that loss came from capacitance on TOP, so the second version keeps TOP on TopMetal1, away from SWB, and replaces full-width Metal3 bands and Metal4 straps with short local connections. The third version, described here, moves the buses to the thick top metals for their series resistance, which the extraction does not see. SWB went from about 2.3 ohm to 0.09 ohm, TOP from 0.27 ohm to 0.05 ohm and VEE from 0.095 ohm to 0.017 ohm.
+The core is drawn on a ground plane. A VEE plane on TopMetal2 covers the whole cell (the hatching over everything in the picture). Every switch emitter reaches it through a via stack at the switch, and the base MIMs and the MIM shunt take their ground from it. SWB and TOP run on TopMetal1 under the plane, so each bus and the plane above it form a microstrip line, and the bus's return current flows in the plane right over it. What the base loop and the collector loop share is then only the emitter stacks, about 0.33 pH against a budget of 2 pH. VSS is the substrate alone: the taps' Metal1 mesh and the devices' and MIMs' substrate terminals.
 
 ## Floorplan
 
-The cell is 196.4 um wide and 109.5 um high. The transistor array sits on the left, with the origin at its centre. SWB and VEE leave the array on the left, TOP on the right. The cascode base resistors, the CASB bar and the four base MIMs stand to the right of the array, and C_top and the MIM shunt sit above its right half.
+The cell is 150.1 um wide and 141.2 um high (21,500 um²). The transistor array sits in the middle, with the origin at its centre. The four cascode base resistors stand upright left of the array under the SWB spine, and SWB enters at the left edge. TOP leaves at the right edge, where its spine stands beside the array. Four base MIMs form a band above the array and four a band below, and the MIM shunt sits above the TOP spine.
 
-A slice holds one third of a unit: a cascode (Nx=8), the near switch under it and the far switch beyond that (both Nx=6). The two switches of a slice face each other with their bases, so both share one SWB row. The middle slice row is flipped, so its cascodes face those of the bottom slice row across one shared TOP row. Slots sit on a 20.4 um pitch in x and 23.6 um in y, and device rows on 7.8 um. The extra 0.2 um of a slice keeps the pSD spacing where two collector sides meet. A switch shares the PCell origin of its cascode, so it sits 1.85 um left of the slot centre.
+A slice holds one third of a unit: a cascode, the near switch under it and the far switch beyond that, all three npn13G2 with Nx=6. The two switches of a slice face each other with their bases, so both share one SWB row. The middle slice row is flipped, so its cascodes face those of the bottom slice row across one shared TOP row. Slots sit on a 16.7 um pitch in x and 23.6 um in y, and device rows on 7.8 um. Neighbouring device outlines are 0.75 um apart in x, and the extra 0.2 um of a slice keeps the pSD spacing where two collector sides meet.
 
 | Device row | y (um) | Contents |
 |---|---|---|
@@ -24,83 +24,128 @@ A slice holds one third of a unit: a cascode (Nx=8), the near switch under it an
 | slice row 3 | -15.8, -23.6, -31.4 | cascode, near switch, far switch |
 | dummy | -39.2 | dummy row |
 
-Five columns by three rows of slots hold the twelve slices and three dummy slices. A dummy row above, a dummy row below and a dummy column on either side close the ring, so every active device has a device on each side. All 41 dummies are the Nx=8 cell with collector, base and emitter tied to their own ring and so to VSS, which LVS drops as shorted dummies.
+Five columns by three rows of slots hold the twelve slices and three dummy slices. A dummy row above, a dummy row below and a dummy column on either side close the ring, so every active device has a device on each side. All 41 dummies are the same Nx=6 cell as the active devices, with collector, base and emitter tied to their own ring and so to VSS, which LVS drops as shorted dummies.
 
 ## Common centroid
 
 The units (1 to 4) take the slots as below, viewed from above. 0 is a dummy slice.
 
-| Slice row | x = -40.8 | -20.4 | 0 | 20.4 | 40.8 |
+| Slice row | x = -33.4 | -16.7 | 0 | 16.7 | 33.4 |
 |---|---|---|---|---|---|
 | y = 23.6 | 2 | 3 | 1 | 4 | 0 |
 | y = 0 | 1 | 4 | 0 | 2 | 3 |
 | y = -23.6 | 0 | 3 | 4 | 2 | 1 |
 
-Each unit has exactly one slice in each slice row, and the x of its three slices sums to zero. The switches of every unit therefore have their centroid at (-1.85, -1.3) and the cascodes at (0, 2.6). No full 12-slot grid can do this with three slices a unit, because one side of such a grid is even and its centre falls between slots, so the three dummies sit on the diagonal of a 5 by 3 grid.
+Each unit has exactly one slice in each slice row, and the x of its three slices sums to zero. The switches of every unit therefore have their centroid at (0, -1.3) and the cascodes at (0, 2.6). No full 12-slot grid can do this with three slices a unit, because one side of such a grid is even and its centre falls between slots, so the three dummies sit on the diagonal of a 5 by 3 grid.
+
+## Ground plane
+
+- The plane is TopMetal2 over the whole cell. It has 3 by 3 um openings in seven rows and in seven columns between the two spines, about 18 um apart, so that no metal is 30 um wide (Slt.c of the kit's deck). The rows lie over the channels between cascodes and near switches, over the landings of the far switches and over the MIM bands, never over SWB or TOP.
+- Each switch has Via2 over its whole emitter bar (81 cuts), Via3 and Via4 in three stacks between the MID straps (48 cuts each), and Metal5 over the emitter with TopVia1 into a TopMetal1 landing. A near switch has 13 TopVia1. A far switch has 52, because its Metal5 also covers its collector side.
+- The landings run along every slice row and join the plane through TopVia2: one row of 55 cuts over the near switches of each slice row, 126 cuts in three rows over the far switches of the upper two slice rows, which share one landing, and 294 cuts where the bottom far switches share a landing with the lower MIM band.
+- The base MIMs are turned so that their bottom plate feeds point towards the array, onto a Metal5 and TopMetal1 strip along each band with 339 TopVia1. The upper strip joins the plane through 48 TopVia2, and the lower one is part of the bottom landing. Their top plate feeds point away from the array, onto a TopMetal1 CASB bar.
+- The MIM shunt's top plate feed points down onto the TOP spine, and its bottom plate feed up onto a pad with 24 TopVia1 and 3 TopVia2.
+- The MIM rings are VSS, and a Metal1 strap joins each to the dummy rows' outer taps.
+- VEE is labelled on TopMetal2 at the left edge beside SWB and at the right edge beside TOP. The interstage and the output network must attach their ground to the plane there, over their signal, for the bus figures below to hold.
 
 ## Wiring
 
-The buses are sized for their series resistance at 60 GHz, which is far stricter than the DC limits of the SG13G2 process specification (2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA for each Via1 to Via4 and 1.4 mA for each TopVia1). The switch bases present about 1 to 2.5 ohm at 60 GHz, and the stage works into about 10 ohm at TOP, so every 0.1 ohm of bus costs a few percent of drive or of output power. The buses therefore use the two thick top metals, and the thin metals only carry the current up from the devices.
+The buses are sized for their series resistance at 60 GHz, which is far stricter than the DC limits of the SG13G2 process specification (2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA for each Via1 to Via4 and 1.4 mA for each TopVia1). The stage works into about 2.4 + j4.8 ohm at TOP and the switch bases present about 1 to 2.5 ohm, so every 0.1 ohm in series costs a few percent of output power or drive. Capacitance on TOP costs far less at that load, and we traded it for width and vias.
 
 | Net | Rows | Spine | Port |
 |---|---|---|---|
-| SWB | TopMetal1, 4.2 um, at y = 19.7, 3.9 and -27.5, from the spine to the last pad (98.5 um for the top row, 118.9 um for the others) | TopMetal1, 5.4 um, x = -70.9, 51.4 um long | TopMetal1, on the spine at y = 3.9 |
-| VEE | TopMetal2 plates, 11.4 um, one for each slice row, centred on its SWB row (95.0 um for the top plate, 115.4 um for the others) | TopMetal2, 5.0 um, x = -70.9, 58.6 um long | TopMetal2, on the spine at y = 3.9 |
-| TOP | TopMetal1 doubled by TopMetal2, 3.4 um at y = 35.3 (slice row 1) and 3.8 um at y = -11.8 (slice rows 2 and 3), both from x = -48.2 to the spine | TopMetal1 doubled by TopMetal2, 6.0 um, centred at x = 61.1, 50.7 um long, then 3.4 um of TopMetal1 up to the MIM shunt | TopMetal2, where the spine meets the lower row (61.1, -11.8) |
+| SWB | TopMetal1, 5.32 um, between the landings of each slice at y = 19.7, 3.9 and -27.5, from the spine to the last pad | TopMetal1, 19.5 um, x = -81.5 to -62.1, y = -30.2 to 22.4, over the resistors | TopMetal1, left edge, y = 3.9 |
+| TOP | TopMetal1, 9.4 um over the top cascode row (y = 29.8 to 39.2) and 11.2 um over the two facing cascode rows (y = -17.4 to -6.2), each from its base bands' outer edge to the spine | TopMetal1, 18.2 um, x = 50.4 to 68.6, y = -17.4 to 39.2 | TopMetal1, right edge, y = -11.8 |
+| VEE | TopMetal1 landings along every slice row | TopMetal2 plane over the whole cell | TopMetal2, left and right edges, beside SWB and TOP |
 
-The VEE plates lie over the SWB rows, so SWB runs under VEE for the whole length of its rows. TOP has no segment over or beside SWB, and its rows keep at least 8.2 um from the VEE plates. Magic couples edges only within 8 um (sidehalo in the kit's extraction rules), so the extracted netlist holds almost no TOP to VEE capacitance. The real coupling at that distance is small but not zero.
-
-### Bus resistance and inductance
-
-We took the sheet resistances from the kit's extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech, and the same values in libs.tech/klayout/tech/lvs/rule_decks/res_extraction.lvs). They give 88 mohm/sq for Metal2 to Metal5, 18 mohm/sq for TopMetal1 and 11 mohm/sq for TopMetal2, so TopMetal1 doubled by TopMetal2 comes to 6.8 mohm/sq. The vias are 9 ohm for each Via1 to Via4 cut, 2.2 ohm for each TopVia1 and 1.1 ohm for each TopVia2.
-
-Every segment of a bus is weighted by the square of the share of the bus current that it carries. Each row carries an equal current into each device along it, which makes a row worth about one third of its end-to-end value, and each spine segment carries the rows beyond it. The inductance is estimated the same way at 0.4 pH/um, without mutual coupling. The feed point is the spine's centre line for SWB and VEE and the TOP port for TOP. VEE is counted from its spine, which the top level ties to ground along its length.
-
-| Net | Segment | Share | R (mohm) | L (pH) |
-|---|---|---|---|---|
-| SWB | row at y = 19.7 | 1/3 | 20.2 | 1.9 |
-| SWB | row at y = 3.9 | 1/3 | 22.7 | 2.1 |
-| SWB | row at y = -27.5 | 1/3 | 30.0 | 2.8 |
-| SWB | spine, port to y = 19.7 (15.8 um) | 1/3 | 5.9 | 0.7 |
-| SWB | spine, port to y = -27.5 (31.4 um) | 1/3 | 11.6 | 1.4 |
-| SWB | total | | 90 | 8.9 |
-| VEE | plates at y = 19.7, 3.9 and -27.5 | 1/3 each | 4.7, 5.2, 6.9 | 1.9, 2.2, 2.8 |
-| VEE | total | | 17 | 6.9 |
-| TOP | upper row | 1/3 | 13.0 | 2.6 |
-| TOP | lower row | 2/3 | 31.7 | 7.1 |
-| TOP | spine, port to the upper row (47.1 um) | 1/3 | 6.0 | 2.1 |
-| TOP | total | | 51 | 11.7 |
-
-The same arithmetic gives 2.3 ohm and 8.5 pH for SWB of the previous layout (Metal3 rows and a Metal4 spine, 0.8 um), 95 mohm and 3.5 pH for its six VEE rows, and 0.27 ohm and 17.9 pH for its TOP with the port at the upper row.
-
-The TOP port sits on the lower row because that row carries two thirds of the current. Each VEE plate is one row in this count. Split into two strips, one over each switch row, the plates would count as six rows and come to about 3.6 pH and 22 mohm. The two strips would be only 4.2 um apart, so their mutual inductance would cancel most of that gain, and we kept the plates.
-
-The vias between the buses and the devices are not in the table. They come to about 43 mohm for SWB (the Via1 fields of 12 cuts at the jumpers and the pads of 64 cuts a level and 9 TopVia1), 56 mohm for VEE (1.35 ohm in each switch, most of it in 6 TopVia1 and 5 TopVia2), and 0.2 ohm for TOP (two stacks of 10 cuts a level in each cascode). The TOP stacks are unchanged from the previous layout.
+Each SWB row keeps 1.64 um (TM1.b) from the landings on either side, and a landing needs 1.9 um for one row of TopVia2, which sets the row's width. SWB rows end 8 um short of the TOP spine, and the SWB and TOP rows lie 7.4 um apart under the plane, where the extraction finds no capacitance between them. The TOP rows stop at the cascodes' base bands, clear of the channels that carry the per-unit stubs.
 
 ### Connections into the devices
 
-Every connection into a device is local:
-
-- TOP. The cascode collector Metal1 is widened to 1.6 um, and two stacks of 2.3 by 0.82 um go from it to the TopMetal1 row over the gap beside the device. A TopMetal2 row reached through a TopVia2 pad on every stack was tried first, but each pad put about 1 fF more on TOP, so TopMetal2 only doubles the TopMetal1 rows and spine through TopVia2 along their length.
-- VEE. Three stacks go from the kit's Metal2 emitter bar up to Metal5, keeping 0.6 um from the MID straps, and TopVia1 joins them to a TopMetal1 band along the switch. The band is shifted 0.85 um to the collector side, which leaves room for the SWB row, and TopVia2 along it drops the current into the plate.
-- SWB. Each end of a switch's base band has a Metal1 pad with a field of Via1. The two switches of a slice share one 4 um stack at each end, from Metal2 up to the TopMetal1 row between them.
+- TOP. One stack covers the whole collector side of each cascode: Metal1 from the collector band to 3.42 um with 92 Via1, Metal2 to Metal5 from 1.3 to 4.0 um with 115 cuts a level, and 24 TopVia1 into the TOP row. The stacks of two facing cascodes meet at the slice edge. Metal2 starts 0.53 um from the emitter bar, which is MID.
+- VEE. Described under the plane above.
+- SWB. Each end of a switch's base band has a Metal1 pad with 12 Via1, and the two switches of a slice share a 4 um stack at each end (64 cuts a level, 12 TopVia1) up to their SWB row.
 - MID. Two Metal4 straps in every slice run from the far switch's collector over the near switch to the cascode emitter. They are 0.8 um wide up to the near switch and 1.6 um beyond it, where they carry both switches' current.
-
-The per-unit nets run in the channel between each cascode and its near switch. Every slice sends a 0.5 um Metal5 MID stub left to its unit's Metal4 track over the left dummy column, and a 0.5 um Metal3 cascode base stub right to its unit's rppd. The MID stubs only carry the units' mismatch current. The rppd are turned upright with their cascode base strip on the left, and their right strips join CASB through a Metal2 bar and a stack to the CASB bar (TopMetal1, 3 um wide). The base MIMs hang their top plate feeds on that bar, and their bottom plate feeds go down to their own guard rings. C_top and the MIM shunt are turned so that their top plate feeds point down onto TOP. C_top's bottom plate reaches the CASB bar through a TopMetal1 line along the top edge. RFEED sits under the CASB bar with CASREF on its lower strip.
-
-Every device ring has a substrate contact on its left side only. A Metal1 line down the left side of every column joins these contacts to the outer taps of the two dummy rows. The RF rows cross this mesh but never run over it.
+- Cascode base. A Metal2 plate under each cascode runs from its whole base band (30 Via1) down to its unit's stub (30 Via2).
+- Per-unit stubs. The channel between each cascode and its near switch holds four cascode base stubs on Metal3 (0.7 um) and four MID stubs on Metal5 (0.5 um), all running left. The MID stubs reach their unit's Metal4 track over the left dummy column and only carry the units' mismatch current. The base stubs reach their unit's resistor. The track next to the TOP row and the one next to the near switch's landing see more of those nets, so the units move one track on in each slice row and no unit takes either of them twice.
+- Resistors. The rppd stand upright under the SWB spine. CB is on the right strip, widened and doubled on Metal2, where every stub lands through a row of 4 Via2. CASB is on the left strip, also doubled on Metal2. Metal2 bars join the CASB strips at both ends of the resistors, and stacks on the first strip above and below the SWB spine lead to TopMetal1 up the left edge and into a 4 um CASB bar over each MIM band. RFEED sits below the resistors at the left edge.
+- Substrate. Every device ring has a substrate contact on its left side only. A Metal1 line down the left side of every column joins these contacts to the outer taps of the two dummy rows.
 
 | Port | Layer | Place |
 |---|---|---|
-| SWB | TopMetal1 | SWB spine, y = 3.9 |
-| VEE | TopMetal2 | VEE spine, y = 3.9 |
-| TOP | TopMetal2 | TOP spine at the lower row, y = -11.8 |
-| CASREF | Metal1 | lower strip of RFEED |
+| SWB | TopMetal1 | left edge, y = 3.9 |
+| CASREF | Metal1 | lower strip of RFEED, bottom left |
+| TOP | TopMetal1 | right edge, y = -11.8 |
+| VEE | TopMetal2 | left edge beside SWB, right edge beside TOP |
 | VSS | Metal1 | top left of the substrate mesh |
+
+## Bus resistance and inductance
+
+We treat SWB and TOP as microstrip lines: a TopMetal1 strip 2.0 um thick under TopMetal2, with 2.8 um of oxide between them (oxTopMetal1 of the kit's stack, 4.8 um, less TopMetal1). Their inductance per length, return current in the plane included, follows from Wheeler's formula with Hammerstad's thickness correction, L' = μ0 / (u + 1.393 + 0.667 ln(u + 1.444)) with u the effective width over 2.8 um. Every segment between two taps is weighted by the square of the share of the bus current that it carries. A slice draws 1/12 at its slot's centre, and rows are measured from their spine's centre line. The SWB port sits on its middle row and the TOP port on its shared row, which carries two thirds of the current.
+
+The DC resistance uses the kit's 18 mohm/sq for TopMetal1 (libs.tech/magic/ihp-sg13g2-extract.tech). At 60 GHz the skin depth in both top metals is about 0.4 um against 2 and 3 um of metal, so their surface resistance is 92 and 88 mohm/sq. Wheeler's incremental inductance rule on the same formula then gives a Q of about 8.4 for every width used here, so a line's resistance at 60 GHz is about ωL/8.4, three to four times its DC value. The vias use 9 ohm a cut for Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2 with the cut counts of the drawing, and the same figures at 60 GHz, because a cut is narrower than the skin depth.
+
+The vertical stacks are bars from their metal up to their row or to the plane, each split into filaments along its length, with the partial self-inductance of every filament and the mutual inductance between all the stacks of a net. The opposite currents in the nearby stacks of the other nets would lower these figures, and we left them out.
+
+The emitter return is what the base loop and the collector loop share. The return of each bus flows in the plane over it and is already in that bus's figure, and the two loops lie under different rows, so the shared part is the 24 emitter stacks from the Metal2 bars up to the plane.
+
+| Net | Part | Width (um) | L' (pH/um) | L (pH) | R DC (mohm) | R 60 GHz (mohm) |
+|---|---|---|---|---|---|---|
+| SWB | row at y = 19.7 | 5.32 | 0.270 | 1.59 | 19.9 | 71 |
+| SWB | row at y = 3.9 | 5.32 | 0.270 | 1.72 | 21.5 | 77 |
+| SWB | row at y = -27.5 | 5.32 | 0.270 | 2.09 | 26.2 | 94 |
+| SWB | spine, port to y = 19.7 (15.8 um) | 19.5 | 0.122 | 0.21 | 1.6 | 10 |
+| SWB | spine, port to y = -27.5 (31.4 um) | 19.5 | 0.122 | 0.43 | 3.2 | 20 |
+| SWB | pads and stacks, 24 stacks of 7 um | | | 0.28 | 40.8 | 41 |
+| SWB | total | | | 6.3 | 113 | 312 |
+| TOP | upper row | 9.4 | 0.199 | 1.27 | 12.2 | 57 |
+| TOP | shared row | 11.2 | 0.179 | 3.35 | 30.2 | 151 |
+| TOP | spine, port to the upper row (46.3 um) | 18.2 | 0.129 | 0.66 | 5.1 | 30 |
+| TOP | collector stacks, 12 of 7 um | | | 0.26 | 35.4 | 35 |
+| TOP | total | | | 5.5 | 83 | 272 |
+| VEE | emitter stacks, 24 of 8.7 um | | | 0.33 | 28.4 | 28 |
+| VEE | plane to the labels, DC only | | | | 3 | |
+| VEE | total | | | 0.33 | 31 | 28 |
+
+Per switch, the emitter's vias come to 0.79 ohm for a near switch and 0.60 ohm for a far one. Per cascode, the collector stack comes to 0.42 ohm. Per slice, the base pads and stacks come to 0.49 ohm.
+
+The top level models each bus as an ind_q15 section, whose resistance at 60 GHz is ωL/15 (0.16 ohm for SWB and 0.14 ohm for TOP at the values above), and ind_q15 cannot hold an rdc above that. The rest of the 60 GHz figure (0.15 ohm for SWB, 0.13 ohm for TOP, 0.02 ohm for VEE) needs a plain resistor beside the section. The bus figures include their return, so the emitter return section carries only the VEE line.
+
+Inside the core, the two MID straps of each slice run 6.7 um under the plane, 6.3 um from the near switch to the cascode and 10.9 um on to the far switch, and form a loop with the plane between each switch and its cascode. By the same formula (0.43 pH/um for the 1.6 um pair, 0.47 pH/um for the 0.8 um pair) this comes to 3.9 pH a slice, 0.33 pH for the twelve in parallel. It lies between the switches' collectors and the cascodes' emitters, where the netlist has no element for it, and is not part of TOP.
 
 ## Extracted netlist
 
-Magic keeps the 41 shorted dummies as npn13G2 instances, which nearly doubles the core's transient time. `make extracted` runs `signoff extract` and then scripts/drop_dummies.tcl, which removes every npn13G2 instance with all four terminals on VSS and keeps every other line byte for byte. It stops with an error when it finds no such instance or a line it cannot parse. signoff/pa_core.toml names its output as the netlist to sign off on. signoff refuses to extract while that file is missing, so the Makefile runs the extraction with the `extracted` entry emptied.
+Magic keeps the 41 shorted dummies as npn13G2 instances, which nearly doubles the core's transient time. `make extracted` runs `signoff extract` and then scripts/drop_dummies.tcl, which removes every npn13G2 instance with all four terminals on VSS and keeps every other line byte for byte. It names the active devices after the schematic (XQSu_k on SWB and a unit's MID, XQCu_k from TOP to a unit's MID), so the benches' probes such as `@q.xdut.xcore.xqs1_1.qnpn13g2[ic]` resolve, and the nets keep their schematic names (mid1 to mid4, casb, cb1 to cb4). The script stops with an error when it finds no shorted dummy or a line it cannot parse. signoff/pa_core.toml names its output as the netlist to sign off on. signoff refuses to extract while that file is missing, so the Makefile runs the extraction with the `extracted` entry emptied.
+
+The wiring capacitance, summed by net pair over the four units where a net belongs to a unit, was measured on that netlist.
+
+| Net pair | C (fF) |
+|---|---|
+| TOP - VEE | 65.5 |
+| TOP - VSS | 55.4 |
+| TOP - MIDu | 45.7 |
+| TOP - CBu | 8.0 |
+| TOP - SWB | 0.0 |
+| SWB - VEE | 144.2 |
+| SWB - VSS | 81.1 |
+| SWB - MIDu | 15.8 |
+| SWB - CBu | 8.4 |
+| SWB - CASB | 3.9 |
+| VEE - VSS | 141.2 |
+| VEE - MIDu | 118.7 |
+| VEE - CASB | 59.4 |
+| VEE - CBu | 16.3 |
+| MIDu - VSS | 50.4 |
+| MIDu - MIDu | 48.2 |
+| CBu - MIDu | 72.0 |
+| CBu - VSS | 88.8 |
+| CBu - CBu | 88.9 |
+| CASB - VSS | 89.4 |
+| CASB - CBu | 48.7 |
+| resistor bodies, all | 31.3 |
+| all wiring | 1282 |
+
+TOP carries 175 fF in all. The plane over the TOP rows and spine accounts for most of TOP - VEE, and shields TOP from the substrate and the units' nets below. SWB carries 254 fF, mostly to the plane over its rows and to the landings 1.64 um on either side. Across the four units, MIDu - VEE runs from 26.2 to 31.4 fF, TOP - MIDu from 10.5 to 12.3 fF and CBu - VEE from 2.7 to 4.8 fF.
 
 ## Checks
 
@@ -111,87 +156,29 @@ The layout was checked with the commands below, from the project root after `mak
 
 | Check | Result |
 |---|---|
-| DRC, the kit's KLayout deck | no violation |
-| LVS | 47 devices and 5 ports match, 41 shorted dummies dropped |
-| Own netlist (pex) | accepted, 881.0 fF of wiring |
+| DRC, the kit's KLayout decks (main and maximal rule sets, slits included) | no violation |
+| LVS | 50 devices and 5 ports match, 41 shorted dummies dropped |
+| Own netlist (pex) | accepted, 1282 fF of wiring |
 | Fault dummy_collector_tied | caught by LVS: one npn13g2 more than the schematic, its collector on TOP |
 
-The wiring capacitance, summed by net pair over the four units where a net belongs to a unit, was measured with `signoff extract signoff/pa_core.toml pa_core`.
-
-| Net pair | First layout (fF) | Second layout (fF) | This layout (fF) |
-|---|---|---|---|
-| TOP - VSS | 87.4 | 55.9 | 72.7 |
-| TOP - MIDu | 52.2 | 24.5 | 26.2 |
-| TOP - VEE | 22.6 | 0.0 | 0.5 |
-| TOP - SWB | 16.3 | 0 | 0 |
-| TOP - CBu | 16.5 | 5.4 | 6.7 |
-| SWB - VEE | 145.0 | 38.0 | 91.5 |
-| SWB - VSS | 92.7 | 42.3 | 98.9 |
-| SWB - MIDu | 31.0 | 12.0 | 16.3 |
-| SWB - CBu | 6.0 | 0.8 | 1.5 |
-| VEE - MIDu | 82.1 | 61.8 | 76.6 |
-| VEE - VSS | 61.1 | 59.0 | 60.3 |
-| VEE - CBu | 10.0 | 3.4 | 4.7 |
-| MIDu - VSS | 87.7 | 70.2 | 69.0 |
-| MIDu - MIDu | 40.1 | 57.1 | 57.1 |
-| CBu - MIDu | 63.8 | 38.1 | 38.1 |
-| CBu - VSS | 117.2 | 84.6 | 84.3 |
-| CBu - CBu | 43.8 | 57.2 | 57.2 |
-| CASB - VSS | 74.9 | 71.8 | 71.8 |
-| CASB - CBu | 25.2 | 19.2 | 19.2 |
-| all wiring | 1104 | 730 | 881 |
-
-TOP carries 107 fF in all (87 fF in the second layout). About 16 fF of the increase is the fringe of the TopMetal2 that doubles the TOP rows and spine. SWB carries 208 fF (93 fF). Most of its increase comes from the TopMetal1 rows, which run 1.7 um from the VEE bands and over the substrate, and from the Metal1 and Metal2 pads at the jumpers. About 11 fF of TOP to VSS and 14 fF of TOP to MID, and about 21 fF of SWB to VEE, are the Metal1 and Metal2 inside the kit's npn13G2 cells and cannot be drawn away.
+A whole run takes one to one and a half minutes (two to two and a half minutes of CPU), most of it the core bench at four corners. `make layout` takes about 3 s and `make extracted` about 5 s.
 
 ## Core bench
 
-benches/core.sp drives the extracted core at its bases through pa_interstage, the top level's 40 um line and the SWB bus, from a 7 ohm source with 10.5 dBm available, which gives the macro's Psat at tt. The core works into pa_match_out through the TOP bus, with the VEE return. The bias nodes are held at pa_bias's tt levels (0.799 V and 1.30 V) through 30 ohm. The buses are the top level's sections from the drawn lengths, all ind_q15: SWB 10 pH and 0.13 ohm, TOP 12 pH and 0.25 ohm, VEE 7 pH and 0.07 ohm. A test (`make test`, tests/tools/buses.tcl) holds the bench's copies equal to the top level's.
+benches/core.sp drives the extracted core at its bases through pa_interstage from a 7 ohm source with 10.5 dBm available, into pa_match_out and 50 ohm. Its buses are still those of the previous drawing (SWB 10 pH, TOP 12 pH, VEE 7 pH), and the networks are being redesigned for the new core, so its figures below describe this drawing with those networks only. The run above, with pa_match_out as it stood then, printed:
 
-The whole `.ci/run` on a clean clone (`signoff run signoff/pa_core.toml`) gives, with the present bench and networks:
+| Corner | vce_peak_v | vce_switch_v | vce_cascode_v | Pout (dBm) | Pin (mW) |
+|---|---|---|---|---|---|
+| tt | 0.971 | 0.526 | 0.971 | 6.61 | 5.34 |
+| slow_hot | 0.872 | 0.475 | 0.872 | 3.73 | 6.42 |
+| slow_cold | 0.863 | 0.561 | 0.863 | 3.46 | 6.58 |
+| fast_cold | 1.023 | 0.561 | 1.023 | 9.02 | 5.27 |
 
-| Corner | vce_peak_v | Pout |
-|---|---|---|
-| tt | 0.778 V | 9.14 dBm |
-| slow_hot | 0.861 V | 7.42 dBm |
-| slow_cold | 0.735 V | 6.62 dBm |
-| fast_cold | 0.692 V | 9.79 dBm |
-
-The bench holds the bias levels at their tt values at every corner, so its slow and fast figures show the core and its networks, not the macro.
-
-Until the networks were retuned, the core bench carried the estimates made before the core was drawn (SWB 6 pH, TOP 6 pH, VEE 3 pH, 0.01 to 0.02 ohm each), a 13 ohm source at 9.5 dBm and a 1.50 V cascode level. The runs in the rest of this section used that bench.
-
-The figures below come from the whole `.ci/run` on a clean clone made before the retune (`signoff run signoff/pa_core.toml`, the earlier bench), on the netlist without dummies.
-
-| Corner | vce_peak_v | Pout |
-|---|---|---|
-| tt | 0.955 V | 8.31 dBm |
-| slow_hot | 0.872 V | 6.88 dBm |
-| slow_cold | 0.784 V | 6.52 dBm |
-| fast_cold | 1.081 V | 9.04 dBm |
-
-With the drawn bus values in the bench (SWB 10 pH, TOP 12 pH, VEE 3 pH) the same core gave 5.85 dBm at tt, because pa_interstage and pa_match_out were tuned with 6 pH SWB and TOP buses. The runs below are at tt with `signoff sim signoff/pa_core.toml core --corner tt`, the bus values changed in a copy of the deck.
-
-| Core | Buses | Pout (dBm) |
-|---|---|---|
-| schematic | 6, 6 and 3 pH (before) | 9.35 |
-| schematic | 10, 12 and 3 pH | 7.36 |
-| second layout | 6, 6 and 3 pH | 8.67 |
-| second layout | 10, 12 and 3 pH | 6.30 |
-| this layout | 6, 6 and 3 pH | 8.31 |
-| this layout | 10 pH SWB, 6 pH TOP, 3 pH VEE | 8.14 |
-| this layout | 6 pH SWB, 12 pH TOP, 3 pH VEE | 6.03 |
-| this layout | 10, 12 and 3 pH | 5.85 |
-| this layout | 10, 12 and 7 pH | 5.64 |
-
-The TOP inductance alone costs 2.3 dB until pa_match_out is tuned again. The layout change costs 0.36 dB with the old buses and 0.45 dB with the new ones, all of it through capacitance. The drawn resistance is not in these runs, because the rdc of the sections is the same for both layouts. With each layout's own bus resistance added in series (2.34, 0.27 and 0.095 ohm for the second layout, the bench values for this one), the second layout gives 4.40 dBm and this one 5.85 dBm. With the vias counted as well (2.71, 0.47 and 0.175 ohm against 0.133, 0.25 and 0.073 ohm) the two give 3.57 and 5.56 dBm. ind_q15 cannot hold an rdc above about ωL/15 (0.25 ohm for 10 pH), so these extra resistances were added as plain resistors beside the sections.
-
-One tt run of the bench (`signoff sim signoff/pa_core.toml core --corner tt`) took 27.0 s of CPU on the netlist without dummies and 44.6 s on Magic's netlist with them (`-D extracted=`), with the same Pout and peaks within 0.3 mV.
-
-We found the loss by replacing groups of capacitors in the extracted netlist with those of the second layout and rerunning the bench at tt with the old buses. TOP capacitance is worth about 0.008 dB per fF, because it adds directly to the shunt capacitance that pa_match_out was tuned for. SWB to VEE and MID to VEE are each worth about 0.0015 dB per fF.
+One tt run of the bench (`signoff sim signoff/pa_core.toml core --corner tt`) took 35 s of CPU.
 
 ## Open points
 
-- pa_match_out and pa_interstage were tuned again for the drawn buses (predriver notes, "With the drawn core and the drawn buses").
-- VEE comes to about 6.9 pH from its spine, which the top level now carries, and the return costs about 1 dB at slow_cold against 3 pH (predriver notes). A lower value needs a second ground connection, for example a VEE spine along the bottom edge under the lower dummy row.
-- The collector stacks put about 0.2 ohm in series with TOP, four times the bus. Stacks 1.22 um high (15 cuts a level) bring this to about 0.13 ohm but add 2.3 fF on TOP, which the simulated Pout does not repay, so they were not kept.
-- The 0.5 um cascode base stubs are sized for their DC current, and their series resistance at 60 GHz is not known.
+- The cascode base stubs are 0.7 um of Metal3 and up to 119 um long, so each unit has about 4 ohm of wiring in series with its 2.5 ohm RB (three stubs in parallel, with their plates and landings). The channel leaves no room for wider stubs.
+- The bus resistance at 60 GHz is about ωL/8.4, while ind_q15 gives ωL/15. The top level needs the difference as a resistor.
+- The vertical stacks are counted without the mutual coupling between nets, so SWB, TOP and VEE are upper bounds by a few tenths of a pH.
+- The MID straps' 0.33 pH between the switches and the cascodes is not in the extracted netlist.

@@ -31,7 +31,7 @@ The 40-emitter bank keeps the density that pa_bias is being designed for (0.3 mA
 
 ## Matching
 
-We sized the networks from AC runs of the whole chain (front_tt.sp with the staircase removed) and confirmed each candidate with the staircase.
+We sized the networks from AC runs of the whole chain (the front testbench, `benches/blocks/front_runs.sp`, with the staircase removed) and confirmed each candidate with the staircase.
 
 The driver and output stage set the shape of the small-signal response. Their power gain from the driver IN pin peaks near 48 GHz and falls by about 0.65 dB/GHz above 60 GHz. We take this to come from the deep class-AB stages, which idle far from their driven operating point. The first cut, tuned for the most gain at 60 GHz, put the chain's S21 peak at 52 to 53 GHz (S21 12.5 dB at 60 GHz, Psat 9.64 dBm, gain at Psat - 1 dB 12.3 dB). We therefore tilt the front upward:
 
