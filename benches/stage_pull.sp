@@ -3,8 +3,10 @@
 .param w0={2*3.14159265358979*f0} qm={sqrt(50/rm - 1)} l0=300p
 
 * STAIRCASE
-* 3 ns at the first level, then 2 ns a level, each step at a carrier zero crossing
-vpav pav 0 pwl(0 0 3n 0 3.001n 4 5n 4 5.001n 8 7n 8 7.001n 11 9n 11 9.001n 14 11n 14)
+* 3 ns at the first level, then 2 ns a level, each step at a carrier zero crossing. The last
+* point lies after the end of the run, because a breakpoint at the last time point stopped a
+* run with "timestep too small".
+vpav pav 0 pwl(0 0 3n 0 3.001n 4 5n 4 5.001n 8 7n 8 7.001n 11 9n 11 9.001n 14 12n 14)
 
 * DRIVE
 * 50 ohm source, ideal L-section to the conjugate of rm - j xm at the bus (about 0.8 + j0.8 ohm)

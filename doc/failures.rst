@@ -28,6 +28,14 @@ Output stage
 - **Start-up.** ngspice stopped with "timestep too small" at the first step
   of a stage bench started from an operating point. The block benches start
   from ``uic``, and unit_dc ramps CASREF in a transient.
+- **Stage sweep of the first core.** A sweep of k (one to four 7 um C_top
+  against one to four 12 um C_base), the cascode reference (1.10 to 1.60 V),
+  the switch bias, the feed coil and the L-section of the old network on the
+  stage bench (tt, 9 dBm through an ideal match, schematic) kept the
+  efficiency at TOP between 31 and 34% in every case. k from 0.27 to 0.69
+  cost 3 to 7 points, the cascode reference was best near 1.30 V, and the
+  collector current over a period stayed close to a raised sine. The sweep
+  script went with that core; ``make loadpull`` covers the present one.
 
 Driver chain
 ------------

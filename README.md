@@ -15,14 +15,15 @@ carried to SiGe HBTs with lower supplies so that every device stays below
    |     |    |            |               |                             |
  +-+-----+----+--+   +-----+------+  +-----+-----+              +--------+-----+
  |   pa_bias     |   | pa_predriver|  | pa_driver |              | pa_match_out |
- | mirrors,      |-->| class A     |  | Class-F   |              | finite feed, |
- | followers,    |-->|             |  | 2f0 trap, |              | series L0C0, |
- | EN switches   |-->|             |  | series    |              | L-section    |
+ | mirrors,      |-->| class A     |  | Class-F   |              | feed coil,   |
+ | followers,    |-->|             |  | 2f0 trap, |              | series MIMs, |
+ | EN switches   |-->|             |  | series    |              | shunt coil   |
  +---------------+   +------+------+  | 3f0 tank  |              +--------+-----+
  RFIN -> pa_match_in -------+-------->|           |-> pa_interstage -> pa_core -> RFOUT
                                       +-----------+    step-down,      cascode Class-E,
                                                        DC block,       2x2 unit array,
                                                        base feed       drawn in Magic
+                                                                       over a ground plane
 ```
 
 ## Results
@@ -168,13 +169,20 @@ from source (`make netlists extracted`), runs `make test` and then
 `signoff run` whole on `signoff/poppy_vband.toml` and `signoff/pa_core.toml`.
 
 Records too long for CI are make targets whose output is copied into `doc/`:
-`make stage-sweep` (k, cascode reference and load of the stage,
-`doc/notes_stage.md`), `make classf` (the Class-F terminations), `make absmax`
-(peak Vce at the absolute maximum input power), `make crossings` (corners that
-the locked set leaves out), `make share-100` (100 mismatch samples) and
-`make block-bias_headroom` (the mirror branches at VBIAS 3.0 V and -20 C,
-`doc/notes_bias.md`). The last four were run on the netlists of the whole run
-above and their tables are in `doc/datasheet.md`.
+
+| Target | Record | Where |
+|---|---|---|
+| `make lineup CORNER=tt` | each block's gain at 60 GHz between its real neighbours, and over the psat staircase each block's power in and out, each stage's DC power and each network's loss | `doc/notes_lineup.md` |
+| `make loadpull` | Psat, efficiency and peak Vce of the drawn stage against the load at TOP, at slow_hot and fast_cold | `doc/notes_stage.md` |
+| `make single-switch` | a single switch of the same emitter count beside the stack, each at its own best load, at tt and fast_cold | `doc/notes_stage.md` |
+| `make classf` | the driver with its 2f0 trap, without it, and with 3f0 shorted | `doc/datasheet.md` |
+| `make absmax` | peak Vce at the absolute maximum input power | `doc/datasheet.md` |
+| `make crossings` | corners that the locked set leaves out | `doc/datasheet.md` |
+| `make share-100` | 100 mismatch samples of the share bench | `doc/datasheet.md` |
+| `make block-bias_headroom` | the mirror branches at VBIAS 3.0 V and -20 C | `doc/notes_bias.md` |
+
+The first four were run on the present circuit. The last four were run on the
+previous output stage (5a149e4) and are not yet rerun on this one.
 
 The model's records read the parameter files that the model bench writes:
 `make model-amam` (AM-AM and PAE at every corner in 0.25 dB steps),
@@ -205,11 +213,11 @@ folder, `RUN` the run in their titles).
 | `layout/` | `pa_core.tcl` (Magic) and `devices.py` (the kit's PCells for its devices) |
 | `spice/ind_q15.spice` | coil and line model with Q = 15 at 60 GHz |
 | `spice/poppy_vband.spice` | top level with its lines, buses and emitter returns |
-| `benches/` | psat, wakeup, off, stability, share, core and absmax decks, their post scripts, the model bench (`model.tcl`, its decks in `benches/model/` and the Icarus runner `model_run.sv`), and block benches in `benches/blocks/` |
+| `benches/` | psat, wakeup, off, stability, share, core and absmax decks, their post scripts, the line-up's post script (`lineup.tcl`), the stage's load-pull deck and post script (`stage_pull.sp`, `stage_pull.tcl`), the model bench (`model.tcl`, its decks in `benches/model/` and the Icarus runner `model_run.sv`), and block benches in `benches/blocks/` |
 | `rtl/` | the real-number SystemVerilog model |
 | `tcl/rfmeas/` | waveform measurement package |
 | `tcl/pamodel/` | the model's AM-AM and current laws, their fit and the parameter files |
-| `scripts/` | the stage sweep, corner runs, share statistics, the dummy filter for the extracted core, the results table, the model's records and the plots |
+| `scripts/` | the line-up, the stage's load-pull and single-switch records, corner runs, share statistics, the dummy filter for the extracted core, the results table, the model's records and the plots |
 | `signoff/` | both configurations, the locked limits and the open items |
-| `tests/` | `run.tcl` and the tests of rfmeas, the model's fit, the netlist tools and the model (`tests/model/`, with its Icarus bench), their inputs in `tests/cases/`, planted bugs in `tests/faults/` and the listed misses |
-| `doc/` | the datasheet and its plots, design review, failures and block notes |
+| `tests/` | `run.tcl` and the tests of rfmeas, the model's fit, the netlist tools, the line-up, the stage's load-pull post script and the model (`tests/model/`, with its Icarus bench), their inputs in `tests/cases/`, planted bugs in `tests/faults/` and the listed misses |
+| `doc/` | the datasheet and its plots, design review, failures, block notes and the line-up |

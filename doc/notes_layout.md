@@ -12,7 +12,7 @@ The core is drawn on a ground plane. A VEE plane on TopMetal2 covers the whole c
 
 ## Floorplan
 
-The cell is 150.1 um wide and 141.2 um high (21,500 um²). The transistor array sits in the middle, with the origin at its centre. The four cascode base resistors stand upright left of the array under the SWB spine, and SWB enters at the left edge. TOP leaves at the right edge, where its spine stands beside the array. Four base MIMs form a band above the array and four a band below, and the MIM shunt sits above the TOP spine.
+The cell is 150.1 um wide and 147.2 um high (22,100 um²). The transistor array sits in the middle, with the origin at its centre. The four cascode base resistors stand upright left of the array under the SWB spine, and SWB enters at the left edge. TOP leaves at the right edge, where its spine stands beside the array. Two base MIMs of 14 um form a band above the array and two a band below, and the MIM shunt sits above the TOP spine.
 
 A slice holds one third of a unit: a cascode, the near switch under it and the far switch beyond that, all three npn13G2 with Nx=6. The two switches of a slice face each other with their bases, so both share one SWB row. The middle slice row is flipped, so its cascodes face those of the bottom slice row across one shared TOP row. Slots sit on a 16.7 um pitch in x and 23.6 um in y, and device rows on 7.8 um. Neighbouring device outlines are 0.75 um apart in x, and the extra 0.2 um of a slice keeps the pSD spacing where two collector sides meet.
 
@@ -109,7 +109,7 @@ The emitter return is what the base loop and the collector loop share. The retur
 
 Per switch, the emitter's vias come to 0.79 ohm for a near switch and 0.60 ohm for a far one. Per cascode, the collector stack comes to 0.42 ohm. Per slice, the base pads and stacks come to 0.49 ohm.
 
-The top level models each bus as an ind_q15 section, whose resistance at 60 GHz is ωL/15 (0.16 ohm for SWB and 0.14 ohm for TOP at the values above), and ind_q15 cannot hold an rdc above that. The rest of the 60 GHz figure (0.15 ohm for SWB, 0.13 ohm for TOP, 0.02 ohm for VEE) needs a plain resistor beside the section. The bus figures include their return, so the emitter return section carries only the VEE line.
+The top level models each bus as an ind_q15 section with its DC resistance as rdc, so its resistance at 60 GHz is ωL/15 (0.16 ohm for SWB and 0.14 ohm for TOP), the Q that the specification sets for every line. The emitter stacks' 31 mohm is more than a 0.33 pH section can hold, so a plain resistor stands beside it. The bus figures include their return, so the emitter return carries only the VEE line. The skin-effect figure above would add 0.15 ohm to SWB and 0.13 ohm to TOP. With those resistors the macro gave 8.96 against 9.25 dBm at tt and 1.67 against 1.49 dB in the output network (a copy of the psat deck with a shortened staircase, tt, before the base MIMs went from eight 12 um to four 14 um parts), so the drawn buses' loss at 60 GHz is a risk that the figures do not carry.
 
 Inside the core, the two MID straps of each slice run 6.7 um under the plane, 6.3 um from the near switch to the cascode and 10.9 um on to the far switch, and form a loop with the plane between each switch and its cascode. By the same formula (0.43 pH/um for the 1.6 um pair, 0.47 pH/um for the 0.8 um pair) this comes to 3.9 pH a slice, 0.33 pH for the twelve in parallel. It lies between the switches' collectors and the cascodes' emitters, where the netlist has no element for it, and is not part of TOP.
 
@@ -121,8 +121,8 @@ The wiring capacitance, summed by net pair over the four units where a net belon
 
 | Net pair | C (fF) |
 |---|---|
-| TOP - VEE | 65.5 |
-| TOP - VSS | 55.4 |
+| TOP - VEE | 61.8 |
+| TOP - VSS | 57.3 |
 | TOP - MIDu | 45.7 |
 | TOP - CBu | 8.0 |
 | TOP - SWB | 0.0 |
@@ -131,21 +131,21 @@ The wiring capacitance, summed by net pair over the four units where a net belon
 | SWB - MIDu | 15.8 |
 | SWB - CBu | 8.4 |
 | SWB - CASB | 3.9 |
-| VEE - VSS | 141.2 |
+| VEE - VSS | 131.5 |
 | VEE - MIDu | 118.7 |
-| VEE - CASB | 59.4 |
+| VEE - CASB | 38.9 |
 | VEE - CBu | 16.3 |
 | MIDu - VSS | 50.4 |
 | MIDu - MIDu | 48.2 |
 | CBu - MIDu | 72.0 |
 | CBu - VSS | 88.8 |
 | CBu - CBu | 88.9 |
-| CASB - VSS | 89.4 |
-| CASB - CBu | 48.7 |
+| CASB - VSS | 76.4 |
+| CASB - CBu | 48.9 |
 | resistor bodies, all | 31.3 |
-| all wiring | 1282 |
+| all wiring | 1238 |
 
-TOP carries 175 fF in all. The plane over the TOP rows and spine accounts for most of TOP - VEE, and shields TOP from the substrate and the units' nets below. SWB carries 254 fF, mostly to the plane over its rows and to the landings 1.64 um on either side. Across the four units, MIDu - VEE runs from 26.2 to 31.4 fF, TOP - MIDu from 10.5 to 12.3 fF and CBu - VEE from 2.7 to 4.8 fF.
+TOP carries 173 fF in all. The plane over the TOP rows and spine accounts for most of TOP - VEE, and shields TOP from the substrate and the units' nets below. SWB carries 254 fF, mostly to the plane over its rows and to the landings 1.64 um on either side. Across the four units, MIDu - VEE runs from 26.2 to 31.4 fF, TOP - MIDu from 10.5 to 12.3 fF and CBu - VEE from 2.7 to 4.8 fF.
 
 ## Checks
 
@@ -158,7 +158,7 @@ The layout was checked with the commands below, from the project root after `mak
 |---|---|
 | DRC, the kit's KLayout decks (main and maximal rule sets, slits included) | no violation |
 | LVS | 50 devices and 5 ports match, 41 shorted dummies dropped |
-| Own netlist (pex) | accepted, 1282 fF of wiring |
+| Own netlist (pex) | accepted, 1238 fF of wiring |
 | Fault dummy_collector_tied | caught by LVS: one npn13g2 more than the schematic, its collector on TOP |
 
 A whole run takes one to one and a half minutes (two to two and a half minutes of CPU), most of it the core bench at four corners. `make layout` takes about 3 s and `make extracted` about 5 s.
@@ -179,6 +179,6 @@ One tt run of the bench (`signoff sim signoff/pa_core.toml core --corner tt`) to
 ## Open points
 
 - The cascode base stubs are 0.7 um of Metal3 and up to 119 um long, so each unit has about 4 ohm of wiring in series with its 2.5 ohm RB (three stubs in parallel, with their plates and landings). The channel leaves no room for wider stubs.
-- The bus resistance at 60 GHz is about ωL/8.4, while ind_q15 gives ωL/15. The top level needs the difference as a resistor.
+- The bus resistance at 60 GHz is about ωL/8.4, while the top level carries ωL/15 (see above).
 - The vertical stacks are counted without the mutual coupling between nets, so SWB, TOP and VEE are upper bounds by a few tenths of a pH.
 - The MID straps' 0.33 pH between the switches and the cascodes is not in the extracted netlist.
