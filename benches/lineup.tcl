@@ -1,12 +1,5 @@
 # Tables of the line-up from the runs that scripts/lineup.tcl makes.
 # Usage: tclsh benches/lineup.tcl CHAIN AC_LOG WAVES F0 W
-# CHAIN lists the elements of the RF path in order (element NAME CELL BLOCK FROM TO) and the sensed
-# supplies (supply NAME PIN CELL). AC_LOG holds what the AC deck printed: the power that crosses every
-# boundary towards RFOUT at 60 GHz (ac_BOUNDARY, W), the available power (ac_available), and each
-# supply's current at the operating point (op_NAME) and after a transient from it (tr_NAME). WAVES is
-# the staircase's wrdata table with v_BOUNDARY, i_BOUNDARY, vdc_NAME and idc_NAME. Each level is read
-# over its last window of W periods, as the psat post script reads it.
-# Prints the small-signal and large-signal tables in Markdown, or one error line and exits 1.
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require rfmeas

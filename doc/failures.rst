@@ -516,8 +516,8 @@ Model
 - **Verilator 5.032.** Debian's Verilator refuses delays without
   ``--timing``, so the lint runs with it.
 
-Peak PAE (open)
----------------
+Peak PAE
+--------
 
 Each attempt below ran the psat bench at tt; the row asks for 12%.
 
@@ -533,12 +533,25 @@ Each attempt below ran the psat bench at tt; the row asks for 12%.
 4. With the drawn core the stage's efficiency at TOP falls to 23.9%, and the
    whole run gives 7.81% (pa_core extracted, the other blocks schematic).
 
-The row stays pending with 7.81%. Most of the shortfall is the stage (about
-45 mW at the PAE peak for 8 mW out) and the rectified base currents that
-VBIAS supplies at 3.3 V.
+That left the row at 7.81%, most of the shortfall in the stage (about
+45 mW at the PAE peak for 8 mW out) and in the rectified base currents that
+VBIAS supplies at 3.3 V. The attempts on the switching stage (copy of the psat
+deck with the shortened staircase, tt, unless named):
 
-Psat and gain at the slow corners (open)
-----------------------------------------
+5. The core on its plane with the smaller cascode and harder base, the
+   high-pass network with LFEED 24 pH and the new interstage: 11.93%, with
+   Psat 9.25 dBm and 75.5 mW.
+6. The switch mirror copy 17% and 30% larger: 11.96 and 12.01%.
+7. The network with LFEED 16 pH, LOUT 42 pH and two 7.5 um MIMs: 12.15%.
+   With LFEED 15 pH, LOUT 40 pH, four 14 um base MIMs and a 220 ohm base feed,
+   the full psat staircase gives 12.16% (``make classf``, its designed case)
+   and the whole run PAE_CI_FIGURE.
+
+The row is met. The stage's efficiency at TOP (33% at tt) stays below its 40%
+budget, and ``doc/notes_stage.md`` shows what the stack reaches at 0.76 V.
+
+Psat and gain at the slow corners (open at slow_hot)
+----------------------------------------------------
 
 Both rows ask for at least 8 dBm and 8 dB at every corner. The slow corners
 miss them, slow_hot by far. Each attempt below names the run that gave it.
@@ -567,3 +580,10 @@ Holding the idle currents was worth about 1 dB of Psat at slow_hot. The rest
 is the speed of the wcs devices at 85 C, which a mirror at fixed density
 cannot buy back, and the drawn core's wiring, above all the 7 pH emitter
 return, which costs the slow corners more than tt.
+
+5. The switching stage on its ground plane (this section's first part) meets
+   both rows at slow_cold and gives SLOW_CI_FIGURES.
+
+slow_hot stays open. There the stage gets 4.5 dBm at its bases and gives
+3.7 dB of gain, and it saturates at about 10 dBm at TOP even with ideal
+drive (``make loadpull``). The front end is sized for it next.

@@ -1,11 +1,5 @@
-# Line-up of the whole macro at one corner: every block between its real neighbours, its small-signal
-# gain at 60 GHz and, over the psat staircase, the fundamental power into and out of it, each stage's
-# DC power and each network's loss.
+# Line-up of the whole macro at one corner, each block between its real neighbours.
 # Usage: tclsh scripts/lineup.tcl ?CORNER? ?--post?   (from the project root, after make netlists extracted)
-# CORNER is a [[corner]] of signoff/poppy_vband.limits.toml (default tt). Everything goes to
-# build/lineup/CORNER: the top level with a 0 V sense at every block boundary and in each supply
-# feed, the chain it found, an AC deck and a staircase deck run by plain ngspice with the corner's
-# models, their logs, and lineup.md, which is also printed. --post reads the last runs again.
 
 namespace eval lineup_build {
     # RF input and output port of every element that may stand in the chain, in chain order for

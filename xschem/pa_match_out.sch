@@ -39,7 +39,7 @@ C {ind_q15.sym} 500 0 0 0 {name=LOUT l=40p rdc=0.1 srf=300g spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=RFOUT}
 C {lab_pin.sym} 500 30 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {Shunt arm at RFOUT. With CS it is a high-pass L-section from 50 ohm
-to about 14 ohm in parallel at TOP. rdc stays below wL/15} 530 30 0 0 0.2 0.2 {}
+to about 2.8 + j4.8 ohm at the core's TOP through the bus. rdc stays below wL/15} 530 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CWIN model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l19 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 800 30 0 0 {name=l20 sig_type=std_logic lab=VSS}

@@ -1,8 +1,43 @@
 # Line-up notes
 
-The line-up (`make lineup`, `scripts/lineup.tcl`) measures every block of the macro between its real neighbours: the small-signal power gain of each at 60 GHz, and over the psat staircase the fundamental power into and out of each, each stage's DC power and each network's loss. All figures below are from the two runs named with their tables: `make lineup CORNER=tt` and `make lineup CORNER=slow_hot`, with pa_core extracted and every other block schematic, the same netlists that signoff simulates.
+The line-up (`make lineup`, `scripts/lineup.tcl`) measures every block of the macro between its real neighbours: the small-signal power gain of each at 60 GHz, and over the psat staircase the fundamental power into and out of each, each stage's DC power and each network's loss. All figures below are from `make lineup CORNER=tt` and `make lineup CORNER=slow_hot`, two runs before the stage was rebuilt and two after, each named with its tables, with pa_core extracted and every other block schematic, the same netlists that signoff simulates.
 
-## What the line-up shows
+## After the switching stage
+
+The core now sits on its ground plane with the smaller cascode, the harder cascode base and the new output network, interstage and driver base resistor. Both runs are `make lineup` on commit c9f7a1d (tt 18:46 to 19:11 UTC, slow_hot 18:46 to 19:03 UTC), pa_core extracted and every other block schematic.
+
+Small-signal gain of each block at 60 GHz (dB):
+
+| Block | tt | slow_hot | tt before |
+|---|---|---|---|
+| pa_match_in (+RFIN line) | -1.39 | -1.32 | -1.36 |
+| pa_predriver | 8.13 | 5.13 | 8.09 |
+| pa_driver (+line) | 5.85 | 3.39 | 7.43 |
+| pa_interstage (+line, SWB bus) | -2.32 | -1.84 | -0.94 |
+| pa_core | 10.49 | 5.80 | 3.57 |
+| pa_match_out (+TOP bus, line) | -1.65 | -1.72 | -2.15 |
+| transducer gain | 19.12 | 9.28 | 14.64 |
+
+At +6 dBm, the Psat level at both corners, beside the plan's budgets:
+
+| Item | Budget | tt | slow_hot | tt before |
+|---|---|---|---|---|
+| Drive at the switch bases | 3 mW | 3.5 mW (5.50 dBm) | 2.8 mW (4.53 dBm) | 8.0 mW |
+| Stage power gain | 6 dB tt, 3 dB slow_hot | 5.52 dB (10.49) | 3.72 dB (5.80) | 2.31 dB |
+| Interstage loss | 1.0 dB | 2.38 dB (2.32) | 1.99 dB (1.84) | 0.92 dB |
+| Output network loss | 1.5 dB | 1.65 dB (1.65) | 1.73 dB (1.72) | 2.17 dB |
+| Driver DC power | 21 mW | 12.51 mW | 10.37 mW | 17.15 mW |
+| Pre-driver DC power | 8 mW | 16.37 mW | 11.30 mW | 16.47 mW |
+| Bias DC power (VBIAS) | 5.6 mW | 8.19 mW | 5.42 mW | 5.44 mW |
+| Stage DC power (VPA) | 34 mW | 39.29 mW | 27.63 mW | 46.35 mW |
+| Power into the load | | 9.37 dBm | 6.52 dBm | 9.18 dBm |
+
+- The stage now has gain: 10.5 dB in small signal at tt and 5.5 dB at Psat, against 3.6 and 2.3 dB before, and 3.7 dB at slow_hot, within its budget there. It draws 39.3 mW at Psat instead of 46.4 mW.
+- The interstage is now the chain's largest loss. The switch bases present 0.68 - j1.57 ohm, so the SWB bus and the 40 um line ahead of the interstage cost more than they did at the old 1.0 - j2.4 ohm.
+- The driver delivers 7.9 dBm at tt and 6.5 dBm at slow_hot, so the bases get 5.5 and 4.5 dBm. At slow_hot the stage would need about 8.5 dBm at its bases for 8 dBm out, which the front end is sized for next.
+- VBIAS gives 8.2 mW at +6 dBm at tt, over its 5.6 mW budget, because the class-AB switches draw more rectified base current than before.
+
+## Before the switching stage: what the line-up showed
 
 At +6 dBm, the top of the staircase and the level of Psat at both corners (tt run, slow_hot run):
 
@@ -28,7 +63,7 @@ At +6 dBm, the top of the staircase and the level of Psat at both corners (tt ru
 
 Checks of the instrument, from the same runs: the small-signal transducer gain (14.64 dB at tt, 6.42 dB at slow_hot) equals the stability bench's S21 at 60 GHz in the README (14.6 and 6.4 dB); the power into the load at +6 dBm (9.18 and 5.23 dBm) equals the psat bench's Psat of the whole run of 5a149e4 (9.1801 and 5.2342 dBm), so the senses change nothing; the four DC powers at +6 dBm at tt add up to 85.41 mW, the psat bench's pdc_mw. The AC analysis's operating point holds its supply currents within 0.001% over 2 ns of transient started from it, and they match the stability bench's idle currents (11.67, 11.75 and 18.16 mA here against 11.69, 11.77 and 18.20 mA emitter currents there, tt).
 
-## Before the switching stage
+### Before the switching stage, against the budgets
 
 The plan's budgets beside the line-up at +6 dBm, with the small-signal figure in brackets where there is one. tt run: `make lineup CORNER=tt`, 2026-12-21 14:44 to 15:00 UTC. slow_hot run: `make lineup CORNER=slow_hot`, 14:45 to 14:54 UTC.
 
@@ -57,11 +92,11 @@ Met: the drive at the switch bases (by 2.7 and 1.7 times), the interstage, the d
 
 Lines and buses are counted with the block they feed, with two exceptions: the SWB bus (xlbb) is counted with the interstage, so pa_core is its drawn ports, SWB to TOP, as in the budget's drive at the switch bases, and the output line after pa_match_out (xlout) is counted with it. So pa_match_in holds the RFIN line (xlin), pa_driver the line from the pre-driver (xlpd), pa_interstage the driver's line (xlis) and the SWB bus, and pa_match_out the TOP bus (xlcb) and the output line, which is how the psat bench's net_loss_db counts the output network. The element tables give every line and bus on its own.
 
-The heading of each table lists the files of the checkout that differed from 55b2cc5 when the tables were written, after the runs. Apart from the line-up's own scripts, none of them entered the simulations: ngspice read `build/xschem/*.spice` and `build/extracted/pa_core_active.spice` of 14:19 UTC, made from 55b2cc5, at its start (14:44 and 14:45), before pa_bias was netlisted again (14:51) and the core extracted again (15:05); pa_core's schematic netlist is not simulated; and the change to `benches/psat.sp` lies after its staircase. The runs reproduce the psat bench's Psat of 5a149e4 at both corners. Later runs of `make lineup` record the sources' state when they start (`build/lineup/CORNER/run.txt`).
+The heading of each table before the switching stage lists the files of the checkout that differed from 55b2cc5 when the tables were written, after the runs. Apart from the line-up's own scripts, none of them entered the simulations: ngspice read `build/xschem/*.spice` and `build/extracted/pa_core_active.spice` of 14:19 UTC, made from 55b2cc5, at its start (14:44 and 14:45), before pa_bias was netlisted again (14:51) and the core extracted again (15:05); pa_core's schematic netlist is not simulated; and the change to `benches/psat.sp` lies after its staircase. The runs reproduce the psat bench's Psat of 5a149e4 at both corners. Later runs of `make lineup` record the sources' state when they start (`build/lineup/CORNER/run.txt`).
 
 CPU: at tt 14 s for the AC deck and 917 s for the staircase; at slow_hot 9 s and 522 s (user and system time of each ngspice run, two runs at a time on a shared machine).
 
-## Tables
+## Full tables before the switching stage
 
 ### Line-up of poppy_vband at tt
 
@@ -200,3 +235,145 @@ Loss of each line and bus in dB, at the same windows:
 | 2.0 | 0.04 | 0.19 | 0.20 | 0.33 | 0.40 | 0.03 |
 | 4.0 | 0.04 | 0.18 | 0.19 | 0.33 | 0.40 | 0.03 |
 | 6.0 | 0.04 | 0.17 | 0.19 | 0.33 | 0.40 | 0.03 |
+
+## Full tables after the switching stage
+
+### Line-up of poppy_vband at tt
+
+Made by `make lineup CORNER=tt` (scripts/lineup.tcl, tables by benches/lineup.tcl), ngspice-45 runs from 2026-12-21 18:46 UTC to 2026-12-21 19:11 UTC.
+Corner tt: mos tt, hbt typ, res typ, cap typ, 27 C, VPA 0.76 V, VDRV 0.65 V, VBIAS 3.3 V.
+Netlist: pa_core extracted (build/extracted/pa_core_active.spice), other blocks schematic (build/xschem), top level spice/poppy_vband.spice with a 0 V sense at every boundary (build/lineup/tt/poppy_vband_lineup.spice).
+Sources when the runs started: commit c9f7a1d.
+CPU: 11 s for the AC deck (build/lineup/tt/ac.sp), 1211 s for the staircase (build/lineup/tt/staircase.sp).
+
+#### Small signal at 60 GHz
+
+Power that each block delivers into the next over the power it takes from the one before, from an AC analysis of the enabled macro with pa_bias at its operating point (no drive): pre-driver 11.67 mA from VDRV, driver 11.74 mA from VDRV, stage 18.41 mA from VPA, bias 0.98 mA from VBIAS. A transient of 2 ns from that point moves no supply current by more than 0.000% (pre).
+
+| Block | Elements | Gain (dB) |
+|---|---|---|
+| pa_match_in | xlin, xin | -1.39 |
+| pa_predriver | xpre | 8.13 |
+| pa_driver | xlpd, xdrv | 5.85 |
+| pa_interstage | xlis, xis, xlbb | -2.32 |
+| pa_core | xcore | 10.49 |
+| pa_match_out | xlcb, xout, xlout | -1.65 |
+| macro, operating gain | RFIN to RFOUT | 19.12 |
+| macro, transducer gain | 50 ohm source to 50 ohm load | 19.12 |
+
+Each element:
+
+| Element | Cell | Block | Gain (dB) |
+|---|---|---|---|
+| xlin | line_q15 | pa_match_in | -0.03 |
+| xin | pa_match_in | pa_match_in | -1.36 |
+| xpre | pa_predriver | pa_predriver | 8.13 |
+| xlpd | line_q15 | pa_driver | -0.21 |
+| xdrv | pa_driver | pa_driver | 6.07 |
+| xlis | line_q15 | pa_interstage | -0.35 |
+| xis | pa_interstage | pa_interstage | -1.05 |
+| xlbb | ind_q15 | pa_interstage | -0.92 |
+| xcore | pa_core | pa_core | 10.49 |
+| xlcb | ind_q15 | pa_match_out | -0.23 |
+| xout | pa_match_out | pa_match_out | -1.39 |
+| xlout | line_q15 | pa_match_out | -0.03 |
+
+#### Large signal over the psat staircase
+
+Fundamental power that crosses each block's input towards RFOUT, each stage's DC power and each network's loss, over the last window of 60 periods of each level.
+
+| Pav (dBm) | into pa_match_in (dBm) | into pa_predriver (dBm) | into pa_driver (dBm) | into pa_interstage (dBm) | into pa_core (dBm) | into pa_match_out (dBm) | into the load (dBm) | gain pa_predriver (dB) | gain pa_driver (dB) | gain pa_core (dB) | DC pre-driver (mW) | DC driver (mW) | DC stage (mW) | DC bias (mW) | loss pa_match_in (dB) | loss pa_interstage (dB) | loss pa_match_out (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| -20.0 | -20.01 | -21.40 | -13.35 | -7.61 | -9.98 | 0.61 | -1.05 | 8.05 | 5.74 | 10.59 | 7.60 | 7.84 | 16.25 | 3.26 | 1.38 | 2.37 | 1.66 |
+| -10.0 | -10.01 | -11.42 | -3.70 | 1.59 | -0.85 | 9.30 | 7.65 | 7.71 | 5.29 | 10.15 | 7.98 | 9.53 | 29.48 | 3.86 | 1.40 | 2.44 | 1.65 |
+| -6.0 | -6.03 | -7.49 | -0.37 | 4.54 | 2.13 | 10.41 | 8.76 | 7.12 | 4.91 | 8.28 | 8.64 | 11.33 | 34.79 | 4.97 | 1.46 | 2.40 | 1.65 |
+| -4.0 | -4.05 | -5.56 | 1.08 | 5.75 | 3.36 | 10.66 | 9.01 | 6.64 | 4.67 | 7.31 | 9.28 | 12.39 | 36.38 | 5.73 | 1.52 | 2.39 | 1.65 |
+| -2.0 | -2.07 | -3.67 | 2.36 | 6.58 | 4.20 | 10.83 | 9.18 | 6.04 | 4.22 | 6.63 | 10.20 | 12.97 | 37.71 | 6.44 | 1.60 | 2.39 | 1.65 |
+| 0.0 | -0.11 | -1.81 | 3.55 | 7.10 | 4.72 | 10.92 | 9.27 | 5.36 | 3.55 | 6.20 | 11.45 | 13.05 | 38.51 | 7.00 | 1.70 | 2.39 | 1.65 |
+| 2.0 | 1.85 | 0.04 | 4.71 | 7.47 | 5.08 | 10.97 | 9.32 | 4.67 | 2.76 | 5.89 | 13.02 | 12.91 | 38.93 | 7.48 | 1.81 | 2.38 | 1.65 |
+| 4.0 | 3.81 | 1.89 | 5.80 | 7.72 | 5.34 | 11.01 | 9.36 | 3.91 | 1.92 | 5.67 | 14.81 | 12.70 | 39.16 | 7.89 | 1.91 | 2.38 | 1.65 |
+| 6.0 | 5.77 | 3.75 | 6.66 | 7.89 | 5.50 | 11.03 | 9.37 | 2.91 | 1.22 | 5.52 | 16.37 | 12.51 | 39.29 | 8.19 | 2.02 | 2.38 | 1.65 |
+
+Loss of each line and bus in dB, at the same windows:
+
+| Pav (dBm) | xlin (pa_match_in) | xlpd (pa_driver) | xlis (pa_interstage) | xlbb (pa_interstage) | xlcb (pa_match_out) | xlout (pa_match_out) |
+|---|---|---|---|---|---|---|
+| -20.0 | 0.03 | 0.22 | 0.35 | 0.94 | 0.23 | 0.03 |
+| -10.0 | 0.03 | 0.21 | 0.34 | 0.98 | 0.23 | 0.03 |
+| -6.0 | 0.03 | 0.20 | 0.34 | 0.96 | 0.23 | 0.03 |
+| -4.0 | 0.03 | 0.20 | 0.34 | 0.96 | 0.23 | 0.03 |
+| -2.0 | 0.03 | 0.19 | 0.34 | 0.96 | 0.23 | 0.03 |
+| 0.0 | 0.03 | 0.18 | 0.34 | 0.95 | 0.23 | 0.03 |
+| 2.0 | 0.02 | 0.17 | 0.34 | 0.95 | 0.23 | 0.03 |
+| 4.0 | 0.02 | 0.16 | 0.34 | 0.95 | 0.23 | 0.03 |
+| 6.0 | 0.02 | 0.15 | 0.34 | 0.95 | 0.23 | 0.03 |
+
+### Line-up of poppy_vband at slow_hot
+
+Made by `make lineup CORNER=slow_hot` (scripts/lineup.tcl, tables by benches/lineup.tcl), ngspice-45 runs from 2026-12-21 18:46 UTC to 2026-12-21 19:03 UTC.
+Corner slow_hot: mos ss, hbt wcs, res wcs, cap wcs, 85 C, VPA 0.72 V, VDRV 0.62 V, VBIAS 3.0 V.
+Netlist: pa_core extracted (build/extracted/pa_core_active.spice), other blocks schematic (build/xschem), top level spice/poppy_vband.spice with a 0 V sense at every boundary (build/lineup/slow_hot/poppy_vband_lineup.spice).
+Sources when the runs started: commit c9f7a1d.
+CPU: 6 s for the AC deck (build/lineup/slow_hot/ac.sp), 764 s for the staircase (build/lineup/slow_hot/staircase.sp).
+
+#### Small signal at 60 GHz
+
+Power that each block delivers into the next over the power it takes from the one before, from an AC analysis of the enabled macro with pa_bias at its operating point (no drive): pre-driver 11.15 mA from VDRV, driver 11.30 mA from VDRV, stage 17.73 mA from VPA, bias 1.04 mA from VBIAS. A transient of 2 ns from that point moves no supply current by more than 0.003% (stage).
+
+| Block | Elements | Gain (dB) |
+|---|---|---|
+| pa_match_in | xlin, xin | -1.32 |
+| pa_predriver | xpre | 5.13 |
+| pa_driver | xlpd, xdrv | 3.39 |
+| pa_interstage | xlis, xis, xlbb | -1.84 |
+| pa_core | xcore | 5.80 |
+| pa_match_out | xlcb, xout, xlout | -1.72 |
+| macro, operating gain | RFIN to RFOUT | 9.44 |
+| macro, transducer gain | 50 ohm source to 50 ohm load | 9.28 |
+
+Each element:
+
+| Element | Cell | Block | Gain (dB) |
+|---|---|---|---|
+| xlin | line_q15 | pa_match_in | -0.03 |
+| xin | pa_match_in | pa_match_in | -1.28 |
+| xpre | pa_predriver | pa_predriver | 5.13 |
+| xlpd | line_q15 | pa_driver | -0.23 |
+| xdrv | pa_driver | pa_driver | 3.62 |
+| xlis | line_q15 | pa_interstage | -0.23 |
+| xis | pa_interstage | pa_interstage | -0.90 |
+| xlbb | ind_q15 | pa_interstage | -0.71 |
+| xcore | pa_core | pa_core | 5.80 |
+| xlcb | ind_q15 | pa_match_out | -0.28 |
+| xout | pa_match_out | pa_match_out | -1.41 |
+| xlout | line_q15 | pa_match_out | -0.03 |
+
+#### Large signal over the psat staircase
+
+Fundamental power that crosses each block's input towards RFOUT, each stage's DC power and each network's loss, over the last window of 60 periods of each level.
+
+| Pav (dBm) | into pa_match_in (dBm) | into pa_predriver (dBm) | into pa_driver (dBm) | into pa_interstage (dBm) | into pa_core (dBm) | into pa_match_out (dBm) | into the load (dBm) | gain pa_predriver (dB) | gain pa_driver (dB) | gain pa_core (dB) | DC pre-driver (mW) | DC driver (mW) | DC stage (mW) | DC bias (mW) | loss pa_match_in (dB) | loss pa_interstage (dB) | loss pa_match_out (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| -20.0 | -20.19 | -21.49 | -16.43 | -13.12 | -14.97 | -9.20 | -10.94 | 5.06 | 3.31 | 5.77 | 6.90 | 7.01 | 13.03 | 3.12 | 1.31 | 1.85 | 1.74 |
+| -10.0 | -10.20 | -11.51 | -6.68 | -3.54 | -5.45 | 0.61 | -1.13 | 4.83 | 3.14 | 6.06 | 7.02 | 7.27 | 15.74 | 3.22 | 1.31 | 1.90 | 1.74 |
+| -6.0 | -6.23 | -7.54 | -3.11 | -0.20 | -2.15 | 4.06 | 2.32 | 4.43 | 2.92 | 6.20 | 7.26 | 7.66 | 18.76 | 3.36 | 1.32 | 1.95 | 1.74 |
+| -4.0 | -4.26 | -5.59 | -1.52 | 1.25 | -0.71 | 5.40 | 3.66 | 4.07 | 2.77 | 6.11 | 7.51 | 7.97 | 20.59 | 3.48 | 1.33 | 1.97 | 1.74 |
+| -2.0 | -2.30 | -3.64 | -0.07 | 2.53 | 0.55 | 6.43 | 4.69 | 3.57 | 2.61 | 5.87 | 7.90 | 8.35 | 22.48 | 3.68 | 1.35 | 1.98 | 1.74 |
+| 0.0 | -0.34 | -1.72 | 1.25 | 3.68 | 1.70 | 7.14 | 5.40 | 2.97 | 2.44 | 5.44 | 8.47 | 8.82 | 24.15 | 3.98 | 1.38 | 1.98 | 1.74 |
+| 2.0 | 1.61 | 0.19 | 2.53 | 4.77 | 2.78 | 7.65 | 5.91 | 2.34 | 2.24 | 4.87 | 9.22 | 9.39 | 25.56 | 4.38 | 1.42 | 1.98 | 1.74 |
+| 4.0 | 3.57 | 2.11 | 3.81 | 5.76 | 3.77 | 8.02 | 6.28 | 1.70 | 1.95 | 4.25 | 10.18 | 9.98 | 26.76 | 4.89 | 1.46 | 1.99 | 1.73 |
+| 6.0 | 5.52 | 4.02 | 5.04 | 6.52 | 4.53 | 8.25 | 6.52 | 1.02 | 1.49 | 3.72 | 11.30 | 10.37 | 27.63 | 5.42 | 1.50 | 1.99 | 1.73 |
+
+Loss of each line and bus in dB, at the same windows:
+
+| Pav (dBm) | xlin (pa_match_in) | xlpd (pa_driver) | xlis (pa_interstage) | xlbb (pa_interstage) | xlcb (pa_match_out) | xlout (pa_match_out) |
+|---|---|---|---|---|---|---|
+| -20.0 | 0.04 | 0.23 | 0.23 | 0.71 | 0.29 | 0.03 |
+| -10.0 | 0.04 | 0.23 | 0.23 | 0.74 | 0.29 | 0.03 |
+| -6.0 | 0.04 | 0.23 | 0.23 | 0.76 | 0.29 | 0.03 |
+| -4.0 | 0.04 | 0.23 | 0.23 | 0.77 | 0.29 | 0.03 |
+| -2.0 | 0.04 | 0.22 | 0.23 | 0.78 | 0.29 | 0.03 |
+| 0.0 | 0.04 | 0.22 | 0.23 | 0.78 | 0.29 | 0.03 |
+| 2.0 | 0.04 | 0.22 | 0.24 | 0.78 | 0.29 | 0.03 |
+| 4.0 | 0.04 | 0.21 | 0.24 | 0.78 | 0.29 | 0.03 |
+| 6.0 | 0.04 | 0.20 | 0.24 | 0.78 | 0.29 | 0.03 |
