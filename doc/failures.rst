@@ -374,6 +374,24 @@ L-section and end it in an ideal load-pull termination
   drive step and put a tone 30 dB below the carrier at slow_cold
   (spur_dbc -30.2 dBc). RDAMP and CDAMP (5 ohm, 15 pF) take it to
   -38.1 dBc.
+- **Kick ringing behind four base MIMs.** Four 14 um base MIMs (1.2 pF)
+  behind the 220 ohm RFEED were chosen from kick runs at slow_hot and
+  slow_cold alone (1.20 and 1.17 ns). The clean-clone ``.ci/run`` then gave
+  kick_decay 2.53 ns at tt and 2.15 ns at fast_cold: after its first decay
+  CASB swung 13% of its first peak below its final value (tt) and came back
+  about 2.5 ns later, so the 10% crossing fell at the end of that swing. The
+  cascode reference's follower loop drove the base MIMs through 220 ohm
+  alone and rang with them. Trials on the stability deck's transient
+  (undershoot as a share of the first peak): RFEED 275 ohm, 1.14 ns at tt
+  but 2.02 ns and 10.6% at fast_cold; RFEED 330 ohm, 1.04 to 1.51 ns and at
+  most 8.2%, but 35 mV more DC drop at +6 dBm, where the base current
+  already drops 70 mV across 220 ohm; the follower's sink doubled, 0.81 to
+  1.14 ns but 9.5 to 9.8%; CBCAS 9 or 12 um, CECAS 16 um, or a series RC of
+  150 to 600 ohm and 1 to 2 pF at VB_CAS, 2.19 to 2.77 ns. RISCAS, 110 ohm
+  between the follower and VB_CAS with CFCAS fed from the follower's side and
+  R1CAS from VB_CAS, damps the loop and regulates its own drop out: 1.10 to
+  1.62 ns and at most 7.6% at the four corners, with 150 ohm 1.21 to
+  1.81 ns. Every corner is run before a change like this one is counted.
 - **Switch idle current.** A switch mirror copy 17% and 30% larger moved
   Psat by +0.03 and +0.04 dB and peak PAE from 11.86 to 11.96 and 12.01% at
   tt. At Psat the stage is short of drive, not of idle current, so the copy

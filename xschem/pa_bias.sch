@@ -290,6 +290,7 @@ T {CFCAS and CBCAS divide about as R1CAS and R2CAS do, so the loop sees a kick o
 T {CBCAS is a little short of the resistive ratio, because a slower BCAS lifts QRCAS past 1.5 V at enable} 1500 -680 0 0 0.2 0.2 {}
 T {CECAS bypasses RECAS, so QRCAS has its full gm in the loop at a few hundred MHz} 1500 -660 0 0 0.2 0.2 {}
 T {RSKCAS and the divider keep MFCAS near 90 uA, because a source follower sinks no more than its standing current} 1500 -640 0 0 0.2 0.2 {}
+T {RISCAS (110 ohm) isolates the follower from the 1.2 pF of core base MIMs; CFCAS takes the loop's fast feedback from the follower side, R1CAS the DC from VB_CAS, so its drop is regulated out} 1500 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -580 0 0 {name=MPCAS l=0.45u w=6.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 ad=2.295e-12 as=2.295e-12 pd=1.418e-05 ps=1.418e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -323,11 +324,11 @@ ad=1.14e-11 as=1.44e-11 pd=6.228e-05 ps=8.288e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 880 -470 0 1 {name=l178 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 840 -440 0 0 {name=l179 sig_type=std_logic lab=GCAS}
-C {lab_pin.sym} 880 -410 0 1 {name=l180 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 880 -410 0 1 {name=l180 sig_type=std_logic lab=FCAS}
 C {lab_pin.sym} 880 -440 0 1 {name=l181 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_rfcmim.sym} 1020 -440 0 0 {name=CFCAS model=cap_rfcmim w=16e-6 l=16e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 1020 -470 0 0 {name=l182 sig_type=std_logic lab=BCAS}
-C {lab_pin.sym} 1020 -410 0 0 {name=l183 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 1020 -410 0 0 {name=l183 sig_type=std_logic lab=FCAS}
 C {lab_pin.sym} 990 -440 0 0 {name=l184 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -440 0 0 {name=MGCAS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
@@ -341,10 +342,10 @@ C {lab_pin.sym} 1340 -470 0 0 {name=l189 sig_type=std_logic lab=ENP}
 C {lab_pin.sym} 1340 -410 0 0 {name=l190 sig_type=std_logic lab=GCAS}
 C {lab_pin.sym} 1310 -440 0 0 {name=l191 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 700 -300 0 0 {name=CWCAS model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 -330 0 0 {name=l192 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 700 -330 0 0 {name=l192 sig_type=std_logic lab=FCAS}
 C {lab_pin.sym} 700 -270 0 0 {name=l193 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 860 -300 0 0 {name=RSKCAS w=0.5e-6 l=8.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 -330 0 0 {name=l194 sig_type=std_logic lab=VB_CAS}
+C {lab_pin.sym} 860 -330 0 0 {name=l194 sig_type=std_logic lab=FCAS}
 C {lab_pin.sym} 860 -270 0 0 {name=l195 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_rfcmim.sym} 1020 -300 0 0 {name=CBCAS model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l196 sig_type=std_logic lab=BCAS}
@@ -354,3 +355,6 @@ C {sg13g2_pr/cap_rfcmim.sym} 1180 -300 0 0 {name=CECAS model=cap_rfcmim w=26e-6 
 C {lab_pin.sym} 1180 -330 0 0 {name=l199 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 1180 -270 0 0 {name=l200 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1150 -300 0 0 {name=l201 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1340 -300 0 0 {name=RISCAS w=3e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1340 -330 0 0 {name=l202 sig_type=std_logic lab=FCAS}
+C {lab_pin.sym} 1340 -270 0 0 {name=l203 sig_type=std_logic lab=VB_CAS}

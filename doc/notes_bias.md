@@ -14,7 +14,7 @@ All figures below are from the schematic netlists with wire loads, simulated in 
 | VB_PRE | 0.827 V | pa_predriver VB, 100 ohm behind LBASE to 40 emitters |
 | VB_DRV | 0.818 V | pa_driver VB, 50 ohm behind LBASE to 50 emitters |
 | VB_SW | 0.799 V | pa_interstage VB, 20 ohm behind LCH to the 144 switch emitters |
-| VB_CAS | 1.300 V | pa_core CASREF, about 330 ohm to CASB |
+| VB_CAS | 1.155 V | pa_core CASREF, 110 ohm of RISCAS in the cell and 220 ohm of RFEED in the core to CASB |
 | VSS | 0 V | |
 
 ## Stage mirrors
@@ -38,31 +38,32 @@ The two takers on the copies leave the typical currents 11.73, 11.78 and 18.90 m
 
 ## Cascode reference
 
-QRCAS (Nx=1) carries 75 uA from MPCAS (6.75/0.45 um). R1CAS and R2CAS (rhigh 0.5 x 8.25 um and 0.5 x 13.85 um, about 24 and 41 kohm) set VB_CAS to about 1.6 times its Vbe plus the drop on RECAS (rppd 0.5 x 0.5 um, about 50 mV). The follower MFCAS (60/0.45 um, 6 fingers) is inside the loop, so VB_CAS tracks Vbe and never VBIAS. MDCAS (pmos, 8/0.45 um in 2 fingers, well on VBIAS) shifts GCAS down to the collector of QRCAS. Its body effect keeps the Vce of QRCAS low in steady state, but a narrow MDCAS saturates QRCAS at VBIAS 3.6 V (see the failures). MGCAS pulls GCAS to VSS while disabled, after which VB_CAS decays through RSKCAS and the divider.
+QRCAS (Nx=1) carries 75 uA from MPCAS (6.75/0.45 um). R1CAS and R2CAS (rhigh 0.5 x 5.76 um and 0.5 x 13.85 um, about 16 and 38 kohm) set VB_CAS to about 1.4 times its Vbe plus the drop on RECAS (rppd 0.5 x 0.5 um, about 50 mV), 1.155 V at tt. The follower MFCAS (60/0.45 um, 6 fingers) is inside the loop, so VB_CAS tracks Vbe and never VBIAS. MDCAS (pmos, 8/0.45 um in 2 fingers, well on VBIAS) shifts GCAS down to the collector of QRCAS. Its body effect keeps the Vce of QRCAS low in steady state, but a narrow MDCAS saturates QRCAS at VBIAS 3.6 V (see the failures). MGCAS pulls GCAS to VSS while disabled, after which VB_CAS decays through RSKCAS and the divider.
 
-VB_CAS also holds the shared cascode base node CASB of pa_core, which sits about 330 ohm behind it and carries about 1.3 pF (the four 12 um base MIMs, C_top and the cascode bases). The stability bench kicks CASB with 20 fC, which lifts it by 13 to 16 mV, and the kick_decay row wants it back within 10% of that peak in 2 ns. A source follower can only give up its standing current to pull a node down, so the loop must do most of the work, and it must do it in about a nanosecond. Four parts make that possible:
+VB_CAS also holds the shared cascode base node CASB of pa_core, which sits behind the core's 220 ohm RFEED and carries about 1.2 pF (the four 14 um base MIMs and the cascode bases). The stability bench kicks CASB with 20 fC, which lifts it by 12 to 14 mV, and the kick_decay row wants it back within 10% of that peak in 2 ns. A source follower can only give up its standing current to pull a node down, so the loop must do most of the work, and it must do it in about a nanosecond. Five parts make that possible:
 
 | Part | Size | Between | Purpose |
 |---|---|---|---|
-| CFCAS | rfcmim 16 x 16 um, about 0.39 pF | BCAS and VB_CAS | carries VB_CAS to the base of QRCAS without the pole of the divider |
-| CBCAS | rfcmim 12 x 12 um, about 0.22 pF | BCAS and VSS | brings the capacitive ratio close to the resistive one, so VB_CAS lands near its level after enable |
+| CFCAS | rfcmim 16 x 16 um, about 0.39 pF | BCAS and FCAS, the follower's source | carries the follower's output to the base of QRCAS without the pole of the divider |
+| CBCAS | rfcmim 10.5 x 10.5 um, about 0.17 pF | BCAS and VSS | brings the capacitive ratio close to the resistive one, so VB_CAS lands near its level after enable |
 | CECAS | rfcmim 26 x 26 um, about 1.0 pF | NCAS and VSS | bypasses RECAS, so QRCAS has its full gm at the loop's crossover |
-| RSKCAS | rhigh 0.5 x 8.3 um, about 25 kohm | VB_CAS and VSS | together with the divider, holds MFCAS near 90 uA |
+| RSKCAS | rhigh 0.5 x 8.3 um, about 23 kohm | FCAS and VSS | together with the divider, holds MFCAS near 90 uA |
+| RISCAS | rppd 3 x 1 um, about 110 ohm | FCAS and VB_CAS | isolates the follower from the base MIMs; R1CAS senses VB_CAS, so the loop regulates its drop out |
 
-The first version of this cell had a 7 um rfcmim (CMCAS) from GCAS to VB_CAS, and its divider was 1.65 times higher in resistance. With that cell at tt (`make block-kick_tt`), MFCAS idled at 33 uA, of which the cascode bases took 23 uA and the divider 10 uA. CMCAS lifted GCAS by 5.5 mV when the kick lifted VB_CAS by 9.4 mV, so the follower current fell by only 4 uA. The loop answered through the 30 kohm divider and the slow GCAS node and rang with a period of about 6 ns. CASB undershot by 4.9 mV at 6.5 ns against its first step of 12.7 mV, and its last crossing of the 10% band came 3.74 ns after the kick.
+RISCAS splits the feedback. At the loop's crossover, CFCAS feeds back the follower's own source, and the base MIMs sit behind 330 ohm in all; at DC, R1CAS reads VB_CAS beyond RISCAS, so the cascode base current under drive drops nothing across it. Without RISCAS the follower drove the base MIMs through RFEED alone, and after its first decay CASB swung 13% of its first peak below its final value (tt), which put the last 10% crossing 2.53 ns after the kick (`doc/failures.rst`).
 
-| Corner | VB_CAS | MFCAS at idle | Kick peak | kick_decay, first version | kick_decay | mu_min |
-|---|---|---|---|---|---|---|
-| tt | 1.300 V | 90 uA | 14.1 mV | 3.74 ns | 1.19 ns | 1.0003 |
-| slow_hot | 1.222 V | 114 uA | 12.9 mV | 2.31 ns | 1.34 ns | 1.0004 |
-| slow_cold | 1.385 V | 77 uA | 13.2 mV | 2.63 ns | 1.32 ns | 1.0004 |
-| fast_cold | 1.364 V | 91 uA | 15.4 mV | 4.06 ns | 0.93 ns | 1.0003 |
+| Corner | CASB at idle | Kick peak | Undershoot, share of the peak | kick_decay | mu_min |
+|---|---|---|---|---|---|
+| tt | 1.150 V | 12.6 mV | 5.7% | 1.34 ns | 1.0161 |
+| slow_hot | 1.072 V | 11.6 mV | 2.5% | 1.62 ns | 1.0161 |
+| slow_cold | 1.225 V | 11.8 mV | 3.0% | 1.58 ns | 1.0161 |
+| fast_cold | 1.211 V | 13.6 mV | 7.6% | 1.10 ns | 1.0161 |
 
-kick_decay and mu_min come from `signoff sim signoff/poppy_vband.toml stability --corner CORNER --out build/stab_CORNER` with the extracted pa_core and the other cells as schematics. The first version's kick_decay is that of the whole run before this change; the last whole run (README) gives 1.20, 1.40, 1.36 and 0.96 ns at tt, slow_hot, slow_cold and fast_cold. VB_CAS is the level at 20 ns of `make block-bias_CORNER`, and the follower current and the kick peak come from `make block-kick_CORNER`, which repeats the stability bench's kick with the same measure and writes the waveforms of CASB, VB_CAS, GCAS and KCAS to build/blocks/kick_wave_CORNER.txt. VB_CAS is 1.190 V at fast, 85 C. The stage sweep found the best efficiency near 1.30 V at tt, which is where VB_CAS now sits.
+The figures come from `signoff sim signoff/poppy_vband.toml stability --corner CORNER --out build/st2_CORNER` with the extracted pa_core and the other cells as schematics; the undershoot is read from CASB's waveform in a copy of the same deck with the S-parameter analyses left out and the waveform written out. `make block-kick_CORNER` repeats the stability bench's kick with the same measure and writes the waveforms of CASB, VB_CAS, GCAS and KCAS to build/blocks/kick_wave_CORNER.txt.
 
 RSKCAS and the lower divider cost about 58 uA from VBIAS through MFCAS, 0.19 mW at tt. A smaller sink is not enough: RSKCAS at 13 um (about 36 kohm) gave 1.91 ns at fast_cold in a trial netlist, because the follower then sits at 70 uA and the loop rings.
 
-CBCAS is kept a little below the exact ratio on purpose. The capacitive divider then hands BCAS slightly more than its share of the enable step, so VB_CAS lands about 10 mV low and creeps up over some 20 ns (the settling times below). At 12.3 um VB_CAS lands within 1 mV, but BCAS rises later at enable, QRCAS sits longer with GCAS kicked high, and the bias HBTs peaked at 1.520 V at slow_cold against 1.486 V at 12 um (`signoff sim signoff/poppy_vband.toml wakeup --corner slow_cold`, once with each width).
+CBCAS at 10.5 um puts the capacitive ratio, CFCAS over CFCAS and CBCAS (about 0.70), within 1% of the resistive one, R2CAS over R1CAS and R2CAS (about 0.71). With the earlier divider (R1CAS 8.25 um) the part was 12 um, a little below the exact ratio, because 12.3 um raised the bias HBTs' peak at the slow_cold enable edge from 1.486 to 1.520 V (`doc/failures.rst`).
 
 ## Enable and wake-up
 
@@ -188,10 +189,11 @@ The run times come from the run logs of the commands above on a shared machine, 
 - **Driver cut at the falling edge.** With CKDRV kicking the driver's C node down with the others, the driver collector peaked at 1.406 V at 12.39 ns at tt (wakeup bench, +6 dBm), against a steady 1.345 V. Without CKDRV the peak is 1.395 V.
 - **Cascode level shift.** An nmos MDCAS let QRCAS reach 1.47 V at the enable edge at tt, and 1.60 V at slow_cold. A 2 um pmos MDCAS saturated QRCAS at VBIAS 3.6 V, and VB_CAS fell by 151 mV under 0.7 mA at fast, 85 C. MDCAS is now 8 um wide.
 - **Slow return after a kick.** The cell first missed kick_decay (3.74 ns at tt, 4.06 ns at fast_cold), because MFCAS idled at 33 uA and CMCAS bootstrapped its gate (see the cascode reference).
-- **Sink current alone.** A 10 kohm sink on VB_CAS, with 163 uA in MFCAS, gave 3.34 ns at tt. A 240 um follower at 293 uA, with the loop slowed by 5 pF on GCAS, still gave 1.82 ns. The follower's 1/gm in series with the 330 ohm feed is too slow for 1.3 pF at any current the budget allows. These were trial netlists on the kick bench.
+- **Sink current alone.** A 10 kohm sink on VB_CAS, with 163 uA in MFCAS, gave 3.34 ns at tt. A 240 um follower at 293 uA, with the loop slowed by 5 pF on GCAS, still gave 1.82 ns. The follower's 1/gm in series with the 330 ohm feed of that core was too slow for its 1.3 pF at any current the budget allows. These were trial netlists on the kick bench.
 - **Speed-up capacitor alone.** CFCAS without CBCAS gave 0.87 to 1.25 ns at every corner, but it carried the whole enable step to the base of QRCAS. QRCAS then held GCAS down, VB_CAS was still at 1.11 V at 20 ns, and the cascode level came up 6.2 ns after the switch bias (`make block-bias_tt`). CBCAS now matches the capacitive divider to the resistive one.
 - **Matched divider without the emitter bypass.** With CFCAS and CBCAS but no CECAS the loop had only the degenerated gm of QRCAS and rang, which gave 2.33 ns at tt. A divider of a quarter of the resistance with no capacitors gave 2.64 ns, and 2.00 ns with CECAS.
-- **Exact capacitive ratio.** CBCAS at 12.3 um removed the creep of VB_CAS after enable, but the bias HBT peak at slow_cold rose from 1.486 to 1.520 V on the wakeup bench, over the 1.5 V row. CBCAS stays at 12 um.
+- **Exact capacitive ratio.** With the earlier divider, CBCAS at 12.3 um removed the creep of VB_CAS after enable, but the bias HBT peak at slow_cold rose from 1.486 to 1.520 V on the wakeup bench, over the 1.5 V row, so CBCAS stayed at 12 um then.
+- **Ringing behind four base MIMs.** With the core's four 14 um base MIMs behind 220 ohm and no RISCAS, CASB undershot by 13% of its first peak at tt and kick_decay was 2.53 ns at tt and 2.15 ns at fast_cold. RISCAS fixed it (see the cascode reference, and `doc/failures.rst` for the trials).
 
 ## Open points
 
