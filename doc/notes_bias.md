@@ -2,19 +2,19 @@
 
 pa_bias is a set of plain npn13G2 mirrors of the bench reference, built from 24 sg13_hv MOS and 7 npn13G2. IREF (100 uA sunk) always flows through the diode MREF. MNP copies half of it into the pmos diode MPD, and the pmos copies on the gate line PG feed one beta-helper mirror for each stage and the cascode reference. Each stage mirror has an npn13G2 reference of one emitter at its RF device's current density, with an npn follower that drives the reference base and, through the stage's own feed network, the RF bases. The cascode reference is a Vbe multiplier that regulates VB_CAS through an sg13_hv source follower. Two inverters and two RC nodes sequence the enable, and capacitive kicks from the internal enable edge replace the precharge windows and delay chains of the previous cell.
 
-All figures below are from the schematic netlists with wire loads, simulated in ngspice. The block benches load pa_bias with pa_predriver, pa_driver, pa_interstage, pa_core and pa_match_out, the top level's lines and emitter returns (2, 4 and 3 pH), and the supplies of the whole-circuit benches. The other cells are those of the last commit (pa_predriver with 40 emitters).
+All figures below are from the schematic netlists with wire loads, simulated in ngspice. The block benches load pa_bias with pa_predriver, pa_driver, pa_interstage, pa_core and pa_match_out, the top level's lines and emitter returns (2 pH for the pre-driver and the driver, 0.33 pH and 31 mohm for the core's plane), and the supplies of the whole-circuit benches.
 
 ## Pins
 
 | Pin | Level at tt | Load |
 |---|---|---|
-| IREF | 1.057 V | 100 uA sunk, also while disabled |
+| IREF | 1.054 V | 100 uA sunk, also while disabled |
 | EN | VBIAS CMOS levels | high enables, the gates of one inverter |
 | VBIAS | 3.0 to 3.6 V | every MOS of the cell and the followers' collectors |
-| VB_PRE | 0.827 V | pa_predriver VB, 100 ohm behind LBASE to 40 emitters |
-| VB_DRV | 0.818 V | pa_driver VB, 50 ohm behind LBASE to 50 emitters |
+| VB_PRE | 0.849 V | pa_predriver VB, about 1.6 kohm behind LBASE to 40 emitters |
+| VB_DRV | 0.832 V | pa_driver VB, about 1 kohm behind LBASE to 50 emitters |
 | VB_SW | 0.799 V | pa_interstage VB, 20 ohm behind LCH to the 144 switch emitters |
-| VB_CAS | 1.155 V | pa_core CASREF, 110 ohm of RISCAS in the cell and 220 ohm of RFEED in the core to CASB |
+| VB_CAS | 1.159 V | pa_core CASREF, 110 ohm of RISCAS in the cell and 220 ohm of RFEED in the core to CASB |
 | VSS | 0 V | |
 
 ## Stage mirrors
@@ -23,8 +23,8 @@ A pmos copy MP feeds node P. RS drops about 0.75 V from P to the follower base C
 
 | Stage | Copy current (RF density) | Copy MP | RB | RS | CM | Follower |
 |---|---|---|---|---|---|---|
-| PRE | 283 uA (300 uA per emitter) | MPPRE 25.43/0.45 um, 8 fingers | RBPRE rppd 0.5 x 7.57 um, 3.99 kohm | 0.5 x 4.5 um | rfcmim 13 um | QFPRE Nx=1, MFPRE 40/0.45 um |
-| DRV | 228 uA (240 uA per emitter) | MPDRV 20.56/0.45 um, 6 fingers | RBDRV 0.5 x 4.64 um, 2.50 kohm | 0.5 x 5.7 um | rfcmim 13 um | QFDRV Nx=1, MFDRV 40/0.45 um |
+| PRE | 283 uA (300 uA per emitter) | MPPRE 25.43/0.45 um, 8 fingers | RBPRE rppd 0.5 x 125.7 um, about 64 kohm | 0.5 x 4.5 um | rfcmim 13 um | QFPRE Nx=1, MFPRE 40/0.45 um |
+| DRV | 228 uA (240 uA per emitter) | MPDRV 20.56/0.45 um, 6 fingers | RBDRV 0.5 x 98.2 um, about 50 kohm | 0.5 x 5.7 um | rfcmim 13 um | QFDRV Nx=1, MFDRV 40/0.45 um |
 | SW | 132 uA (139 uA per emitter) | MPSW 11.92/0.45 um, 4 fingers | RBSW 0.5 x 5.39 um, 2.88 kohm | 0.5 x 10.1 um | rfcmim 24 um | QFSW Nx=2, MFSW 100/0.45 um |
 
 The copies are scaled from MPD (4.5/0.45 um at 50 uA). A few resistors give each stage a defined state while disabled:
@@ -34,7 +34,7 @@ The copies are scaled from MPD (4.5/0.45 um at 50 uA). A few resistors give each
 - RCSW (rhigh 0.5 x 100 um) returns CSW to VSS, so the kick at enable starts from a known level. It takes about 4% of the switch copy.
 - RSKSW (rhigh 0.5 x 6.8 um) sinks about 40 uA from VB_SW, so the switch follower keeps conducting after its wake-up overshoot, and RESW (rsil 0.5 x 10 um) in the follower's emitter limits the charging current.
 
-The two takers on the copies leave the typical currents 11.73, 11.78 and 18.90 mA, so the switch runs about 5% under its 20 mA. MPSW at 12.6 um (and MPPRE, MPDRV 1.5% wider) would restore the typical values. We have not made that change, because the whole-macro runs below were made with the present widths.
+The two takers on the copies and the new core leave the typical currents at 11.73, 11.78 and 18.54 mA (`make block-bias_tt`), so the switch runs about 7% under its 20 mA. A wider MPSW would restore it, but at Psat the stage is short of drive and not of idle current (`doc/failures.rst`, switch idle current), so the width is unchanged.
 
 ## Cascode reference
 
@@ -100,17 +100,17 @@ Each corner deck runs three transients through bias_runs.sp. The first is 20 ns 
 
 | Corner | Pre-driver | Driver | Switch |
 |---|---|---|---|
-| tt | 11.73 mA | 11.78 mA | 18.90 mA |
-| slow_hot | 11.18 mA (-4.7%) | 11.32 mA (-3.9%) | 18.07 mA (-4.4%) |
-| slow_cold | 11.07 mA (-5.6%) | 11.14 mA (-5.5%) | 18.06 mA (-4.5%) |
-| fast_cold | 12.20 mA (+4.0%) | 12.19 mA (+3.5%) | 19.44 mA (+2.8%) |
-| fast, 85 C | 12.13 mA (+3.4%) | 12.16 mA (+3.2%) | 19.17 mA (+1.4%) |
+| tt | 11.73 mA | 11.78 mA | 18.54 mA |
+| slow_hot | 11.18 mA (-4.7%) | 11.31 mA (-3.9%) | 17.78 mA (-4.1%) |
+| slow_cold | 11.07 mA (-5.6%) | 11.13 mA (-5.5%) | 17.65 mA (-4.8%) |
+| fast_cold | 12.21 mA (+4.0%) | 12.19 mA (+3.5%) | 18.95 mA (+2.2%) |
+| fast, 85 C | 12.13 mA (+3.4%) | 12.16 mA (+3.2%) | 18.82 mA (+1.5%) |
 
-Every stage stays within 6% of its typical current (the plan allows 25%).
+Each row comes from `make block-bias_CORNER` (block-bias_fast_hot for fast, 85 C). Every stage stays within 6% of its typical current (the plan allows 25%).
 
 ### Headroom at VBIAS 3.0 V and -20 C
 
-`make block-bias_headroom` runs pa_bias with its loads at slow models, -20 C and VBIAS 3.0 V, and reads each mirror branch's Vds against PSP's own saturation voltage (vdss) at 20 ns, after EN rose at 0. The copies on PG keep the least margin.
+`make block-bias_headroom` runs pa_bias with its loads at slow models, -20 C and VBIAS 3.0 V, and reads each mirror branch's Vds against PSP's own saturation voltage (vdss) at 20 ns, after EN rose at 1 ns. The copies on PG keep the least margin.
 
 | Device | Vds | Vdsat | Margin |
 |---|---|---|---|
@@ -118,11 +118,11 @@ Every stage stays within 6% of its typical current (the plan allows 25%).
 | MPPRE | 0.563 V | 0.359 V | 0.204 V |
 | MPDRV | 0.574 V | 0.359 V | 0.215 V |
 | MPSW | 0.584 V | 0.359 V | 0.225 V |
-| MPCAS | 0.620 V | 0.360 V | 0.260 V |
+| MPCAS | 0.780 V | 0.361 V | 0.419 V |
 | MFPRE | 1.530 V | 0.109 V | 1.422 V |
 | MFDRV | 1.539 V | 0.108 V | 1.431 V |
 | MFSW | 1.553 V | 0.111 V | 1.443 V |
-| MFCAS | 1.621 V | 0.128 V | 1.494 V |
+| MFCAS | 1.755 V | 0.126 V | 1.629 V |
 
 MREF, MPD, MDCAS and the nmos diodes MC are diode-connected and saturated by construction. The switches (MNPS, MCD, MBDSW, MGCAS and the inverters) are meant to be fully on or off and are not in the table.
 
@@ -130,27 +130,33 @@ MREF, MPD, MDCAS and the nmos diodes MC are diode-connected and saturated by con
 
 | Corner | VBIAS power, idle | VBIAS power with the Psat loads | Largest shift, stage nodes | Shift of VB_CAS | Disabled current at 85 C | Peak Vce of the bias HBTs |
 |---|---|---|---|---|---|---|
-| tt | 3.25 mW | 10.82 mW | 1.24 mV | 2.0 mV | 4.8 nA | 1.34 V |
-| slow_hot | 3.13 mW | 9.83 mW | 4.67 mV | 2.3 mV | 4.0 nA | 1.25 V |
-| slow_cold | 2.78 mW | 9.63 mW | 2.51 mV | 1.3 mV | 4.0 nA | 1.46 V |
-| fast_cold | 3.58 mW | 11.84 mW | 0.87 mV | 2.3 mV | 7.6 nA | 1.48 V |
-| fast, 85 C | 3.72 mW | 11.97 mW | 0.73 mV | 0.6 mV | 7.6 nA | 1.30 V |
+| tt | 3.23 mW | 10.83 mW | 1.26 mV | -37.6 mV | 4.8 nA | 1.34 V |
+| slow_hot | 3.11 mW | 9.82 mW | 2.16 mV | -49.3 mV | 4.0 nA | 1.18 V |
+| slow_cold | 2.76 mW | 9.65 mW | 3.27 mV | -57.4 mV | 4.0 nA | 1.35 V |
+| fast_cold | 3.55 mW | 11.84 mW | 0.89 mV | -26.2 mV | 7.6 nA | 1.48 V |
+| fast, 85 C | 3.70 mW | 11.99 mW | 0.75 mV | -19.5 mV | 7.6 nA | 1.30 V |
 
-The shifts are taken between 12 ns and 20 ns of the load-step run. The disabled current counts VPA, VDRV and VBIAS, and IREF (100 uA) is printed apart. The peak Vce covers both enable edges and the load step. The highest bias HBT is QRCAS at the rising edge, about 1.7 ns after EN, while GCAS is kicked high and BCAS is still low.
+Each row comes from `make block-bias_CORNER`. The shifts are taken between 12 ns and 20 ns of the load-step run. The disabled current counts VPA, VDRV and VBIAS, and IREF (100 uA) is printed apart. `make block-bias_off` holds the tt case disabled for 200 ns and gives the same 4.8 nA. The peak Vce covers both enable edges and the load step.
 
-The idle bias power is 3.25 mW at tt against the 2 mW budget (3.06 mW in the first version, 3.28 mW in the previous cell). The three stage copies alone are 643 uA, which is 2.12 mW at 3.3 V, so the budget cannot be met with one-emitter references at the RF devices' density. The rest is the 50 uA line (0.17 mW), the 75 uA cascode copy (0.25 mW), the divider and RSKCAS (about 0.24 mW through MFCAS), the VB_SW sink and the disabled-state resistors (about 0.2 mW) and the base currents that the followers pass to the RF stages.
+The highest bias HBT is now a stage reference at the rising edge, about 3 to 5.5 ns after EN. It is QRDRV at tt and at both fast corners and QRPRE at the two slow ones, while QRCAS peaks at 0.93 to 1.33 V. The bench prints only the largest Vce, so the split by device was read in a copy of bias_runs.sp that prints each one.
+
+VB_CAS is still recovering when its shift is read at 20 ns. The 0.7 mA step pulls it down by 118 to 140 mV within 0.3 ns, and the loop restores it through the divider with a time constant of about 7 ns. In a copy of bias_runs.sp with the load held to 60 ns, VB_CAS ended 1 to 7 mV under its unloaded level at 40 ns. Before RISCAS the shift read at 20 ns was 0.6 to 2.3 mV.
+
+The idle bias power is 3.23 mW at tt against the 2 mW budget (3.25 mW with the earlier divider, 3.06 mW in the first version, 3.28 mW in the previous cell). The three stage copies alone are 643 uA, which is 2.12 mW at 3.3 V, so the budget cannot be met with one-emitter references at the RF devices' density. The rest is the 50 uA line (0.17 mW), the 75 uA cascode copy (0.25 mW), MFCAS (84 uA at tt in `make block-kick_tt`, 0.28 mW, for the divider, RSKCAS and the idle base current of the cascodes), the VB_SW sink and the disabled-state resistors (about 0.2 mW) and the base currents that the followers pass to the RF stages.
 
 ### Wake-up of the bias nodes
 
 | Corner | VB_PRE | VB_DRV | VB_SW | VB_CAS | Overshoot of VB_CAS | Cascode lead on the rise |
 |---|---|---|---|---|---|---|
-| tt | 8.5 ns | 9.5 ns | 9.0 ns | 15.5 ns | 41 mV | 1.80 ns |
-| slow_hot | 8.8 ns | 9.8 ns | 11.2 ns | 15.9 ns | 31 mV | 2.27 ns |
-| slow_cold | 9.9 ns | 11.0 ns | 11.3 ns | 16.1 ns | 15 mV | 3.15 ns |
-| fast_cold | 8.0 ns | 8.7 ns | 8.9 ns | 14.6 ns | 50 mV | 1.32 ns |
-| fast, 85 C | 7.2 ns | 8.1 ns | 9.5 ns | 12.8 ns | 75 mV | 0.91 ns |
+| tt | 8.5 ns | 9.6 ns | 9.5 ns | 16.4 ns | 73 mV | 1.88 ns |
+| slow_hot | 8.9 ns | 9.9 ns | 12.0 ns | 16.3 ns | 62 mV | 2.41 ns |
+| slow_cold | 10.0 ns | 11.0 ns | 11.9 ns | 17.0 ns | 47 mV | 3.21 ns |
+| fast_cold | 7.9 ns | 8.7 ns | 9.4 ns | 15.6 ns | 86 mV | 1.36 ns |
+| fast, 85 C | 7.2 ns | 8.1 ns | 10.3 ns | 14.2 ns | 106 mV | 0.99 ns |
 
-Each settling time runs from the EN edge to the last moment the node is more than 1.5 mV from its level at 20 ns. The head start is the time from VB_CAS at 90% to VB_SW at 80% of its final level. VB_CAS overshoots by 15 to 75 mV when the copies run high after the PG kick (0.14 to 0.29 V in the first version), is within about 10 mV of its level some 6 ns after EN, and then creeps up through the divider (see the cascode reference). Its settling time to 1.5 mV is that creep. On the same bench at tt the first version gave 17.6 ns for VB_CAS, 183 mV of overshoot and a head start of 1.21 ns.
+Each row comes from the first run of `make block-bias_CORNER`. Each settling time runs from the EN edge to the last moment the node is more than 1.5 mV from its level at 20 ns. The head start is the time from VB_CAS at 90% to VB_SW at 80% of its final level.
+
+VB_CAS overshoots by 47 to 106 mV when the copies run high after the PG kick (0.14 to 0.29 V in the first version). It rings once, down to 18 mV under its level at the slow corners, is 6 to 18 mV above its level 10 ns after EN, and then creeps down. Its settling time to 1.5 mV is that creep, and the level at 20 ns that it is measured against is still 0.8 to 6.1 mV above the level at 40 ns. VB_CAS comes within 5 mV of its level at 40 ns some 11 to 21 ns after EN. The ring and the creep were read in a copy of bias_runs.sp with the first run lengthened to 40 ns. On the same bench at tt the first version gave 17.6 ns for VB_CAS, 183 mV of overshoot and a head start of 1.21 ns.
 
 ### Whole-macro wake-up
 
@@ -197,11 +203,11 @@ The run times come from the run logs of the commands above on a shared machine, 
 
 ## Open points
 
-- The peak Vce of the bias HBTs is QRCAS's at the rising edge. It reaches 1.46 V at slow_cold and 1.48 V at fast_cold in the block bench, and 1.486 V at slow_cold on the wakeup bench, under the 1.5 V row but above the 1.4 V budget of the plan. It moves by about 0.1 V per um of CBCAS, so the divider capacitors trade it against the creep of VB_CAS.
-- VB_CAS now overshoots by 15 to 75 mV at enable and lands about 10 mV low, from where it creeps to its level over some 20 ns. The whole-macro t_on rose by 0.05 to 0.35 ns with this change, and slow_cold is at 9.96 ns against the 10 ns row.
-- The idle bias power is 2.8 to 3.7 mW against the 2 mW budget, and 2.12 mW of it is the three one-emitter references at the RF density. RSKCAS and the lower divider add 0.19 mW at tt, at idle and at Psat, where pdc is pending at 86.3 mW.
-- The switch idles 5% under 20 mA at tt because of RPU and RCSW (see the stage mirrors).
+- The peak Vce of the bias HBTs reaches 1.48 V at fast_cold (`make block-bias_fast_cold`), under the 1.5 V row but above the 1.4 V budget of the plan. The other corners stay at or under 1.35 V. The peak is now at the collector of QRDRV or QRPRE during the rising edge, so CBCAS no longer sets it.
+- VB_CAS overshoots by 47 to 106 mV at enable (15 to 75 mV with the earlier divider), lands 6 to 18 mV high and creeps down, and is within 5 mV of its level only 11 to 21 ns after EN. The whole-macro wake-up still meets the 10 ns row with it, at 9.88 ns at slow_cold (whole run, README).
+- Under the 0.7 mA load step VB_CAS is 19 to 57 mV low at 20 ns (`make block-bias_CORNER`), against 0.6 to 2.3 mV before RISCAS. It drops by up to 140 mV at the step and recovers with a time constant of about 7 ns, and its DC shift is only 1 to 7 mV. Under drive the cascode base current rises with each level of the psat staircase, and the whole run's settle figure at slow_hot is 0.093 dB with RISCAS against 0.091 dB without it (`signoff sim ... psat --corner slow_hot`, both), with Psat 0.04 dB lower.
+- The idle bias power is 2.76 to 3.70 mW against the 2 mW budget (`make block-bias_CORNER`), so the budget is missed at every corner, and 2.12 mW of it is the three one-emitter references at the RF density. MFCAS carries 84 uA at tt (0.28 mW) and 73 to 110 uA over the kick corners (`make block-kick_CORNER`), a cost paid at idle and at Psat, where pdc is 76.2 mW at tt against its 85 mW row (whole run, README).
+- The switch idles at 18.54 mA at tt (`make block-bias_tt`), 7% under its 20 mA. RPU and RCSW left it at 18.90 mA (see the stage mirrors), and the rest of the loss came with the new core and cascode level.
 - The falling edge cuts the pre-driver and the switch together and the driver 0.4 ns later, which is not the strict reverse of the rising order. It meets the 1.4 V row at tt (wakeup bench).
-- The whole-macro wakeup has been run on this cell at tt, slow_cold and fast_cold with their 85 C conditions, but not at slow_hot.
-- RBPRE and RBDRV copy the stage feeds at 40 and 50 times: the pre-driver's feed is now 1.6 kohm (RBPRE 64 kohm, rppd 0.5 x 125.7 um) and the driver's 200 ohm (RBDRV 10 kohm, 0.5 x 19.4 um), so that the drop under the rectified base current holds both stages' DC current down when the input is overdriven.
+- RBPRE and RBDRV copy the stage feeds at 40 and 50 times: the pre-driver's feed is now 1.6 kohm (RBPRE 64 kohm, rppd 0.5 x 125.7 um) and the driver's about 1 kohm (RBDRV 50 kohm, 0.5 x 98.2 um), so that the drop under the rectified base current holds both stages' DC current down when the input is overdriven.
 - Fault A with the cascode reference's off switch MGCAS on EN is not caught by the off bench (5.0 nA at 85 C, the same as the clean cell), because the released GCAS stays at VSS in simulation. Fault A is therefore the copy line's enable switch MNPS on ENB (tests/faults/copy_switch_on_enb.patch), which runs the whole copy line while the macro is disabled.
