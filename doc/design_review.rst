@@ -119,35 +119,44 @@ check is not yet built stands in ``signoff/pending``.
 Where the fixes stand
 ---------------------
 
-The whole ``.ci/run`` on a clean clone of 5a149e4 (pa_core extracted, the
+The whole ``.ci/run`` on a clean clone of dc3fc2b (pa_core extracted, the
 other blocks on their schematics) shows the following. Every open item
 stands in ``signoff/pending``.
 
-- R1, R7, R8, V1, V2, F4: every HBT stays at or below 1.452 V over the drive
-  sweep at every corner (the driver at fast_cold), and at 1.276 V at fast,
-  85 C. Over the enable edges a bias HBT reaches 1.491 V at slow_cold and
-  the driver 1.5003 V at fast_cold (open). ``make absmax`` gives +6 dBm as
-  the absolute maximum input power.
-- R2, V3: the stage's efficiency at TOP is 29.4% at tt and 19.9% at
-  slow_hot; the stage sweep found 31 to 34% on the schematic in every case
-  (open). The output network loses 1.8 to 2.6 dB.
-- R3: wake-up takes at most 9.93 ns (slow_cold).
-- R4, V4: the worst unit departs 6.58% from the mean over 10 samples;
-  ``make share-100`` gave 9.03% as the worst of 99 samples (one sample
-  stopped, open).
-- R6: no tone off the harmonics comes within 48 dB of the carrier, and the
-  kicked cascode base rings down in 0.96 to 1.40 ns.
-- R9, F5: h3 at the driver collector is -15.6 dB at tt and the driver's
-  collector efficiency is 58.3%. ``make classf`` puts the 2f0 trap's worth
-  at 1 dB of Psat and 2.1 points of PAE.
-- R11, F2, F7: S21 at 60 GHz is 14.6 dB at tt with its peak there; mu's
-  minimum, 1.0146 to 1.0185, sits at 1 GHz at every corner.
-- R12: VPA at the pin is 0.754 V at tt.
-- R13: the bias nodes move at most 4.9 mV from the lowest level to Psat.
-- F1: the idle currents hold within 13% of tt.
-- F3: pa_bias draws 3.25 mW idle from VBIAS (open).
-- F6, V5: the whole run took 139 CPU-minutes, the model bench and its fault
+- R1, R7, R8, V1, V2, F4: every HBT stays at or below 1.456 V over the drive
+  sweep at every corner (the driver at fast_cold), and at 1.295 V at fast,
+  85 C. Over the enable edges the highest is 1.478 V at fast_cold (a bias
+  HBT) and 1.304 V at fast, 85 C. ``make absmax`` is the record of the
+  absolute maximum input power (``doc/datasheet.md``).
+- R2, V3, G1, G6: the stage's efficiency at TOP is 32.3% at tt and 24.2% at
+  slow_hot against the 40% budget, the stack's low point 0.24 to 0.30 V and
+  I1/IDC 1.08 to 1.18 (open). ``make single-switch`` gives a single switch
+  54% where the stack reaches 36% at the same drive (``doc/notes_stage.md``).
+- G2, G3, G5: the stage gives 5.5 dB at tt and 3.7 dB at slow_hot. psat and
+  gain are met at tt, slow_cold (8.06 dBm, 13.1 dB) and fast_cold, and miss at
+  slow_hot (6.48 dBm, 5.07 dB, open).
+- G4: the output network loses 1.62 to 1.73 dB against 1.5 dB (open).
+- pae_peak is 12.19% and pdc 76.2 mW at tt, both met (W5: pdc at +6 dBm).
+- R3: wake-up takes at most 9.88 ns (slow_cold).
+- R4, V4: the worst unit departs 7.85% from the mean over 10 samples.
+- R6: no tone off the harmonics comes within 47 dB of the carrier, and the
+  kicked cascode base rings down in 1.10 to 1.62 ns, with RISCAS isolating
+  the cascode reference's follower from the base MIMs (``doc/failures.rst``).
+- R9, F5, W2: h3 at the driver collector is -16.7 dB at tt and the driver's
+  collector efficiency 59.4%. ``make classf`` is the record of the 2f0
+  trap's worth on the new stage (``doc/datasheet.md``).
+- R11, F2, F7, G3: S21 at 60 GHz is 19.1 dB at tt with its peak at 59 GHz;
+  mu's minimum, 1.0161, sits at 1 GHz at every corner.
+- R12: VPA at the pin is 0.755 V at tt.
+- R13: from the lowest level to Psat the stage bias nodes move at most
+  3.7 mV, and VB_CAS 11.6 mV at slow_cold, where it is still recovering
+  through its divider after each level's rise in base current
+  (``doc/notes_bias.md``).
+- F1: with no drive the idle currents hold within 5% of tt.
+- F3: pa_bias draws 3.23 mW idle from VBIAS at tt (open).
+- F6, V5: the whole run took 107 CPU-minutes, the model bench and its fault
   rerun included.
+- W1, W3, W4: not built yet (open).
 
 Second review
 -------------
@@ -333,8 +342,8 @@ Third round: a stage that switches
 ----------------------------------
 
 After the corners were run on the drawn core, the stage was measured port by
-port and the plan was changed to make it switch. A reviewer who had no part in
-the change checked the new budgets against the landed figures (W rows). The G
+port and the plan was changed to make it switch. The plan's review round W checked the new budgets against the landed
+figures (W rows). The G
 rows are the measured findings, and the first five W rows belong to the front
 end, which is sized for the new stage next. Rows whose test is not built yet
 stand in ``signoff/pending``.
@@ -354,7 +363,7 @@ stand in ``signoff/pending``.
        swings 0.25 V. Efficiency at TOP is 29.4%.
      - blocks pae_peak, pdc
      - The core is drawn over a VEE plane (0.33 pH return), the cascode is
-       Nx=6 with no C_top and eight base MIMs, and VB_CAS is 1.15 V.
+       Nx=6 with no C_top and four 14 um base MIMs, and VB_CAS is 1.15 V.
      - ``psat.stack_min_v``, ``psat.i1_idc`` and ``psat.eff_stage_pct`` at
        every corner; ``make loadpull`` (slow_hot, fast_cold)
    * - G2

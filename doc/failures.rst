@@ -56,6 +56,12 @@ Driver chain
 - **3f0 tank without effect (open).** With the tank in series, replacing it
   by a plain coil of equal f0 reactance changes gain, PAE and h3 by under
   0.01 dB in the chain bench. A kit MIM is near its own resonance at 180 GHz.
+  On the switching stage, ``make classf`` at tt gives 9.42 dBm and 12.27%
+  with 3f0 shorted at the driver's collector against 9.37 dBm and 12.19% as
+  designed, with the driver's collector efficiency at 62.1% against 59.4%.
+  The open 3f0 buys nothing measurable at this drive, and the 2f0 trap is
+  still needed: without it the driver reaches 1.508 V and PAE falls to
+  9.92%.
 
 Bias
 ----
@@ -386,12 +392,16 @@ L-section and end it in an ideal load-pull termination
   but 2.02 ns and 10.6% at fast_cold; RFEED 330 ohm, 1.04 to 1.51 ns and at
   most 8.2%, but 35 mV more DC drop at +6 dBm, where the base current
   already drops 70 mV across 220 ohm; the follower's sink doubled, 0.81 to
-  1.14 ns but 9.5 to 9.8%; CBCAS 9 or 12 um, CECAS 16 um, or a series RC of
-  150 to 600 ohm and 1 to 2 pF at VB_CAS, 2.19 to 2.77 ns. RISCAS, 110 ohm
+  1.14 ns but 9.5 to 9.8%; CBCAS 9 or 12 um or CECAS 16 um, 2.36 to 2.77 ns at
+  tt; a series RC of 150 to 600 ohm and 1 to 2 pF at VB_CAS, 2.19 to 2.70 ns
+  at fast_cold (300 ohm and 2 pF gave 1.16 ns at tt). RISCAS, 110 ohm
   between the follower and VB_CAS with CFCAS fed from the follower's side and
   R1CAS from VB_CAS, damps the loop and regulates its own drop out: 1.10 to
   1.62 ns and at most 7.6% at the four corners, with 150 ohm 1.21 to
-  1.81 ns. Every corner is run before a change like this one is counted.
+  1.81 ns. With R1CAS also on the follower's side the drop stays, and psat at
+  slow_hot was 6.36 dBm against 6.48 dBm with the split feedback and
+  6.52 dBm before (``signoff sim ... psat --corner slow_hot`` on each
+  netlist). Every corner is run before a change like this one is counted.
 - **Switch idle current.** A switch mirror copy 17% and 30% larger moved
   Psat by +0.03 and +0.04 dB and peak PAE from 11.86 to 11.96 and 12.01% at
   tt. At Psat the stage is short of drive, not of idle current, so the copy
@@ -411,7 +421,7 @@ L-section and end it in an ideal load-pull termination
   20 pH, 50 pH, 2 x 7 um     1.38         1.43         8.97         7.69
   22 pH, 38 pH, 3 x 7 um     1.57         1.65         9.16         7.68
   16 pH, 42 pH, 2 x 7.5 um   1.61         1.69         9.29         7.99
-  15 pH, 40 pH, 2 x 7.5 um   \-           1.73         \-           8.13
+  15 pH, 40 pH, 2 x 7.5 um   1.65         1.73         9.37         8.06
   ========================= ============ ============ ============ ============
 
   The last row, which meets psat at slow_cold, is kept. Its loss stays above
@@ -447,7 +457,15 @@ Simulation time
   It reads post.log now and counts the runs without a figure as failed.
 - **Cascode of one instance a unit.** One npn13G2 of Nx=24 per unit stopped
   the transient at 8 ps with 'timestep too small', so the cascode stays at
-  three Nx=8 instances.
+  three instances a unit.
+- **Eight base MIMs.** A whole ``signoff run`` of both configurations in the
+  working tree with eight 12 um base MIMs and a 330 ohm base feed took
+  12866 s of user CPU time (214 CPU-minutes), against 139 for the core of
+  5a149e4. Four 14 um MIMs and a 220 ohm feed, chosen for the kick
+  (Switching stage on the ground plane),
+  brought the clean-clone ``.ci/run`` of dc3fc2b to 6410 s (107
+  CPU-minutes). The two runs differ in more than the MIMs, so the share of
+  the time that the MIMs alone took was not measured.
 - **No room for the model bench.** The model bench and its fault rerun at
   four corners add about 1260 s of analysis to a run that already took
   125 to 134 CPU-minutes. The psat staircase dropped its -3, -1 and +1 dBm
@@ -563,7 +581,7 @@ deck with the shortened staircase, tt, unless named):
 7. The network with LFEED 16 pH, LOUT 42 pH and two 7.5 um MIMs: 12.15%.
    With LFEED 15 pH, LOUT 40 pH, four 14 um base MIMs and a 220 ohm base feed,
    the full psat staircase gives 12.16% (``make classf``, its designed case)
-   and the whole run PAE_CI_FIGURE.
+   and the whole clean-clone ``.ci/run`` of dc3fc2b 12.19% at 76.2 mW.
 
 The row is met. The stage's efficiency at TOP (33% at tt) stays below its 40%
 budget, and ``doc/notes_stage.md`` shows what the stack reaches at 0.76 V.
@@ -600,7 +618,8 @@ cannot buy back, and the drawn core's wiring, above all the 7 pH emitter
 return, which costs the slow corners more than tt.
 
 5. The switching stage on its ground plane (this section's first part) meets
-   both rows at slow_cold and gives SLOW_CI_FIGURES.
+   both rows at slow_cold: 8.06 dBm and 13.09 dB, with 6.48 dBm and 5.07 dB at
+   slow_hot (whole clean-clone ``.ci/run`` of dc3fc2b).
 
 slow_hot stays open. There the stage gets 4.5 dBm at its bases and gives
 3.7 dB of gain, and it saturates at about 10 dBm at TOP even with ideal

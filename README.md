@@ -28,119 +28,127 @@ carried to SiGe HBTs with lower supplies so that every device stays below
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of 5a149e4,
+Every figure below is from one whole `.ci/run` on a clean clone of dc3fc2b,
 which ran `signoff run` on
 `signoff/pa_core.toml` and `signoff/poppy_vband.toml`. In the macro's runs
 pa_core is its drawn core, extracted by Magic without its shorted dummies
 (`make extracted`), the top level carries the buses estimated from the
-drawing (SWB 10 pH, TOP 12 pH, emitter return 7 pH), and every other block is
-its schematic netlist; signoff labels these rows schematic for that reason.
+drawing (SWB 6.3 pH, TOP 5.5 pH, and 0.33 pH with 31 mohm for the emitter
+plane), and every other block is its schematic netlist. signoff labels these
+rows schematic for that reason.
 The tables are made from each run's `spec/values.csv` by `make results`
 (`scripts/results_table.tcl`). The share column at tt is the worst of 10
 mismatch samples.
 
 signoff is the project's sign-off, and only its last line SIGNOFF PASS means
 signed off. pa_core ends SIGNOFF PASS (DRC clean, LVS matched, its row met and
-fault C caught). The macro ends SIGNOFF OPEN and the run exits 0: every row
-that fails stands in `signoff/pending` with its reason, and no row outside
-that list fails. The rows marked pending below are not met. psat, gain,
-pae_peak, pdc and vce_peak_wakeup have their attempts in `doc/failures.rst`.
+fault C caught). The macro ends SIGNOFF OPEN and the run exits 0: psat and
+gain miss at slow_hot, both stand in `signoff/pending` with their reason, and
+no row outside that list fails. Their attempts are in `doc/failures.rst`.
 The model row compares the real-number model, fitted at each corner by the
-model bench, with a whole-macro run at +6 dBm; both faults of the macro
-(fault A on the off bench, fault B on the model row) were caught.
+model bench, with a whole-macro run at +6 dBm, and both faults of the macro
+(fault A on the off bench, fault B on the model row) were caught. The run
+was made in a clone outside the project's parent folder, so signoff found no
+lock to compare there; `signoff lock` in the working tree gives LOCK PASS.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| psat_typical | >= 8 dBm | 9.1801 | - | - | - | - | schematic | met |
-| psat | >= 8 dBm | 9.1801 | 5.2342 | 7.3751 | 11.203 | - | schematic | pending |
-| settle | <= 0.1 dB | 0.0447 | 0.0474 | 0.053 | 0.0249 | - | schematic | met |
-| pae_peak | >= 12 % | 7.7649 | - | - | - | - | schematic | pending |
-| gain | >= 8 dB | 8.6469 | 1.1403 | 6.2979 | 12.281 | - | schematic | pending |
-| pdc | <= 85 mW | 85.41 | - | - | - | - | schematic | pending |
-| vce_peak | <= 1.5 V | 1.2247 | 1.0648 | 1.1858 | 1.4523 | - | schematic | met |
-| vce_peak_wakeup | <= 1.5 V | 1.3329 | 1.2786 | 1.491 | 1.5003 | - | schematic | pending |
-| wakeup | <= 10 ns | 8.9928 | 7.8775 | 9.9272 | 8.4079 | - | schematic | met |
-| off_current | <= 2 uA, at 85 C | 0.0048237 | 0.004043 | 0.004043 | - | 0.0075964 | schematic | met |
-| stability | >= 1 | 1.0165 | 1.0184 | 1.0185 | 1.0146 | - | schematic | met |
-| share | <= 10 % | 6.5759 | - | - | - | - | schematic | met |
-| model | <= 0.5 dB | 0.004 | 0.1915 | 0.05 | 0.0242 | - | schematic | met |
-| psat_stretch | >= 10 dBm | 9.1801 | 5.2342 | 7.3751 | 11.203 | - | schematic | stretch, printed only |
-| pae_sat_stretch | >= 10 % | 5.0328 | -1.0939 | 1.9965 | 7.2849 | - | schematic | stretch, printed only |
-| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2761 | schematic | met |
-| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.2979 | schematic | met |
-| spur | <= -30 dBc | -50.243 | -48.703 | -48.462 | -55.13 | - | schematic | met |
-| kick_decay | <= 2 ns | 1.1957 | 1.3967 | 1.3643 | 0.96288 | - | schematic | met |
+| psat_typical | >= 8 dBm | 9.368 | - | - | - | - | schematic | met |
+| psat | >= 8 dBm | 9.368 | 6.4771 | 8.0562 | 11.173 | - | schematic | pending |
+| settle | <= 0.1 dB | 0.0628 | 0.0927 | 0.0738 | 0.0727 | - | schematic | met |
+| pae_peak | >= 12 % | 12.194 | - | - | - | - | schematic | met |
+| gain | >= 8 dB | 15.77 | 5.0686 | 13.086 | 21.545 | - | schematic | pending |
+| pdc | <= 85 mW | 76.217 | - | - | - | - | schematic | met |
+| vce_peak | <= 1.5 V | 1.2041 | 1.0292 | 1.1364 | 1.4555 | - | schematic | met |
+| vce_peak_wakeup | <= 1.5 V | 1.3353 | 1.1799 | 1.3599 | 1.4782 | - | schematic | met |
+| wakeup | <= 10 ns | 9.0928 | 7.5442 | 9.8772 | 7.8412 | - | schematic | met |
+| off_current | <= 2 uA, at 85 C | 0.0047984 | 0.0040178 | 0.0040178 | - | 0.0075711 | schematic | met |
+| stability | >= 1 | 1.0161 | 1.0161 | 1.0161 | 1.0161 | - | schematic | met |
+| share | <= 10 % | 7.848 | - | - | - | - | schematic | met |
+| model | <= 0.5 dB | 0.2923 | 0.4385 | 0.2003 | 0.0011 | - | schematic | met |
+| psat_stretch | >= 10 dBm | 9.368 | 6.4771 | 8.0562 | 11.173 | - | schematic | stretch, printed only |
+| pae_sat_stretch | >= 10 % | 6.1201 | 0.8488 | 3.6506 | 8.3074 | - | schematic | stretch, printed only |
+| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2948 | schematic | met |
+| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.3041 | schematic | met |
+| spur | <= -30 dBc | -50.089 | -47.287 | -49.783 | -49.636 | - | schematic | met |
+| kick_decay | <= 2 ns | 1.3413 | 1.6164 | 1.5773 | 1.1046 | - | schematic | met |
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_vce_peak | <= 1.5 V | 0.77758 | 0.86078 | 0.73504 | 0.69169 | - | layout | met |
+| core_vce_peak | <= 1.5 V | 0.83773 | 0.81111 | 0.74833 | 0.93995 | - | layout | met |
 
 ### Idle currents
 
-Emitter current of each stage, from the same run (also in the datasheet). The psat figures are taken
-at the lowest drive level (-20 dBm, `psat.idle_*_ma`), and the stability
-figures with no drive over the nanosecond before the kick
-(`stability.idle_*_ma`). Every stage stays within 13% of its tt value.
+Emitter current of each stage, from the same run (also in the datasheet).
+The stability figures are taken with no drive over the nanosecond before the
+kick (`stability.idle_*_ma`). The psat figures are taken at the lowest drive
+level (-20 dBm, `psat.idle_*_ma`), where the chain's gain already drives the
+switches at fast_cold, so their switch figure there is a rectified current
+and not an idle one. With no drive every stage stays within 5% of its tt
+value.
 
 | Stage | Bench | tt | slow_hot | slow_cold | fast_cold | fast_cold, 85 C |
 |---|---|---|---|---|---|---|
-| Pre-driver (mA) | psat | 11.76 | 11.21 | 11.09 | 12.22 | 12.15 |
-| Driver (mA) | psat | 12.28 | 11.45 | 11.43 | 13.48 | 12.69 |
-| Switch (mA) | psat | 19.85 | 18.04 | 18.40 | 22.36 | 19.95 |
 | Pre-driver (mA) | stability | 11.69 | 11.19 | 11.04 | 12.08 | - |
-| Driver (mA) | stability | 11.77 | 11.34 | 11.14 | 12.12 | - |
-| Switch (mA) | stability | 18.20 | 17.65 | 17.35 | 18.49 | - |
+| Driver (mA) | stability | 11.76 | 11.33 | 11.13 | 12.12 | - |
+| Switch (mA) | stability | 18.45 | 17.84 | 17.60 | 18.80 | - |
+| Pre-driver (mA) | psat | 11.75 | 11.21 | 11.08 | 12.28 | 12.16 |
+| Driver (mA) | psat | 12.12 | 11.39 | 11.25 | 14.37 | 12.78 |
+| Switch (mA) | psat | 21.50 | 18.26 | 19.14 | 33.76 | 21.61 |
 
-The crossings (`make crossings`, `doc/datasheet.md`) stay within 9% of tt.
+### Stage figures
+
+The psat bench prints the output stage's own figures at the Psat level of
+each corner (same run). The budgets are the plan's.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | fast_cold, 85 C | Budget |
+|---|---|---|---|---|---|---|
+| Efficiency at TOP (%) | 32.3 | 24.2 | 28.3 | 31.4 | 33.2 | 40 |
+| Stage gain, SWB to TOP (dB) | 5.51 | 3.68 | 4.22 | 6.73 | 6.14 | 6 at tt, 3 at slow_hot |
+| Stack's lowest voltage (V) | 0.261 | 0.298 | 0.241 | 0.256 | 0.277 | 0.25 |
+| I1/IDC of the switches | 1.16 | 1.18 | 1.17 | 1.08 | 1.15 | 1.35 |
+| Output network loss, TOP to RFOUT (dB) | 1.65 | 1.73 | 1.73 | 1.62 | 1.63 | 1.5 |
+| Driver collector efficiency (%) | 59.4 | 48.1 | 61.7 | 52.0 | 47.1 | 50 |
 
 ### Small signal
 
-From the stability bench of the same run: S21 at 60 GHz is 14.6 dB at tt
-with its peak there (6.4 dB at slow_hot, 12.2 dB at slow_cold, 18.7 dB at
-fast_cold, with peaks at 57, 57 and 62 GHz), and S11 at 60 GHz is -30.3 dB at
-tt and at most -12.1 dB at every corner. mu's minimum, 1.0146 to 1.0185, sits
-at 1 GHz at every corner, where both ports are nearly shorted.
+From the stability bench of the same run: S21 at 60 GHz is 19.1 dB at tt
+with its peak at 59 GHz (9.3 dB at slow_hot, 16.8 dB at slow_cold, 26.5 dB
+at fast_cold, with peaks at 58, 57 and 61 GHz), and S11 at 60 GHz is
+-28.7 dB at tt and at most -14.4 dB at every corner. mu's minimum, 1.0161,
+sits at 1 GHz at every corner, where both ports are nearly shorted.
 
 ### Simulation time
 
-The whole `.ci/run` took 8367 s of user CPU time and 53 s of system time
-(139 CPU-minutes, against a budget of 150) and 28 minutes of wall time on 8
-cores, measured with `/usr/bin/time`. The run of 9721021 before it, with the
-same circuits and benches and the same figures, took 7973 s (133
-CPU-minutes), and the run of d87fb53 after it, which only checks more of the
-model's printed numbers, took 7773 s (130 CPU-minutes) with the same figures;
-the psat and wakeup runs account for most of the spread. ngspice's
+The whole `.ci/run` took 6410 s of user CPU time and 33 s of system time
+(107 CPU-minutes, against a budget of 150) and 23 minutes of wall time on 8
+cores shared with other jobs, measured with `/usr/bin/time`. ngspice's
 analysis time from the run logs (`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
 |---|---|---|---|
-| psat | 31 ns | 5 | 3260 s |
-| wakeup | 2 x 15 ns | 5 | 2454 s |
-| model | 25 ns of bias, 8 ns of the RF blocks, 3 ns of the macro | 4, and 4 more for fault B | 560 s and 566 s |
-| share | 12 ns, drawn core alone | 10 | 520 s |
+| psat | 31 ns | 5 | 2800 s |
+| wakeup | 2 x 15 ns | 5 | 1929 s |
+| model | 25 ns of bias, 8 ns of the RF blocks, 3 ns of the macro | 4, and 4 more for fault B | 454 s and 503 s |
+| share | 12 ns, drawn core alone | 10 | 384 s |
 | stability | S-parameters and 8 ns | 4 | not printed by the deck |
 | off | 200 ns at 10 ps, no carrier | 4, and 4 more for fault A | not printed by the deck |
 | core (pa_core) | 6 ns | 4 | not printed by the deck |
 
-From the times of the run folders, stability took 281 s, off 218 s and
-fault A 212 s; the rest of the 8367 s is the core bench, DRC, LVS,
-extraction, netlisting and the tests. On a 2-core machine the same
-139 CPU-minutes would take about 70 minutes of wall time (not run on 2
-cores), and the longest single run (psat at fast_cold, 85 C) is far shorter
-than that.
+The rest is the stability, off and core benches, DRC, LVS, extraction,
+netlisting and the tests. On a 2-core machine the same 107 CPU-minutes would
+take about 55 minutes of wall time (not run on 2 cores). The whole run of 5a149e4
+took 139 CPU-minutes. A whole run with eight 12 um base MIMs in place of the
+four 14 um ones took 214 CPU-minutes (`doc/failures.rst`, Simulation time).
 
-The psat bench runs at 13 to 25 s of analysis per ns of circuit time, the
-slow corners fastest. Its staircase has nine levels; the levels at -3, -1
-and +1 dBm were dropped to make room for the model bench and its fault,
-which moved Psat by at most 0.0006 dB, the interpolated gain at Psat - 1 dB
-by -0.005 to +0.08 dB and peak PAE at tt from 7.751 to 7.765 % against the
-twelve-level run before it (`doc/failures.rst`, Simulation time); the model
-gives the curve in 0.25 dB steps. The share bench drives the drawn core alone, as the core
-bench does, because the front stages and pa_bias move every unit alike. The
-model bench keeps pa_bias out of its carrier-rate chain run, because pa_bias
-costs about twice the RF blocks per time step. Halving every level of the
-psat staircase moved Pout by up to 0.1 dB at the low levels, so the levels
-keep their length.
+The psat bench's staircase has nine levels; the levels at -3, -1 and +1 dBm
+were dropped to make room for the model bench and its fault (`doc/failures.rst`,
+Simulation time), and the model gives the curve in 0.25 dB steps. The share
+bench drives the drawn core alone, as the core bench does, because the front
+stages and pa_bias move every unit alike. The model bench keeps pa_bias out
+of its carrier-rate chain run, because pa_bias costs about twice the RF
+blocks per time step. Halving every level of the psat staircase moved Pout by
+up to 0.1 dB at the low levels, so the levels keep their length.
 
 ## Commands
 

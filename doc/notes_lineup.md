@@ -4,7 +4,7 @@ The line-up (`make lineup`, `scripts/lineup.tcl`) measures every block of the ma
 
 ## After the switching stage
 
-The core now sits on its ground plane with the smaller cascode, the harder cascode base and the new output network, interstage and driver base resistor. Both runs are `make lineup` on commit c9f7a1d (tt 18:46 to 19:11 UTC, slow_hot 18:46 to 19:03 UTC), pa_core extracted and every other block schematic.
+The core now sits on its ground plane with the smaller cascode, the harder cascode base and the new output network, interstage and driver base resistor. Both runs are `make lineup` on commit c9f7a1d (tt 18:46 to 19:11 UTC, slow_hot 18:46 to 19:03 UTC), pa_core extracted and every other block schematic. pa_bias has since gained RISCAS in its cascode reference, which moved Psat at slow_hot by 0.04 dB (`doc/failures.rst`), and the line-up was not rerun for it.
 
 Small-signal gain of each block at 60 GHz (dB):
 
