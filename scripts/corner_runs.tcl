@@ -129,45 +129,22 @@ foreach {corner mos hbt cap res temp vpa vdrv vbias} $corners {
 }
 
 # RUNS
-set running 0
-proc finished {channel} {
-    global running
-    if {[eof $channel]} {
-        catch {close $channel}
-        incr running -1
-    } else {
-        read $channel
-    }
-}
-
+set commands {}
 foreach job $pending {
     lassign $job name bench dir post
-    while {$running >= $jobs} {
-        vwait running
-    }
     set command "cd $dir && ngspice -b run.sp > run.log 2>&1"
     if {$post ne ""} {
         append command " && cd $root && SIGNOFF_DIR=$dir $post >> $dir/run.log 2>&1"
     }
-    set channel [open "|sh -c {$command}" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list finished $channel]
-    incr running
+    lappend commands $command
 }
-while {$running > 0} {
-    vwait running
-}
+run_commands $commands $jobs
 
 # FIGURES
 set lines {}
 foreach job $pending {
     lassign $job name bench dir post
-    set figures {}
-    foreach line [split [read_file $dir/run.log] \n] {
-        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> figure value]} {
-            dict set figures $figure $value
-        }
-    }
+    set figures [log_figures [read_file $dir/run.log]]
     if {![dict size $figures]} {
         lappend lines "$name $bench failed: see $dir/run.log"
         continue

@@ -199,31 +199,12 @@ foreach corner $corners {
 }
 
 # RUNS
-set running 0
-proc finished {channel} {
-    global running
-    if {[eof $channel]} {
-        catch {close $channel}
-        incr running -1
-    } else {
-        read $channel
-    }
-}
-
+set commands {}
 foreach job $pending {
     set dir [lindex $job end]
-    while {$running >= $jobs} {
-        vwait running
-    }
-    set command "cd $dir && ngspice -b run.sp > run.log 2>&1 && SIGNOFF_DIR=$dir tclsh $root/benches/stage_pull.tcl stage.txt 60e9 60 > post.log 2>&1"
-    set channel [open "|sh -c {$command}" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list finished $channel]
-    incr running
+    lappend commands "cd $dir && ngspice -b run.sp > run.log 2>&1 && SIGNOFF_DIR=$dir tclsh $root/benches/stage_pull.tcl stage.txt 60e9 60 > post.log 2>&1"
 }
-while {$running > 0} {
-    vwait running
-}
+run_commands $commands $jobs
 
 # TABLE
 set columns {ztop_re_ohm ztop_im_ohm ptop_sat_dbm ptop_dbm eff_top_pct stage_gain_db stack_min_v i1_idc vce_sw_v vce_cas_v}
@@ -232,13 +213,7 @@ set lines [list "| Corner | Core | Aimed R, X at TOP (ohm) | Load at TOP (ohm) |
 set failed 0
 foreach job $pending {
     lassign $job corner core resistance reactance dir
-    set figures {}
-    set log [expr {[file exists $dir/post.log] ? [read_file $dir/post.log] : ""}]
-    foreach line [split $log \n] {
-        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> figure value]} {
-            dict set figures $figure $value
-        }
-    }
+    set figures [log_figures [expr {[file exists $dir/post.log] ? [read_file $dir/post.log] : ""}]]
     if {[dict exists $figures pin_mw] && ![dict exists $figures stage_gain_db]} {
         dict set figures stage_gain_db none
     }

@@ -11,6 +11,43 @@ proc write_file {path text} {
     close $f
 }
 
+# Shell commands, at most jobs of them at once; returns when the last has ended
+proc run_commands {commands jobs} {
+    set ::running_commands 0
+    foreach command $commands {
+        while {$::running_commands >= $jobs} {
+            vwait ::running_commands
+        }
+        set channel [open "|sh -c {$command}" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list command_output $channel]
+        incr ::running_commands
+    }
+    while {$::running_commands > 0} {
+        vwait ::running_commands
+    }
+}
+
+proc command_output {channel} {
+    if {[eof $channel]} {
+        catch {close $channel}
+        incr ::running_commands -1
+    } else {
+        read $channel
+    }
+}
+
+# Lines "name = value" of a run's log as a dict
+proc log_figures {text} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    return $figures
+}
+
 # Rows {pav pout gain pae pdc} of the last AM-AM table that the psat post script printed
 proc am_am {log} {
     set rows {}
