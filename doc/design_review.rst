@@ -138,7 +138,9 @@ stands in ``signoff/pending``.
 - G4: the output network loses 1.62 to 1.73 dB against 1.5 dB (open).
 - pae_peak is 12.19% and pdc 76.2 mW at tt, both met (W5: pdc at +6 dBm).
 - R3: wake-up takes at most 9.88 ns (slow_cold).
-- R4, V4: the worst unit departs 7.85% from the mean over 10 samples.
+- R4, V4: the worst unit departs 7.85% from the mean over 10 samples, and
+  ``make share-100`` gives 9.73% as the worst of 100 (median 3.84%, all
+  100 ran).
 - R6: no tone off the harmonics comes within 47 dB of the carrier, and the
   kicked cascode base rings down in 1.10 to 1.62 ns, with RISCAS isolating
   the cascode reference's follower from the base MIMs (``doc/failures.rst``).

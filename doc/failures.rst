@@ -447,10 +447,11 @@ Simulation time
   Psat - 1 dB moved by 0.07 dB and settle_db rose from 0.046 to 0.081 dB.
   The halved staircase took 448 s of analysis against 766 s. The low levels
   miss the 0.05 dB aim when halved, so the staircase keeps its lengths.
-- **Share sample stopped (open).** In ``make share-100``, sample 11 stopped
-  at 12 ns, the deck's last time point, with "timestep too small" in a
-  cascode instance (xqc4_1); the other 99 ran. The cause is not known and the
-  sample stays listed in ``signoff/pending``.
+- **Share sample stopped.** In ``make share-100`` on the stage of 5a149e4,
+  sample 11 stopped at 12 ns, the deck's last time point, with "timestep too
+  small" in a cascode instance (xqc4_1); the other 99 ran. On the switching
+  stage all 100 samples ran (``make share-100`` on dc3fc2b's circuit). The
+  cause of the earlier stop was not found.
 - **Share statistics read the wrong log.** scripts/share_stats.tcl looked for
   dev_pct in each run's run.log, where ngspice writes, but the post script
   prints it into post.log, so the first 100-sample run gave no statistics.

@@ -189,8 +189,11 @@ Records too long for CI are make targets whose output is copied into `doc/`:
 | `make share-100` | 100 mismatch samples of the share bench | `doc/datasheet.md` |
 | `make block-bias_headroom` | the mirror branches at VBIAS 3.0 V and -20 C | `doc/notes_bias.md` |
 
-The first four were run on the present circuit. The last four were run on the
-previous output stage (5a149e4) and are not yet rerun on this one.
+`make classf`, `make absmax`, `make crossings`, `make share-100` and
+`make block-bias_headroom` were run on the circuit of the Results (dc3fc2b).
+`make lineup`, `make loadpull` and `make single-switch` were run on the same
+stage before RISCAS entered pa_bias, which moved Psat by 0.04 dB at slow_hot
+and 0.01 dB at tt.
 
 The model's records read the parameter files that the model bench writes:
 `make model-amam` (AM-AM and PAE at every corner in 0.25 dB steps),

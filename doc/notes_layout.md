@@ -165,16 +165,16 @@ A whole run takes one to one and a half minutes (two to two and a half minutes o
 
 ## Core bench
 
-benches/core.sp drives the extracted core at its bases through pa_interstage from a 7 ohm source with 10.5 dBm available, into pa_match_out and 50 ohm. Its buses are still those of the previous drawing (SWB 10 pH, TOP 12 pH, VEE 7 pH), and the networks are being redesigned for the new core, so its figures below describe this drawing with those networks only. The run above, with pa_match_out as it stood then, printed:
+benches/core.sp drives the extracted core at its bases through pa_interstage from a 5 ohm source with 8 dBm available, into pa_match_out and 50 ohm, with the top level's buses (SWB 6.3 pH, TOP 5.5 pH, the plane's 0.33 pH and 31 mohm). Its corners are the core_vce_peak row's. The whole clean-clone `.ci/run` of dc3fc2b printed:
 
 | Corner | vce_peak_v | vce_switch_v | vce_cascode_v | Pout (dBm) | Pin (mW) |
 |---|---|---|---|---|---|
-| tt | 0.971 | 0.526 | 0.971 | 6.61 | 5.34 |
-| slow_hot | 0.872 | 0.475 | 0.872 | 3.73 | 6.42 |
-| slow_cold | 0.863 | 0.561 | 0.863 | 3.46 | 6.58 |
-| fast_cold | 1.023 | 0.561 | 1.023 | 9.02 | 5.27 |
+| tt | 0.838 | 0.463 | 0.838 | 8.87 | 3.80 |
+| slow_hot | 0.811 | 0.430 | 0.811 | 7.00 | 4.16 |
+| slow_cold | 0.748 | 0.433 | 0.748 | 6.82 | 4.07 |
+| fast_cold | 0.940 | 0.475 | 0.940 | 10.21 | 3.68 |
 
-One tt run of the bench (`signoff sim signoff/pa_core.toml core --corner tt`) took 35 s of CPU.
+Pin is the power that the source delivers past its 5 ohm. The source stands in for the driver, so these Pout figures are not the macro's, which the psat bench gives.
 
 ## Open points
 
