@@ -552,6 +552,15 @@ Model
   four, so it runs on Icarus 12 and 13.
 - **Verilator 5.032.** Debian's Verilator refuses delays without
   ``--timing``, so the lint runs with it.
+- **Whole run short of settled on the switching stage (open).** The model row
+  reads 0.29, 0.44, 0.20 and 0.0011 dB at tt, slow_hot, slow_cold and
+  fast_cold (whole clean-clone ``.ci/run`` of dc3fc2b), against 0.004 to
+  0.19 dB on the stage of 5a149e4. Against the psat bench's own Psat the
+  model agrees within -0.015 to +0.10 dB (``make model-agreement`` on the
+  same run's parameters), so most of the row's figure is the 3 ns whole run
+  that has not settled. The fit also leaves expansion_db at its 20 dB bound
+  at fast_cold, and idrv_power and ibias_power at the search's top value of
+  3 at every corner. The row clears its limit by 0.06 dB at slow_hot.
 
 Peak PAE
 --------
@@ -581,10 +590,11 @@ deck with the shortened staircase, tt, unless named):
 6. The switch mirror copy 17% and 30% larger: 11.96 and 12.01%.
 7. The network with LFEED 16 pH, LOUT 42 pH and two 7.5 um MIMs: 12.15%.
    With LFEED 15 pH, LOUT 40 pH, four 14 um base MIMs and a 220 ohm base feed,
-   the full psat staircase gives 12.16% (``make classf``, its designed case)
+   the full psat staircase gives 12.16% before RISCAS and 12.19% after it
+   (``make classf``, its designed case)
    and the whole clean-clone ``.ci/run`` of dc3fc2b 12.19% at 76.2 mW.
 
-The row is met. The stage's efficiency at TOP (33% at tt) stays below its 40%
+The row is met. The stage's efficiency at TOP (32% at tt) stays below its 40%
 budget, and ``doc/notes_stage.md`` shows what the stack reaches at 0.76 V.
 
 Psat and gain at the slow corners (open at slow_hot)

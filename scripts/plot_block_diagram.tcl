@@ -12,8 +12,8 @@ set chain {
     pa_predriver  "class A"                     20 31
     pa_driver     "Class-F driver"              34 45
     pa_interstage "step-down,\nbase feed"       48 59
-    pa_core       "cascode Class-E,\n2x2 units" 62 76
-    pa_match_out  "finite feed,\nL-section"     78 91
+    pa_core       "cascode Class-E,\n2x2 on a plane" 62 76
+    pa_match_out  "feed coil,\nhigh-pass"      78 91
 }
 set bottom 28
 set top 42

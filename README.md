@@ -84,7 +84,7 @@ The stability figures are taken with no drive over the nanosecond before the
 kick (`stability.idle_*_ma`). The psat figures are taken at the lowest drive
 level (-20 dBm, `psat.idle_*_ma`), where the chain's gain already drives the
 switches at fast_cold, so their switch figure there is a rectified current
-and not an idle one. With no drive every stage stays within 5% of its tt
+and not an idle one. With no drive every stage stays within 6% of its tt
 value.
 
 | Stage | Bench | tt | slow_hot | slow_cold | fast_cold | fast_cold, 85 C |

@@ -3,11 +3,12 @@
 poppy-vband is a three-stage 60 GHz power amplifier macro in IHP SG13G2. A
 class-A pre-driver gives the gain, and a common-emitter Class-F driver with a
 2f0 trap at its collector and a 3f0 tank in series with its output drives the
-bases of a cascode switching stage. The stage is a 2x2 array of npn13G2 unit
-cells, each a switch and a cascode, drawn in Magic with a ring of dummies, and
-feeds 50 ohms through a finite-DC-feed Class-E load network. Bias comes from
-plain npn13G2 mirrors of a 100 uA bench reference, one for each stage, that
-EN switches.
+switch bases through a step-down interstage. The output stage is a 2x2 array
+of npn13G2 unit cells, each a switch of six instances under a cascode of
+three, drawn in Magic over a TopMetal2 ground plane with a ring of dummies. It
+feeds 50 ohms through a high-pass output network whose feed coil resonates the
+core's capacitance. Bias comes from plain npn13G2 mirrors of a 100 uA bench
+reference, one for each stage, that EN switches.
 
 ![Block diagram](block_diagram.png)
 
@@ -48,151 +49,198 @@ devices and supplies at 85 C.
 
 | Item | Rating | Run |
 |---|---|---|
-| Input power at RFIN | +6 dBm | `make absmax`, extracted core, steady drive: every HBT at or below 1.436 V at fast_cold and 1.270 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V); +8 dBm takes the driver to 1.497 V and +10 dBm to 1.542 V at fast_cold. At the fast_cold enable edge with +6 dBm present the driver reaches 1.5003 V (wakeup bench, whole run), which is open |
-| VPA | 0.80 V | top of the specification's range. The psat bench at fast_cold (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V, -20 C) keeps every HBT at or below 1.452 V up to +6 dBm, and 1.276 V at 85 C (whole run of 5a149e4). No run goes above these supplies |
-| VDRV | 0.68 V | as VPA, the driver reaching 1.452 V at fast_cold |
-| VBIAS | 3.6 V | as VPA; over the drive sweep the bias HBTs stay at or below 0.85 V at fast_cold and 1.19 V at every corner |
+| Input power at RFIN | +6 dBm | `make absmax` on the circuit of dc3fc2b, extracted core, steady drive: every HBT at or below 1.451 V at fast_cold and 1.290 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V). +8 dBm takes the driver to 1.484 V and +10 dBm to 1.516 V at fast_cold, above the 1.5 V limit. At the fast_cold enable edge with +6 dBm present a bias HBT reaches 1.478 V and the driver 1.477 V (wakeup bench, whole run of dc3fc2b) |
+| VPA | 0.80 V | top of the specification's range. The psat bench at fast_cold (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V, -20 C) keeps every HBT at or below 1.456 V up to +6 dBm, and 1.295 V at 85 C (whole run of dc3fc2b). No run goes above these supplies |
+| VDRV | 0.68 V | as VPA, the driver reaching 1.456 V at fast_cold |
+| VBIAS | 3.6 V | as VPA. Over the drive sweep the bias HBTs stay at or below 0.94 V at every corner (1.08 V at the ff_passives_cold crossing), and at the enable edges at or below 1.478 V (fast_cold) |
 
 ## Performance
 
-The figures below are from the whole `.ci/run` on a clean clone of 5a149e4
-(`signoff run`), with pa_core extracted from its drawing and every other
-block on its schematic.
+The figures below are from the whole `.ci/run` on a clean clone of dc3fc2b
+(`signoff run` on signoff/poppy_vband.toml and signoff/pa_core.toml). pa_core
+is extracted from its drawing, the top level carries the buses estimated from
+the drawing (SWB 6.3 pH, TOP 5.5 pH, and 0.33 pH with 31 mohm for the emitter
+plane), and every other block is on its schematic. The budgets are the
+plan's.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Psat | 9.18 dBm | 5.23 dBm (slow_hot) | at least 8 dBm |
-| Gain at Psat - 1 dB | 8.65 dB | 1.14 dB (slow_hot) | at least 8 dB |
-| Peak PAE | 7.76 % | | at least 12 % at tt |
-| DC power at Psat | 85.4 mW | | at most 85 mW at tt |
-| Peak Vce, drive sweep | 1.22 V | 1.45 V (fast_cold) | at most 1.5 V |
-| Peak Vce, enable edges | 1.33 V | 1.5003 V (fast_cold) | at most 1.5 V |
-| Wake-up to 1 dB of final | 8.99 ns | 9.93 ns (slow_cold) | at most 10 ns |
+| Psat | 9.37 dBm | 6.48 dBm (slow_hot) | at least 8 dBm |
+| Gain at Psat - 1 dB | 15.77 dB | 5.07 dB (slow_hot) | at least 8 dB |
+| Peak PAE | 12.19 % | | at least 12 % at tt |
+| DC power at Psat | 76.2 mW | | at most 85 mW at tt |
+| Peak Vce, drive sweep | 1.20 V | 1.456 V (fast_cold) | at most 1.5 V |
+| Peak Vce, enable edges | 1.34 V | 1.478 V (fast_cold) | at most 1.5 V |
+| Wake-up to 1 dB of final | 9.09 ns | 9.88 ns (slow_cold) | at most 10 ns |
 | Disabled current at 85 C | 4.8 nA | 7.6 nA (fast_cold) | at most 2 uA |
-| Worst unit current over 10 samples | 6.58 % | | at most 10 % |
-| Cascode base kick, ring-down to 10 % | 1.20 ns | 1.40 ns (slow_hot) | at most 2 ns |
-| Small-signal S21 at 60 GHz | 14.6 dB | 6.4 dB (slow_hot) | |
-| Stage collector efficiency at Psat | 29.4 % | 19.9 % (slow_hot) | budget 40 % |
-| Driver collector efficiency at Psat | 58.3 % | 45.3 % (fast_cold) | budget 50 % |
-| Output network loss | 2.17 dB | 2.62 dB (slow_hot) | budget 1.5 dB |
-| Driver collector h3 at Psat | -15.6 dB | | |
-| Psat of the model against the whole run | 0.004 dB | 0.19 dB (slow_hot) | at most 0.5 dB |
+| Worst unit current over 10 samples | 7.85 % | | at most 10 % |
+| Cascode base kick, ring-down to 10 % | 1.34 ns | 1.62 ns (slow_hot) | at most 2 ns |
+| Small-signal S21 at 60 GHz | 19.1 dB | 9.3 dB (slow_hot) | |
+| Stage collector efficiency at Psat | 32.3 % | 24.2 % (slow_hot) | budget 40 % |
+| Driver collector efficiency at Psat | 59.4 % | 47.1 % (fast_cold, 85 C) | budget 50 % |
+| Output network loss | 1.65 dB | 1.73 dB (slow_hot) | budget 1.5 dB |
+| Driver collector h3 at Psat | -16.7 dB | | |
+| Psat of the model against the whole run | 0.29 dB | 0.44 dB (slow_hot) | at most 0.5 dB |
+
+Psat and gain are not met at slow_hot and stand in `signoff/pending`, so
+the macro's run ends SIGNOFF OPEN. pa_core's run ends SIGNOFF PASS (DRC, LVS,
+its row and fault C). The stage efficiency, the stage gain at tt (5.51 against
+6 dB), the driver efficiency at slow_hot and at fast_cold, 85 C, and the
+output network loss miss their budgets, which are not rows. The
+efficiencies, h3 and the network loss come from the psat bench's `post.log`
+at each corner, and S21 from the stability bench's `run.log`.
 
 Every row of the specification and the project at every corner, from the
-same run (`make results`, `scripts/results_table.tcl` on its
-`spec/values.csv`). signoff labels the macro's rows schematic because its
-blocks other than pa_core are schematic netlists; pa_core is extracted in
+same run (`scripts/results_table.tcl` on its `spec/values.csv`, as
+`make results` does). signoff labels the macro's rows schematic because its
+blocks other than pa_core are schematic netlists. pa_core is extracted in
 every one of them, and the core_vce_peak row simulates the core alone from
-its layout. The model row is the real-number model's Psat against the
+its layout. The model row is the real-number model's Psat against a
 whole-macro run at +6 dBm. Rows marked pending are not met and stand in
-signoff/pending; stretch rows gate nothing.
+signoff/pending, and stretch rows gate nothing. The share column at tt is the
+worst of 10 mismatch samples.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| psat_typical | >= 8 dBm | 9.1801 | - | - | - | - | schematic | met |
-| psat | >= 8 dBm | 9.1801 | 5.2342 | 7.3751 | 11.203 | - | schematic | pending |
-| settle | <= 0.1 dB | 0.0447 | 0.0474 | 0.053 | 0.0249 | - | schematic | met |
-| pae_peak | >= 12 % | 7.7649 | - | - | - | - | schematic | pending |
-| gain | >= 8 dB | 8.6469 | 1.1403 | 6.2979 | 12.281 | - | schematic | pending |
-| pdc | <= 85 mW | 85.41 | - | - | - | - | schematic | pending |
-| vce_peak | <= 1.5 V | 1.2247 | 1.0648 | 1.1858 | 1.4523 | - | schematic | met |
-| vce_peak_wakeup | <= 1.5 V | 1.3329 | 1.2786 | 1.491 | 1.5003 | - | schematic | pending |
-| wakeup | <= 10 ns | 8.9928 | 7.8775 | 9.9272 | 8.4079 | - | schematic | met |
-| off_current | <= 2 uA, at 85 C | 0.0048237 | 0.004043 | 0.004043 | - | 0.0075964 | schematic | met |
-| stability | >= 1 | 1.0165 | 1.0184 | 1.0185 | 1.0146 | - | schematic | met |
-| share | <= 10 % | 6.5759 | - | - | - | - | schematic | met |
-| model | <= 0.5 dB | 0.004 | 0.1915 | 0.05 | 0.0242 | - | schematic | met |
-| psat_stretch | >= 10 dBm | 9.1801 | 5.2342 | 7.3751 | 11.203 | - | schematic | stretch, printed only |
-| pae_sat_stretch | >= 10 % | 5.0328 | -1.0939 | 1.9965 | 7.2849 | - | schematic | stretch, printed only |
-| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2761 | schematic | met |
-| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.2979 | schematic | met |
-| spur | <= -30 dBc | -50.243 | -48.703 | -48.462 | -55.13 | - | schematic | met |
-| kick_decay | <= 2 ns | 1.1957 | 1.3967 | 1.3643 | 0.96288 | - | schematic | met |
+| psat_typical | >= 8 dBm | 9.368 | - | - | - | - | schematic | met |
+| psat | >= 8 dBm | 9.368 | 6.4771 | 8.0562 | 11.173 | - | schematic | pending |
+| settle | <= 0.1 dB | 0.0628 | 0.0927 | 0.0738 | 0.0727 | - | schematic | met |
+| pae_peak | >= 12 % | 12.194 | - | - | - | - | schematic | met |
+| gain | >= 8 dB | 15.77 | 5.0686 | 13.086 | 21.545 | - | schematic | pending |
+| pdc | <= 85 mW | 76.217 | - | - | - | - | schematic | met |
+| vce_peak | <= 1.5 V | 1.2041 | 1.0292 | 1.1364 | 1.4555 | - | schematic | met |
+| vce_peak_wakeup | <= 1.5 V | 1.3353 | 1.1799 | 1.3599 | 1.4782 | - | schematic | met |
+| wakeup | <= 10 ns | 9.0928 | 7.5442 | 9.8772 | 7.8412 | - | schematic | met |
+| off_current | <= 2 uA, at 85 C | 0.0047984 | 0.0040178 | 0.0040178 | - | 0.0075711 | schematic | met |
+| stability | >= 1 | 1.0161 | 1.0161 | 1.0161 | 1.0161 | - | schematic | met |
+| share | <= 10 % | 7.848 | - | - | - | - | schematic | met |
+| model | <= 0.5 dB | 0.2923 | 0.4385 | 0.2003 | 0.0011 | - | schematic | met |
+| psat_stretch | >= 10 dBm | 9.368 | 6.4771 | 8.0562 | 11.173 | - | schematic | stretch, printed only |
+| pae_sat_stretch | >= 10 % | 6.1201 | 0.8488 | 3.6506 | 8.3074 | - | schematic | stretch, printed only |
+| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2948 | schematic | met |
+| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.3041 | schematic | met |
+| spur | <= -30 dBc | -50.089 | -47.287 | -49.783 | -49.636 | - | schematic | met |
+| kick_decay | <= 2 ns | 1.3413 | 1.6164 | 1.5773 | 1.1046 | - | schematic | met |
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_vce_peak | <= 1.5 V | 0.77758 | 0.86078 | 0.73504 | 0.69169 | - | layout | met |
+| core_vce_peak | <= 1.5 V | 0.83773 | 0.81111 | 0.74833 | 0.93995 | - | layout | met |
+
+The psat bench also prints the output stage's own figures at the Psat level
+of each corner.
+
+| Figure | tt | slow_hot | slow_cold | fast_cold | fast_cold, 85 C | Budget |
+|---|---|---|---|---|---|---|
+| Stage collector efficiency at TOP (%) | 32.3 | 24.2 | 28.3 | 31.4 | 33.2 | 40 |
+| Stage gain, SWB to TOP (dB) | 5.51 | 3.68 | 4.22 | 6.73 | 6.14 | 6 at tt, 3 at slow_hot |
+| Output network loss, TOP to RFOUT (dB) | 1.65 | 1.73 | 1.73 | 1.62 | 1.63 | 1.5 |
+| Driver collector efficiency (%) | 59.4 | 48.1 | 61.7 | 52.0 | 47.1 | 50 |
+| Driver collector h3 (dB) | -16.7 | -36.3 | -25.8 | -11.8 | -13.9 | |
 
 ![AM-AM at tt](psat_tt.png)
 
 The plot is written by `scripts/plot_psat.tcl` from the AM-AM table of the
-psat run at tt of the same whole run (pa_core extracted); `make psat` remakes
-it from `signoff sim signoff/poppy_vband.toml psat --corner tt`.
+psat run at tt of the same whole run (pa_core extracted), here
+`build/signoff_ci_dc3fc2b/poppy_vband/spec/psat/tt/post.log`. `make psat`
+remakes it from `signoff sim signoff/poppy_vband.toml psat --corner tt`.
 
 ## Idle currents
 
-Emitter current of each stage in the same run: the psat bench at its lowest
-drive level (-20 dBm), and the stability bench with no drive over the
-nanosecond before its kick. Every stage stays within 13 % of its tt value.
+Emitter current of each stage in the same run. The stability figures are
+taken with no drive over the nanosecond before the bench's kick, and there
+every stage stays within 6 % of its tt value. The psat figures are taken at
+the lowest drive level (-20 dBm). At fast_cold the chain's gain already drives
+the driver and the switches at that level, so those two figures are
+rectified currents and not idle ones.
 
 | Stage | Bench | tt | slow_hot | slow_cold | fast_cold | fast_cold, 85 C |
 |---|---|---|---|---|---|---|
-| Pre-driver (mA) | psat | 11.76 | 11.21 | 11.09 | 12.22 | 12.15 |
-| Driver (mA) | psat | 12.28 | 11.45 | 11.43 | 13.48 | 12.69 |
-| Switch (mA) | psat | 19.85 | 18.04 | 18.40 | 22.36 | 19.95 |
 | Pre-driver (mA) | stability | 11.69 | 11.19 | 11.04 | 12.08 | - |
-| Driver (mA) | stability | 11.77 | 11.34 | 11.14 | 12.12 | - |
-| Switch (mA) | stability | 18.20 | 17.65 | 17.35 | 18.49 | - |
+| Driver (mA) | stability | 11.76 | 11.33 | 11.13 | 12.12 | - |
+| Switch (mA) | stability | 18.45 | 17.84 | 17.60 | 18.80 | - |
+| Pre-driver (mA) | psat | 11.75 | 11.21 | 11.08 | 12.28 | 12.16 |
+| Driver (mA) | psat | 12.12 | 11.39 | 11.25 | 14.37 | 12.78 |
+| Switch (mA) | psat | 21.50 | 18.26 | 19.14 | 33.76 | 21.61 |
 
 ## Typical curves
 
-The AM-AM and wake-up curves come from the whole `signoff run` on a clean
-clone of commit 5a149e4, which gave the figures of the performance table,
-with pa_core extracted and every other block on its schematic. The
-S-parameter and unit curves come from two block decks on the same circuit at
-tt with the extracted core. `make curves` redraws all four and reruns both decks. It
-reads the last whole run under `build/signoff/poppy_vband/spec` unless SPEC
-names another run's folder, and RUN gives the run's name for the titles.
+The AM-AM and wake-up curves come from the whole `.ci/run` on a clean clone
+of dc3fc2b, which gave the figures of the performance table, with pa_core
+extracted and every other block on its schematic. The S-parameter and unit
+curves come from two block decks on the same circuit at tt with the extracted
+core. All four were drawn by `make curves
+SPEC=build/signoff_ci_dc3fc2b/poppy_vband/spec RUN="whole run of dc3fc2b"`,
+which also reran both decks. Without SPEC the target reads the last whole run
+under `build/signoff/poppy_vband/spec`, and RUN gives the run's name for the
+titles.
 
 ![AM-AM at four corners](amam_corners.png)
 
 Pout, gain and PAE against available input power, from the AM-AM tables of
 the psat bench at each corner (points) and from the real-number model fitted
 by the model bench of the same run (lines, `make model-amam`), drawn by
-`scripts/plot_amam.tcl`. At +6 dBm the output
-is 9.18 dBm at tt, 5.23 dBm at slow_hot, 7.38 dBm at slow_cold and 11.20 dBm
-at fast_cold. PAE peaks between -2 and 0 dBm of drive at every corner, at
-7.76 % at tt. The Model section gives the model's agreement.
+`scripts/plot_amam.tcl`. At +6 dBm the output is 9.37 dBm at tt, 6.48 dBm at
+slow_hot, 8.06 dBm at slow_cold and 11.17 dBm at fast_cold. PAE peaks at
+-6 dBm of drive at tt (12.19 %) and slow_cold (10.24 %), at -2 dBm at slow_hot
+(5.43 %) and at -10 dBm at fast_cold (14.40 %). At -20 dBm the gain is
+18.9 dB at tt and 9.1 dB at slow_hot. The Model section gives the model's
+agreement.
 
 ![S21 and S11 at tt](sparam_tt.png)
 
 Small-signal S21 and S11 of the enabled macro from 40 to 80 GHz in 1 GHz
 steps (`make block-sparam_tt`, `benches/blocks/sparam_tt.sp`, tt, pa_core
-extracted). S21 peaks at 14.6 dB at 60 GHz and stays within 3 dB of its peak
-from 57 to 64 GHz, and S11 is -30.3 dB at 60 GHz, the same figures as the
-stability bench of the whole run.
+extracted). S21 peaks at 19.2 dB at 59 GHz, is 19.1 dB at 60 GHz and stays
+within 3 dB of its peak from 57 to 64 GHz. S11 is -28.7 dB at 60 GHz. Both
+60 GHz figures equal those of the stability bench of the whole run.
 
 ![Wake-up at tt](wakeup_tt.png)
 
 Fundamental output power of every carrier period after EN rises, at -10 and
 +6 dBm of drive, from the tables of the wakeup bench at tt in the whole run
 (`scripts/plot_wakeup.tcl`). The dashed lines are the 1 dB band around the
-final power over the 60 periods before EN falls, and the dots are the bench's
-own t_on figures (8.99 and 6.64 ns). While disabled the output is 61 dB
-below the drive, and it stays there for about 3.3 ns after EN rises.
+final power over the 60 periods before EN falls (7.5 and 9.3 dBm), and the
+dots are the bench's own t_on figures (9.09 and 5.91 ns). While disabled the
+output is 58 dB below the drive, and it stays there for about 3.6 ns after EN
+rises.
 
 ![Unit waveforms at tt](unit_waves_tt.png)
 
 Node voltages and switch collector current of unit 1 over the last three
 carrier periods of a 6 ns run at Psat drive (`make block-unit_waves_tt`,
 `benches/blocks/unit_waves_tt.sp`, tt, pa_core extracted). The deck is the
-core bench's circuit, with the driver as a 7 ohm source at 10.5 dBm
-available, and gives 9.14 dBm over these periods. The top node peaks at
-1.29 V and the switch collector at 0.60 V, and the cascode base follows the
-top node between 1.00 and 1.30 V through the MIM ratio. Note that the
-emitter node swings by 0.32 V either side of ground on the 7 pH return, so
-the device voltages are differences to vee.
-The six switches of the unit carry 35.7 mA at peak and 15.2 mA on average.
+core bench's circuit, with the driver as a 5 ohm source at 8 dBm available,
+pa_bias's tt levels behind 30 ohm and the top level's buses, and gives
+8.87 dBm over these periods. The top node swings from 0.27 to 1.29 V and the
+switch collector (mid1) from 0.10 to 0.47 V, so the cascode takes the larger
+part of the peak. The cascode base (cb1) swings only between 1.02 and
+1.18 V while TOP swings by 1 V, because the base MIMs hold the shared base
+near RF ground. On the plane's 0.33 pH the emitter node stays within 21 mV of
+ground. The six switches of the unit carry 29.4 mA at peak and 11.6 mA on
+average.
 
 ## Layout
 
 ![pa_core layout](pa_core_layout.png)
 
-pa_core is 196.4 um by 109.5 um. Its 2x2 unit array is a common centroid
-inside a ring of 41 dummies. The cascode base resistors and the four base
-MIMs stand to the right of the array, and C_top and the MIM shunt above its
-right half. `make layout-png` draws the picture from
-the GDS that `make layout` builds; doc/notes_layout.md has the floorplan.
+pa_core is 150.1 um by 147.2 um (22,102 um², the run's pa_core.area_um2). A
+VEE plane on TopMetal2 covers the whole cell (the hatching over everything in
+the picture), and every switch emitter reaches it through a via stack at
+the switch. SWB and TOP run on TopMetal1 under the plane, SWB entering at the
+left edge and TOP leaving at the right. Each bus's return flows in the plane
+right over it, so the base and collector loops share only the emitter stacks,
+about 0.33 pH.
+
+The transistor array sits in the middle. Its twelve slices, three a unit,
+each hold a cascode and two switches (all npn13G2 with Nx=6). With three
+dummy slices they fill a 5 by 3 grid as a common centroid, inside a ring of
+41 dummies. The four cascode base
+resistors stand upright at the left edge under the SWB spine, with RFEED
+below them and CASREF on its lower strip. Two 14 um base MIMs form a band
+above the left part of the array and two a band below it, and the MIM shunt
+sits at the top right above the TOP spine. `make layout-png` draws the
+picture from the GDS that `make layout` builds, and doc/notes_layout.md has
+the floorplan and the bus estimates.
 
 ## Changes from the original design
 
@@ -207,12 +255,21 @@ IV, which used 65 nm CMOS at 1.5 V. We changed it as follows.
   Class-F peak about twice, and npn13G2 breaks down near 1.6 V. The stage runs
   from 0.72 to 0.80 V and the driver from 0.62 to 0.68 V so that every device
   stays at or below 1.5 V.
-- **Cascode kept.** The stack splits the stage's peak between two devices,
-  the cascode base swinging with the top node by a MIM ratio.
-- **Sized from simulation.** The textbook Class-E table assumes an ideal
-  switch and a lossless choke. The devices put about 0.5 pF on the top node,
-  so the load is a finite-DC-feed network tuned in transient runs, and the
-  stage runs as a saturated tuned stage with a sub-optimum Class-E load.
+- **Cascode kept.** The stack splits the stage's peak between two devices.
+  The cascode base has no MIM to the top node. Four 14 um MIMs hold it near RF
+  ground behind a 220 ohm feed, so the split is set by the cascode's own
+  collector-base capacitance.
+- **Ground plane.** The core is drawn over a TopMetal2 VEE plane, and its
+  buses run under it as microstrip lines. The emitter return that the base and
+  collector loops share is about 0.33 pH. The previous drawing's return was
+  7 pH, and there the stack never fell below about 55 % of VPA and the stage
+  gave 2.3 dB of gain at tt.
+- **High-pass output network.** The devices put about 0.45 pF on the top
+  node, far more than a Class-E shunt at 30 mW allows. A 15 pH feed coil from
+  VPA resonates it, and two 7.5 um series MIMs and a 40 pH shunt coil match
+  the stage to 50 ohms as a high-pass L-section. The stage runs as a saturated
+  tuned stage. An RC damper on VPA keeps the bench's supply inductance from
+  ringing with the decoupling.
 - **VBIAS.** The 3.3 V I/O rail feeds the bias followers and EN switches only,
   because a cascode base fed through a resistor can never average above its
   source.
@@ -227,30 +284,33 @@ IV, which used 65 nm CMOS at 1.5 V. We changed it as follows.
 
 The driver's harmonic terminations were removed one at a time and the psat
 bench rerun at tt (`make classf`, pa_core extracted, every other block on its
-schematic). Removing the 2f0 trap drops the series LC from the driver's
-collector to ground; shorting 3f0 adds a series 3 pH coil and 7 um rfcmim
-from the collector to ground.
+schematic, on the circuit of dc3fc2b). Removing the 2f0 trap drops the series
+LC from the driver's collector to ground. Shorting 3f0 adds a series 3 pH coil
+and 7 um rfcmim from the collector to ground. The designed case repeats the
+whole run's tt figures.
 
 | Driver terminations | Psat | Gain at Psat - 1 dB | Peak PAE | Driver collector efficiency at Psat | h3 at the driver collector | Driver peak Vce |
 |---|---|---|---|---|---|---|
-| as designed | 9.18 dBm | 8.64 dB | 7.75 % | 58.3 % | -15.6 dB | 1.225 V |
-| without the 2f0 trap | 8.20 dBm | 6.79 dB | 5.66 % | 34.0 % | -8.0 dB | 1.516 V |
-| 3f0 shorted at the collector | 9.24 dBm | 7.54 dB | 7.38 % | 53.3 % | -30.1 dB | 1.221 V |
+| as designed | 9.37 dBm | 15.77 dB | 12.19 % | 59.4 % | -16.7 dB | 1.204 V |
+| without the 2f0 trap | 9.06 dBm | 12.88 dB | 9.92 % | 25.8 % | -8.8 dB | 1.508 V |
+| 3f0 shorted at the collector | 9.42 dBm | 14.68 dB | 12.27 % | 62.1 % | -37.6 dB | 1.237 V |
 
-The 2f0 trap is worth 1 dB of Psat, 2.1 points of PAE and 24 points of
-driver efficiency, and without it the driver's collector passes the 1.5 V
-limit. Opening 3f0 adds 5 points of driver efficiency and 0.4 points of PAE
-over a short, so the collector wave is flattened as the Class-F driver
-intends, although the stage, not the driver, sets most of the macro's
+The 2f0 trap is worth 0.3 dB of Psat, 2.9 dB of gain, 2.3 points of PAE and
+34 points of driver efficiency, and without it the driver's collector passes
+the 1.5 V limit at tt. On the present stage the open 3f0 buys 1.1 dB of gain
+at Psat - 1 dB and nothing else. With 3f0 shorted the macro gives 0.05 dB more
+Psat, 0.08 points more PAE and 2.7 points more driver efficiency, so the
+flattened collector wave that the Class-F driver intends does not show in
+these figures. The stage, not the driver, sets most of the macro's
 efficiency.
 
 ## Crossings
 
 Corners that the locked set leaves out, each run once outside CI
-(`make crossings`, pa_core extracted). The drive run holds +6 dBm for 8 ns
-and takes the peaks over its last 4 ns; the idle currents, S21, mu and the
-cascode base kick come from the stability bench and the disabled current from
-the off bench at the same crossing.
+(`make crossings`, pa_core extracted, on the circuit of dc3fc2b). The drive
+run holds +6 dBm for 8 ns and takes the peaks over its last 4 ns. The idle
+currents, S21, mu and the cascode base kick come from the stability bench and
+the disabled current from the off bench at the same crossing.
 
 | Crossing | Process | Temperature | VPA, VDRV, VBIAS |
 |---|---|---|---|
@@ -263,38 +323,41 @@ the off bench at the same crossing.
 
 | Crossing | Pout at +6 dBm | Peak Vce (group) | Top node peak | S21 at 60 GHz | mu_min | Kick decay | Idle pre / drv / sw | Disabled current |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold_vbias3 | 7.35 dBm | 1.184 V (bias) | 1.24 V | 12.2 dB | 1.0185 | 1.36 ns | 11.04 / 11.14 / 17.35 mA | 3.7 nA |
-| fast_hot_low | 8.84 dBm | 1.164 V (driver) | 1.16 V | 12.2 dB | 1.0144 | 2.22 ns | 11.51 / 11.57 / 17.73 mA | 6.1 nA |
-| ff_passives_cold | 10.62 dBm | 1.488 V (driver) | 1.61 V | 20.9 dB | 1.0183 | 1.32 ns | 12.18 / 12.23 / 18.90 mA | 4.5 nA |
-| ff_passives_hot | 9.71 dBm | 1.352 V (driver) | 1.50 V | 15.9 dB | 1.0182 | 1.38 ns | 12.22 / 12.30 / 19.07 mA | 7.6 nA |
-| ss_passives_cold | 8.67 dBm | 1.168 V (driver) | 1.23 V | 11.8 dB | 1.0147 | 0.99 ns | 11.72 / 11.78 / 18.09 mA | 4.3 nA |
-| ss_passives_hot | 5.90 dBm | 1.081 V (driver) | 1.08 V | 6.0 dB | 1.0145 | 1.03 ns | 11.67 / 11.78 / 18.04 mA | 4.7 nA |
+| slow_cold_vbias3 | 8.05 dBm | 1.130 V (driver) | 1.25 V | 16.8 dB | 1.0161 | 1.58 ns | 11.04 / 11.13 / 17.60 mA | 3.7 nA |
+| fast_hot_low | 9.15 dBm | 1.168 V (driver) | 1.23 V | 16.3 dB | 1.0161 | 1.16 ns | 11.51 / 11.57 / 17.94 mA | 6.0 nA |
+| ff_passives_cold | 10.73 dBm | 1.425 V (driver) | 1.57 V | 28.8 dB | 1.0161 | 1.54 ns | 12.18 / 12.23 / 19.22 mA | 4.5 nA |
+| ff_passives_hot | 9.94 dBm | 1.322 V (driver) | 1.46 V | 21.4 dB | 1.0161 | 1.59 ns | 12.22 / 12.30 / 19.32 mA | 7.6 nA |
+| ss_passives_cold | 9.30 dBm | 1.160 V (driver) | 1.32 V | 15.7 dB | 1.0161 | 1.13 ns | 11.72 / 11.77 / 18.36 mA | 4.3 nA |
+| ss_passives_hot | 6.86 dBm | 1.058 V (driver) | 1.16 V | 7.7 dB | 1.0161 | 1.17 ns | 11.67 / 11.77 / 18.24 mA | 4.7 nA |
 
-Every stage idles within 9% of its tt current (11.69, 11.77 and 18.85 mA in
-the stability bench at tt), and every HBT stays below 1.5 V. Two crossings
-miss a row. At fast_hot_low the kicked cascode base takes 2.22 ns to ring down
-against the 2 ns of the project's kick_decay row, and at ss_passives_hot the
-output at +6 dBm is 5.90 dBm, below the 8 dBm of psat, which the slow corners
-already miss. Both stand in `signoff/pending`.
+Every stage idles within 6 % of its tt current (11.69, 11.76 and 18.45 mA in
+the stability bench at tt), every HBT stays below 1.5 V, and the kick rings
+down within 1.6 ns at every crossing. slow_cold_vbias3 has the supplies and
+devices of slow_cold, so its stability figures repeat that corner's in the
+whole run. One crossing misses a row. At ss_passives_hot the output at
++6 dBm is 6.86 dBm, below the 8 dBm of psat, for the reason that psat misses
+at slow_hot. It stands in `signoff/pending` as crossing_ss_passives_hot.
 
 ## Current sharing
 
 The share row takes the worst of the four switch units' mean collector
 currents against their average over 10 fixed-seed mismatch samples at tt.
 The bench drives the drawn core as the core bench does (the driver at Psat
-as a 7 ohm source through pa_interstage, pa_bias's tt levels, the drawn
-buses, pa_match_out into 50 ohms), because the front stages and pa_bias move
-every unit alike. `make share-100` runs the same bench for 100 samples.
+as a 5 ohm source at 8 dBm through pa_interstage, pa_bias's tt levels, the
+top level's buses, pa_match_out into 50 ohms), because the front stages and
+pa_bias move every unit alike. `make share-100` runs the same bench for 100
+samples, on the circuit of dc3fc2b, and its first 10 samples repeat the whole
+run's.
 
 | Run | Samples | Median | 90th percentile | Worst |
 |---|---|---|---|---|
-| whole run (CI) | 10 | 3.39 % | not computed | 6.58 % |
-| `make share-100` | 99 of 100 | 4.12 % | 6.89 % | 9.03 % |
+| whole run of dc3fc2b (CI) | 10 | 3.98 % | 6.31 % | 7.85 % |
+| `make share-100` | 100 of 100 | 3.84 % | 5.83 % | 9.73 % |
 
-The 90th percentile stays under the 8% at which the plan would add
-instances, so each switch keeps six instances a unit. Sample 11 of the
-100 stopped at the last time point with "timestep too small" in a cascode
-instance and gave no figure; it stays listed in `signoff/pending`.
+The 90th percentile stays under the 8 % at which the plan would add
+instances, so each switch keeps six instances a unit. The worst sample
+(sample 74) comes within 0.3 points of the 10 % limit, and 2 of the 100
+samples exceed 8 %. Every sample ran to its end, sample 11 included.
 
 ## Model
 
@@ -332,78 +395,85 @@ makes the parameters at each corner from three runs:
 tcl/pamodel fits the law to the chain run's five levels by least squares
 and each current law by a search of its power, the model runs in Icarus at
 the fitted levels and at +6 dBm, and the bench prints the model's and the
-transistors' Psat. The fitted expansion is negative at every corner: the
-macro's gain droops from small signal and shows no expansion, because the
-pre-driver and driver are class-A stages that compress first.
+transistors' Psat.
 
 | Parameter | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| gain_db | 14.54 | 6.23 | 12.01 | 18.92 |
-| expansion_db | -3.57 | -3.83 | -5.74 | -5.60 |
-| sat_dbm | 9.36 | 6.33 | 7.54 | 11.26 |
-| knee | 1.65 | 1.46 | 2.93 | 1.93 |
-| ipa_idle_ma, ipa_rise_ma, ipa_power | 18.2, 45.0, 0.88 | 17.6, 30.9, 0.84 | 17.4, 39.5, 0.89 | 18.6, 69.1, 0.91 |
-| idrv_idle_ma, idrv_rise_ma, idrv_power | 23.5, 30.3, 1.32 | 22.5, 21.4, 1.05 | 22.2, 27.4, 1.28 | 24.3, 56.5, 2.17 |
-| ibias_idle_ma, ibias_rise_ma, ibias_power | 0.98, 0.71, 1.81 | 1.04, 0.66, 1.37 | 0.92, 0.80, 1.31 | 0.99, 0.59, 1.63 |
-| disabled VPA, VDRV, VBIAS current (nA) | 0.03, 0.67, 3.3 | 0.15, 0.75, 3.1 | 0.03, 0.64, 3.0 | 0.03, 0.70, 3.8 |
-| wake_ns | 10.22 | 11.05 | 12.64 | 9.39 |
+| gain_db | 18.89 | 9.18 | 16.59 | 27.37 |
+| expansion_db | 12.13 | 7.11 | 1.94 | 20.00 |
+| sat_dbm | 9.41 | 6.89 | 8.08 | 11.19 |
+| knee | 0.80 | 0.83 | 1.21 | 0.55 |
+| ipa_idle_ma, ipa_rise_ma, ipa_power | 18.5, 33.5, 1.12 | 17.8, 22.8, 0.96 | 17.6, 30.1, 1.28 | 18.9, 57.1, 1.33 |
+| idrv_idle_ma, idrv_rise_ma, idrv_power | 23.5, 19.3, 3.00 | 22.5, 17.1, 3.00 | 22.2, 17.6, 3.00 | 24.3, 30.7, 3.00 |
+| ibias_idle_ma, ibias_rise_ma, ibias_power | 0.98, 1.32, 3.00 | 1.04, 1.03, 3.00 | 0.92, 1.38, 3.00 | 0.99, 1.22, 3.00 |
+| disabled VPA, VDRV, VBIAS current (nA) | 0.03, 0.67, 3.3 | 0.12, 0.75, 3.1 | 0.03, 0.64, 3.0 | 0.03, 0.70, 3.8 |
+| wake_ns | 10.39 | 11.43 | 12.83 | 9.29 |
 
-The parameters are from the model bench of the whole `signoff run` of
-5a149e4 on a clean clone (pa_core extracted, every other block on its
-schematic), and `signoff sim signoff/poppy_vband.toml model --corner CORNER`
-gives the same files. The disabled currents are at each corner's own
-temperature. The agreement below is from the same run.
+The parameters are from the model bench of the whole `.ci/run` on a clean
+clone of dc3fc2b (pa_core extracted, every other block on its schematic),
+and `signoff sim signoff/poppy_vband.toml model --corner CORNER` gives the
+same files. The disabled currents are at each corner's own temperature. The
+fitted expansion is positive at every corner with a soft knee (0.55 to
+1.21), and at fast_cold it lies on the fit's bound of 20 dB. The VDRV and
+VBIAS current laws take the highest power that the search allows (3) at every
+corner. The law still follows the chain run within 0.03 dB at the fitted
+levels. The agreement below is from the same run.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
-| Psat of the model at +6 dBm | 9.233 dBm | 5.366 dBm | 7.500 dBm | 11.200 dBm | |
-| Psat of the whole run at +6 dBm | 9.229 dBm | 5.174 dBm | 7.450 dBm | 11.224 dBm | |
-| psat_error_db | 0.004 | 0.192 | 0.050 | 0.024 | at most 0.5 |
-| Whole run, change between its two windows | 0.11 dB | 0.19 dB | 0.08 dB | 0.03 dB | |
-| Worst fit error at the fitted levels | 0.046 dB | 0.033 dB | 0.078 dB | 0.061 dB | |
-| DC power at +6 dBm, model and whole run | 86.9, 86.4 mW | 60.1, 58.8 mW | 76.4, 75.4 mW | 129.1, 128.0 mW | |
+| Psat of the model at +6 dBm | 9.370 dBm | 6.579 dBm | 8.044 dBm | 11.158 dBm | |
+| Psat of the whole run at +6 dBm | 9.077 dBm | 6.141 dBm | 7.844 dBm | 11.157 dBm | |
+| psat_error_db | 0.292 | 0.439 | 0.200 | 0.001 | at most 0.5 |
+| Whole run, change between its two windows | 0.26 dB | 0.30 dB | 0.22 dB | 0.16 dB | |
+| Worst fit error at the fitted levels | 0.002 dB | 0.027 dB | 0.002 dB | 0.009 dB | |
+| DC power at +6 dBm, model and whole run | 74.3, 72.7 mW | 56.2, 52.2 mW | 65.4, 62.3 mW | 105.1, 108.4 mW | |
 
-The 3 ns whole run starts from the operating point with the drive on, so at
-slow_hot its output still rises 0.19 dB between its two windows of 45
-periods. The chain run's levels are 1.5 ns long, so they run a little cooler
-than the psat bench's 3 ns levels. Against the psat bench of the same run
-(`make model-agreement` after `make model-amam`, both pointed at that run),
-the model reads high by at most 0.25 dB at tt, 0.38 dB at slow_hot, 0.29 dB
-at slow_cold and 0.18 dB at fast_cold over the nine levels, and its Psat
-differs from the psat bench's by -0.003 to +0.13 dB. The wake-up time of the bias run is the
-last time that the chain's small-signal gain, estimated from the three
-stages' idle currents, lies outside 1 dB of its final value. It is 1.2 to
-3.2 ns longer than the wakeup bench's, so the model's ready flag is late,
-on the safe side.
+The 3 ns whole run starts from the operating point with the drive on, and
+its output still rises 0.16 to 0.30 dB between its two windows of 45
+periods. It therefore reads below the psat bench's Psat, whose +6 dBm level
+comes after 28 ns of staircase (9.08 against 9.37 dBm at tt), and that
+shortfall is most of the model row's figure at tt, slow_hot and slow_cold.
+At slow_hot the row stands 0.06 dB inside its limit. Against the psat bench of
+the same run (`make model-amam` and `make model-agreement`, both pointed at
+that run), the model's Pout lies within 0.08 dB of the bench at tt, slow_cold
+and fast_cold over the nine levels and reads up to 0.26 dB high at slow_hot,
+and its Psat differs from the psat bench's by -0.015 to +0.10 dB. The
+wake-up time of the bias run is the last time that the chain's small-signal
+gain, estimated from the three stages' idle currents, lies outside 1 dB of
+its final value. It is 1.3 to 3.9 ns longer than the wakeup bench's, so the
+model's ready flag is late, on the safe side.
 
 The bus-swap fault (tests/faults/bus_sections_swapped.patch) exchanges the
-core's collector bus and emitter return in the top level. The bench's own
-bus copies do not see it, so the model keeps its Psat while the whole run
-loses 1.0 to 1.6 dB. In the fault check of the same whole run the patched
-copy gave psat_error_db of 1.58 dB at tt, 1.57 dB at slow_hot, 0.99 dB at
-slow_cold and 1.51 dB at fast_cold, and the model row failed.
+values of the core's collector bus and emitter return in the top level. The
+bench's own bus copies do not see it, so the model keeps its Psat while the
+whole run moves by 1.3 to 1.7 dB, up at tt, slow_cold and fast_cold and down
+at slow_hot. In the fault check of the same whole run the patched copy gave
+psat_error_db of 1.04 dB at tt, 1.88 dB at slow_hot, 1.24 dB at slow_cold and
+1.73 dB at fast_cold, and the model row failed.
 
 ### Records through the model
 
 `make model-amam` runs the model at every corner from -20 to +8 dBm in
 0.25 dB steps and writes build/model/amam_CORNER.txt. `make model-bursts`
 runs 200 EN bursts of 100 ns on and 900 ns off with +6 dBm present. Both read
-the parameter files of the model bench; the figures below used those of the
-whole run above.
+the parameter files of the model bench, and the figures below used those of
+the whole run above (`MODEL_PARAMS=build/signoff_ci_dc3fc2b/poppy_vband/spec/model`
+for the bursts).
 
 | Record | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Psat (+6 dBm) | 9.23 dBm | 5.37 dBm | 7.50 dBm | 11.20 dBm |
-| Gain at Psat - 1 dB | 9.17 dB | 1.58 dB | 6.87 dB | 12.33 dB |
-| Peak PAE | 7.81 % | 2.18 % | 5.36 % | 9.54 % |
-| Burst average VPA, VDRV, VBIAS current | 5.92, 5.02, 0.158 mA | 4.11, 3.75, 0.145 mA | 5.33, 4.64, 0.161 mA | 8.32, 7.60, 0.150 mA |
-| Output while ready | 9.19 dBm | 5.31 dBm | 7.44 dBm | 11.16 dBm |
-| Share of time ready | 8.98 % | 8.90 % | 8.74 % | 9.06 % |
+| Psat (+6 dBm) | 9.37 dBm | 6.58 dBm | 8.04 dBm | 11.16 dBm |
+| Gain at Psat - 1 dB | 16.44 dB | 5.76 dB | 12.86 dB | 23.83 dB |
+| Peak PAE | 11.22 % | 5.65 % | 9.14 % | 12.78 % |
+| Burst average VPA, VDRV, VBIAS current | 4.92, 4.04, 0.216 mA | 3.70, 3.44, 0.177 mA | 4.47, 3.71, 0.213 mA | 7.22, 5.20, 0.209 mA |
+| Output while ready | 9.32 dBm | 6.53 dBm | 7.98 dBm | 11.11 dBm |
+| Share of time ready | 8.96 % | 8.86 % | 8.72 % | 9.07 % |
 
-The model's gain at Psat - 1 dB reads higher than the psat bench's (9.17
-against 8.65 dB at tt), because its curve is smooth where the bench
-interpolates between levels 1 to 2 dB apart, and because it reads up to
-0.25 dB high near the compression point.
+The model's gain at Psat - 1 dB reads higher than the psat bench's (16.44
+against 15.77 dB at tt), because its curve is smooth where the bench
+interpolates between levels 2 to 4 dB apart. Its peak PAE reads lower (11.22
+against 12.19 % at tt), because its DC power lies above the bench's at middle
+drive, by 6.4 mW at -6 dBm at tt and by 12.4 mW at -10 dBm at fast_cold.
 
 ## Simulation
 
@@ -411,5 +481,9 @@ Every figure comes from an ngspice transient run to steady state, because
 ngspice has no harmonic balance. The psat bench holds the lowest level for
 3 ns, the next two for 6 and 4 ns and every other level for 3 ns, and measures
 the last two windows of 60 carrier periods, and its settle_db figure shows the
-change between them. Harmonics are DFTs over whole
-periods of a grid of 64 samples a period.
+change between them. Harmonics are DFTs over whole periods of a grid of 64
+samples a period.
+
+The whole `.ci/run` on a clean clone of dc3fc2b took 6410 s of user CPU time
+and 33 s of system time (107 CPU-minutes) and 1370 s of wall time on 8 cores,
+measured with `/usr/bin/time` while other jobs shared the machine.
