@@ -47,9 +47,11 @@ gain miss at slow_hot, both stand in `signoff/pending` with their reason, and
 no row outside that list fails. Their attempts are in `doc/failures.rst`.
 The model row compares the real-number model, fitted at each corner by the
 model bench, with a whole-macro run at +6 dBm, and both faults of the macro
-(fault A on the off bench, fault B on the model row) were caught. The run
+(fault A on the off bench, fault B on the model row) were caught. That run
 was made in a clone outside the project's parent folder, so signoff found no
-lock to compare there; `signoff lock` in the working tree gives LOCK PASS.
+lock to compare. A second clean-clone run of a82427d, which changed only
+documents, record scripts and open items, gave the same tables to the last
+digit with the lock compared and passed.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -122,7 +124,8 @@ sits at 1 GHz at every corner, where both ports are nearly shorted.
 
 The whole `.ci/run` took 6410 s of user CPU time and 33 s of system time
 (107 CPU-minutes, against a budget of 150) and 23 minutes of wall time on 8
-cores shared with other jobs, measured with `/usr/bin/time`. ngspice's
+cores shared with other jobs, measured with `/usr/bin/time`. The run of
+a82427d took 6193 s and 31 s (104 CPU-minutes) and 21 minutes. ngspice's
 analysis time from the run logs (`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
