@@ -247,21 +247,10 @@ proc lineup::small_signal {chain values} {
 proc lineup::large_signal {chain path frequency periods} {
     variable names
     set path [rfmeas::run_file $path]
-    set scan [rfmeas::table_read $path {time pav}]
-    set samples [rfmeas::samples_per_period [dict get $scan step] $frequency]
-    set length [expr {$periods * $samples}]
-    set levels [rfmeas::levels [rfmeas::table_column $scan pav] $samples]
-    if {[llength $levels] < 2} {
-        error "$path holds [llength $levels] drive level, a staircase needs two or more"
-    }
-    set ranges {}
-    foreach level $levels {
-        lassign $level pav first last
-        if {[catch {rfmeas::windows $first $last $length 2} windows]} {
-            error "level [format %g $pav] dBm of $path is too short for two windows of $periods periods"
-        }
-        lappend ranges [lindex $windows 1]
-    }
+    set staircase [rfmeas::staircase $path $frequency $periods]
+    set samples [dict get $staircase samples]
+    set levels [dict get $staircase levels]
+    set ranges [lmap level $levels {lindex [dict get $staircase windows [lindex $level 0]] 1}]
     set boundaries [dict get $chain boundaries]
     set supplies [lmap supply [dict get $chain supplies] {dict get $supply name}]
     set columns {time pav}

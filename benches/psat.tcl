@@ -11,29 +11,18 @@ proc measure {arguments} {
     set path [rfmeas::run_file $file]
 
     # LEVELS
-    set scan [rfmeas::table_read $path {time pav}]
-    set samples [rfmeas::samples_per_period [dict get $scan step] $frequency]
-    set length [expr {$periods * $samples}]
-    set levels [rfmeas::levels [rfmeas::table_column $scan pav] $samples]
-    if {[llength $levels] < 2} {
-        error "$path holds [llength $levels] drive level, a staircase needs two or more"
-    }
+    set staircase [rfmeas::staircase $path $frequency $periods]
+    set samples [dict get $staircase samples]
+    set levels [dict get $staircase levels]
+    set level_windows [dict get $staircase windows]
     set ranges {}
-    set level_windows {}
     foreach level $levels {
-        lassign $level pav first last
-        if {[dict exists $level_windows $pav]} {
-            error "$path holds two levels at [format %g $pav] dBm"
-        }
-        if {[catch {rfmeas::windows $first $last $length 2} windows]} {
-            error "level [format %g $pav] dBm of $path is too short for two windows of $periods periods"
-        }
-        dict set level_windows $pav $windows
+        set windows [dict get $level_windows [lindex $level 0]]
         lappend ranges [list [lindex $windows 0 0] [lindex $windows 1 1]]
     }
 
     # COLUMNS
-    set names [dict get $scan names]
+    set names [dict get $staircase names]
     set groups [columns_like $names {^vce_.+$}]
     set units [lsort -dictionary [columns_like $names {^vmid[0-9]+$}]]
     if {![llength $groups]} {

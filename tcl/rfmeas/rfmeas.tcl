@@ -293,6 +293,29 @@ proc rfmeas::windows {first last length {count 2}} {
     return $windows
 }
 
+# A drive staircase in a run's table: its levels and the last two windows of each level
+proc rfmeas::staircase {path frequency periods} {
+    set scan [rfmeas::table_read $path {time pav}]
+    set samples [rfmeas::samples_per_period [dict get $scan step] $frequency]
+    set length [expr {$periods * $samples}]
+    set levels [rfmeas::levels [rfmeas::table_column $scan pav] $samples]
+    if {[llength $levels] < 2} {
+        error "$path holds [llength $levels] drive level, a staircase needs two or more"
+    }
+    set windows {}
+    foreach level $levels {
+        lassign $level pav first last
+        if {[dict exists $windows $pav]} {
+            error "$path holds two levels at [format %g $pav] dBm"
+        }
+        if {[catch {rfmeas::windows $first $last $length 2} pair]} {
+            error "level [format %g $pav] dBm of $path is too short for two windows of $periods periods"
+        }
+        dict set windows $pav $pair
+    }
+    return [dict create names [dict get $scan names] samples $samples levels $levels windows $windows]
+}
+
 proc rfmeas::Periods {values samples} {
     set count [llength $values]
     if {$samples < 1 || $count == 0 || $count % $samples} {

@@ -64,3 +64,45 @@ test windows_of_a_level {
     same [rfmeas::windows 100 299 64 2] {{172 235} {236 299}} windows
     fails {rfmeas::windows 100 200 64 2} "*fewer than 2 windows*"
 }
+
+# STAIRCASE
+
+# A time and pav table at 16 samples a period of 60 GHz, in a file of its own
+proc staircase_file {pav} {
+    set channel [file tempfile path staircase.txt]
+    puts $channel " time pav"
+    set step [expr {1.0 / (16 * 60e9)}]
+    set row 0
+    foreach value $pav {
+        puts $channel [format " %.12e %.6f" [expr {$row * $step}] $value]
+        incr row
+    }
+    close $channel
+    return $path
+}
+
+test staircase_levels_and_windows {
+    set path [staircase_file [concat [lrepeat 80 -10] {-8 -6} [lrepeat 70 -4]]]
+    set staircase [rfmeas::staircase $path 60e9 2]
+    file delete $path
+    same [dict get $staircase samples] 16 samples
+    same [llength [dict get $staircase levels]] 2 levels
+    same [lrange [lindex [dict get $staircase levels] 1] 1 2] {82 151} "second level"
+    same [dict get $staircase windows -10.000000] {{16 47} {48 79}} "first level's windows"
+    same [dict get $staircase windows -4.000000] {{88 119} {120 151}} "second level's windows"
+}
+
+test staircase_broken_fails {
+    foreach {pav pattern} [list \
+        [lrepeat 100 -10] "*1 drive level*" \
+        [concat [lrepeat 70 -10] [lrepeat 70 -4] [lrepeat 70 -10]] "*two levels at -10 dBm*" \
+        [concat [lrepeat 70 -10] [lrepeat 40 -4]] "*level -4 dBm*too short*"] {
+        set path [staircase_file $pav]
+        set code [catch {rfmeas::staircase $path 60e9 2} message]
+        file delete $path
+        if {!$code || ![string match $pattern $message]} {
+            error "expected '$pattern', got '$message'"
+        }
+    }
+    fails {rfmeas::staircase [file join $::cases no_such_table.txt] 60e9 2} "no such file*"
+}
