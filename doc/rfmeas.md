@@ -90,6 +90,7 @@ All procedures raise a Tcl error with a message when their input cannot give a f
 | `rfmeas::post_main command` | prints the command's lines, or one `error:` line and exits 1 |
 | `rfmeas::levels values ?shortest?` | `{value first last}` for each run of equal values |
 | `rfmeas::windows first last length ?count?` | the last count windows of length rows, as `{first last}` |
+| `rfmeas::staircase path f0 periods` | dict with the table's `names`, `samples` a period, the drive `levels` of its pav column and each level's last two `windows` of the given periods; refuses a single level, a repeated level and a level too short for two windows |
 | `rfmeas::harmonic values samples ?n?` | amplitude and cosine phase of harmonic n (mean for n = 0) |
 | `rfmeas::fundamental_power values samples ?resistance?` | W |
 | `rfmeas::cross_power voltage current samples ?n?` | Re(Vn conj(In)) / 2, W |
