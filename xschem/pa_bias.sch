@@ -287,9 +287,9 @@ T {Vbe multiplier, VB_CAS is (1 + R1CAS/R2CAS) times the Vbe of QRCAS at 75 uA} 
 T {MDCAS is a pmos in the VBIAS well, so its larger threshold keeps the Vce of QRCAS low} 700 -660 0 0 0.2 0.2 {}
 T {RECAS degenerates QRCAS by about 50 mV} 700 -640 0 0 0.2 0.2 {}
 T {CFCAS and CBCAS divide about as R1CAS and R2CAS do, so the loop sees a kick on VB_CAS at once} 1500 -700 0 0 0.2 0.2 {}
-T {CBCAS is a little short of the resistive ratio, because a slower BCAS lifts QRCAS past 1.5 V at enable} 1500 -680 0 0 0.2 0.2 {}
+T {CBCAS brings the capacitive ratio within 1% of the resistive one} 1500 -680 0 0 0.2 0.2 {}
 T {CECAS bypasses RECAS, so QRCAS has its full gm in the loop at a few hundred MHz} 1500 -660 0 0 0.2 0.2 {}
-T {RSKCAS and the divider keep MFCAS near 90 uA, because a source follower sinks no more than its standing current} 1500 -640 0 0 0.2 0.2 {}
+T {RSKCAS and the divider keep MFCAS at 73 to 110 uA, because a source follower sinks no more than its standing current} 1500 -640 0 0 0.2 0.2 {}
 T {RISCAS (110 ohm) isolates the follower from the 1.2 pF of core base MIMs; CFCAS takes the loop's fast feedback from the follower side, R1CAS the DC from VB_CAS, so its drop is regulated out} 1500 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -580 0 0 {name=MPCAS l=0.45u w=6.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 ad=2.295e-12 as=2.295e-12 pd=1.418e-05 ps=1.418e-05

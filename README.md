@@ -161,8 +161,9 @@ The main job runs the psat bench at the typical corner, at 27 C and at 85 C
 (the vce_peak_fast_hot row), prints its figures and rows and plots the AM-AM
 table to `doc/psat_tt.png`. The table itself is in
 `build/signoff/poppy_vband.sim.psat/spec/psat/tt/post.log`. On a fresh clone
-the target first builds the netlists and the drawn core, and the whole job
-takes about 15 minutes on two cores:
+the target first builds the netlists and the drawn core. On a fresh clone of
+891e847 the whole job took 17 CPU-minutes and 10 minutes of wall time on 8
+cores (its two runs go side by side), so about 10 minutes on two cores:
 
     make psat
 
@@ -194,11 +195,10 @@ Records too long for CI are make targets whose output is copied into `doc/`:
 | `make share-100` | 100 mismatch samples of the share bench | `doc/datasheet.md` |
 | `make block-bias_headroom` | the mirror branches at VBIAS 3.0 V and -20 C | `doc/notes_bias.md` |
 
-`make classf`, `make absmax`, `make crossings`, `make share-100` and
-`make block-bias_headroom` were run on the circuit of the Results (dc3fc2b).
-`make lineup`, `make loadpull` and `make single-switch` were run on the same
-stage before RISCAS entered pa_bias, which moved Psat by 0.04 dB at slow_hot
-and 0.01 dB at tt.
+Every record in the table was run on the circuits of the Results (dc3fc2b,
+unchanged since): `make classf`, `make absmax`, `make crossings`,
+`make share-100` and `make block-bias_headroom` on dc3fc2b's, and
+`make lineup`, `make loadpull` and `make single-switch` on those of 891e847.
 
 The model's records read the parameter files that the model bench writes:
 `make model-amam` (AM-AM and PAE at every corner in 0.25 dB steps),

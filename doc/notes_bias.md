@@ -160,18 +160,17 @@ VB_CAS overshoots by 47 to 106 mV when the copies run high after the PG kick (0.
 
 ### Whole-macro wake-up
 
-`signoff sim signoff/poppy_vband.toml wakeup --corner CORNER --out build/wake_CORNER` (pa_core extracted, the other cells schematic), which also runs each corner at 85 C. EN rises at 1 ns and falls at 12 ns, with -10 and +6 dBm available at RFIN. These runs used CKCAS of 6 um and the output network and interstage from before the drawn buses entered the top level.
+The wakeup bench of the whole clean-clone `.ci/run` of dc3fc2b (pa_core extracted, the other cells schematic). EN rises at 1 ns and falls at 12 ns, with -10 and +6 dBm available at RFIN. The fast corner also runs at 85 C.
 
 | Condition | t_on | Peak Vce, any HBT | Driver | Pre-driver | Cascode | Switch | Bias HBTs |
 |---|---|---|---|---|---|---|---|
-| tt | 8.91 ns | 1.331 V | 1.273 V | 1.173 V | 1.050 V | 0.718 V | 1.331 V |
-| tt, 85 C | 8.34 ns | 1.241 V | 1.224 V | 1.108 V | 0.974 V | 0.665 V | 1.241 V |
-| slow_cold | 9.96 ns | 1.486 V | 1.193 V | 1.029 V | 0.942 V | 0.774 V | 1.486 V |
-| slow_cold, 85 C | 8.01 ns | 1.272 V | 1.097 V | 0.908 V | 0.797 V | 0.700 V | 1.272 V |
-| fast_cold | 8.27 ns | 1.492 V | 1.492 V | 1.285 V | 1.323 V | 0.719 V | 1.479 V |
-| fast_cold, 85 C | 7.46 ns | 1.340 V | 1.340 V | 1.161 V | 1.181 V | 0.616 V | 1.298 V |
+| tt | 9.09 ns | 1.335 V | 1.202 V | 1.147 V | 0.871 V | 0.621 V | 1.335 V |
+| slow_hot | 7.54 ns | 1.180 V | 1.022 V | 0.891 V | 0.772 V | 0.613 V | 1.180 V |
+| slow_cold | 9.88 ns | 1.360 V | 1.126 V | 1.006 V | 0.801 V | 0.674 V | 1.360 V |
+| fast_cold | 7.84 ns | 1.478 V | 1.477 V | 1.278 V | 1.087 V | 0.618 V | 1.478 V |
+| fast_cold, 85 C | 8.04 ns | 1.304 V | 1.304 V | 1.161 V | 0.920 V | 0.542 V | 1.299 V |
 
-The whole run before this change, with the first version, gave t_on of 8.68, 9.91 and 7.92 ns and peaks of 1.333, 1.533 and 1.491 V at tt, slow_cold and fast_cold. The bias peak at slow_cold fell by 47 mV, the driver's at fast_cold rose by 1 mV, and t_on rose by 0.05 to 0.35 ns. slow_cold keeps only 0.04 ns of margin to the 10 ns row. With CKCAS at 7 um, the drawn buses and the retuned networks, the last whole run (README) gives t_on of 8.99, 7.88, 9.93 and 8.41 ns and peaks of 1.333, 1.279, 1.491 and 1.5003 V at tt, slow_hot, slow_cold and fast_cold. The fast_cold peak is the driver's at the enable edge and is open (failures).
+slow_cold keeps 0.12 ns of margin to the 10 ns row, and fast_cold 22 mV to the 1.5 V row, where the bias HBTs and the driver peak together at the enable edge. Before the switching stage the whole run of 5a149e4 gave t_on of 8.99, 7.88, 9.93 and 8.41 ns and peaks of 1.333, 1.279, 1.491 and 1.5003 V at tt, slow_hot, slow_cold and fast_cold.
 
 ### Device count and run time
 
