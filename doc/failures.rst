@@ -467,6 +467,11 @@ Simulation time
   brought the clean-clone ``.ci/run`` of dc3fc2b to 6410 s (107
   CPU-minutes). The two runs differ in more than the MIMs, so the share of
   the time that the MIMs alone took was not measured.
+- **Breakpoint at the end of a run.** One case of ``make single-switch`` (the
+  stack at fast_cold, 4 + j4.5 ohm aimed) stopped with "timestep too small"
+  at 11 ns, the run's last time point, where the staircase's last PWL point
+  also lay. ``benches/stage_pull.sp`` now ends its staircase at 12 ns, after
+  the run, and every case of the rerun finished.
 - **No room for the model bench.** The model bench and its fault rerun at
   four corners add about 1260 s of analysis to a run that already took
   125 to 134 CPU-minutes. The psat staircase dropped its -3, -1 and +1 dBm

@@ -49,10 +49,11 @@ The model row compares the real-number model, fitted at each corner by the
 model bench, with a whole-macro run at +6 dBm, and both faults of the macro
 (fault A on the off bench, fault B on the model row) were caught. That run
 was made in a clone outside the project's parent folder, so signoff found no
-lock to compare. Two more clean-clone runs, of a82427d and e7bdd53, which
-changed only documents, record scripts, open items and where the psat post
-finds its staircase (now `rfmeas::staircase`), gave the same tables to the
-last digit with the lock compared and passed.
+lock to compare. Three more clean-clone runs, of a82427d, e7bdd53 and 497a75e,
+which changed only documents, record scripts, schematic comments, open items
+and where the psat post finds its staircase (now `rfmeas::staircase`), gave
+the same tables to the last digit, the first two with the lock compared and
+passed.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -126,8 +127,9 @@ sits at 1 GHz at every corner, where both ports are nearly shorted.
 The whole `.ci/run` took 6410 s of user CPU time and 33 s of system time
 (107 CPU-minutes, against a budget of 150) and 23 minutes of wall time on 8
 cores shared with other jobs, measured with `/usr/bin/time`. The runs of
-a82427d and e7bdd53 took 6193 and 6154 s of user time, 31 s of system time
-each (104 and 103 CPU-minutes), and 21 minutes each. ngspice's
+a82427d, e7bdd53 and 497a75e took 6193, 6154 and 5920 s of user time and
+31 s of system time each (104, 103 and 99 CPU-minutes), in 21, 21 and 20
+minutes. ngspice's
 analysis time from the run logs (`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
