@@ -1,18 +1,21 @@
 * SUPPLIES
 * 0.3 nH and 0.1 ohm for each stage supply, 2 ohm for VBIAS
-vpa_src vpa_src 0 {vdd}
+* Every source holds its level unless the deck sets supply_zero=1, which ramps it from zero over
+* supply_ramp; the default ramp ends at 1 s, outside every run, so it adds no breakpoint.
+.param supply_zero=0 supply_ramp=1
+vpa_src vpa_src 0 pwl(0 {(1-supply_zero)*vdd} {supply_ramp} {vdd})
 rpa_src vpa_src vpa_l 0.1
 lpa_src vpa_l vpa 0.3n
-vdrv_src vdrv_src 0 {vdrv}
+vdrv_src vdrv_src 0 pwl(0 {(1-supply_zero)*vdrv} {supply_ramp} {vdrv})
 rdrv_src vdrv_src vdrv_l 0.1
 ldrv_src vdrv_l vdrv 0.3n
-vbias_src vbias_src 0 {vbias}
+vbias_src vbias_src 0 pwl(0 {(1-supply_zero)*vbias} {supply_ramp} {vbias})
 rbias_src vbias_src vbias 2
 
 * REFERENCE
 * its own source, so IREF stays out of the supply currents
-vref_src vref_src 0 {vbias}
-iref_src vref_src iref 100u
+vref_src vref_src 0 pwl(0 {(1-supply_zero)*vbias} {supply_ramp} {vbias})
+iref_src vref_src iref pwl(0 {(1-supply_zero)*100u} {supply_ramp} 100u)
 
 * ENABLE
 * VBIAS-level drive through 1 kohm with 100 ps edges, timing from the deck's params
