@@ -19,7 +19,7 @@ set wr_vecnames
 alterparam supply_zero=1
 alterparam supply_ramp=1u
 reset
-tran 1p 1.13u 0 20p uic
+tran 1p 1.13u 0 10p uic
 rusage time
 
 * EVERY HBT

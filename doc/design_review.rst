@@ -412,6 +412,12 @@ stand in ``signoff/pending``.
      - risks pdc
      - Kept at its copy ratio; a 30% larger copy moved Psat by 0.04 dB.
      - ``psat.idle_sw_ma``; the runs in ``doc/failures.rst``
+   * - G8
+     - The first enable after a supply ramp with EN low gives QRCAS 2.36 V
+       at tt and 2.60 V at fast_cold, because KCAS floats.
+     - blocks vce_peak_powerup
+     - MKCAS holds KCAS at VSS while disabled.
+     - ``powerup.vce_peak_v`` at every corner
    * - W1
      - Front stages near 1 mA per emitter cannot give the driver's saturated
        power at slow_hot within its DC line.

@@ -234,6 +234,21 @@ Bias
   moves from 1.486 to 1.491 V (``signoff sim ... wakeup --corner
   slow_cold``).
 
+- **Floating cascode reference collector at power-up.** Every bench started
+  from its operating point, where ngspice puts a node with no DC path at 0 V
+  through gmin alone, and none ramped the supplies with EN low. The powerup
+  bench (1 us ramp from zero, EN 100 ns later, no drive) gave QRCAS 2.359 V
+  at tt, 2.112 V at slow_hot, 2.172 V at slow_cold and 2.600 V at fast_cold
+  (``signoff sim signoff/poppy_vband.toml powerup --corner CORNER``, 20 ps
+  step). While EN is low, MGCAS holds GCAS at VSS, so MDCAS is off, QRCAS has
+  no base drive and KCAS has no path to VSS. The VBIAS ramp lifted KCAS
+  through the drain-to-well junction of MDCAS, whose well is on VBIAS, to
+  1.72 to 2.13 V, and QRCAS conducted with that across it when EN rose. A
+  2/0.45 um nmos MKCAS on ENB now holds KCAS at VSS while disabled. The
+  bench then gives 1.338, 1.183, 1.355 and 1.483 V (QRDRV, QRPRE, QRCAS and
+  QRDRV, 10 ps step), and KCAS sits within 10 nV of VSS before EN rises. The other bias nodes without drive
+  while disabled were within 15 mV of VSS before and after the change.
+
 Drawn core
 ----------
 

@@ -310,6 +310,14 @@ C {lab_pin.sym} 1040 -610 0 1 {name=l168 sig_type=std_logic lab=KCAS}
 C {lab_pin.sym} 1000 -580 0 0 {name=l169 sig_type=std_logic lab=BCAS}
 C {lab_pin.sym} 1040 -550 0 1 {name=l170 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 1040 -580 0 1 {name=l171 sig_type=std_logic lab=VSS}
+T {MKCAS holds KCAS at VSS while disabled, because the VBIAS well of MDCAS couples it up during a supply ramp} 700 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -580 0 0 {name=MKCAS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1520 -610 0 1 {name=l250 sig_type=std_logic lab=KCAS}
+C {lab_pin.sym} 1480 -580 0 0 {name=l251 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1520 -550 0 1 {name=l252 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -580 0 1 {name=l253 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1180 -580 0 0 {name=RECAS w=0.5e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 -610 0 0 {name=l172 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 1180 -550 0 0 {name=l173 sig_type=std_logic lab=VSS}

@@ -1,6 +1,6 @@
 # Bias notes (pa_bias)
 
-pa_bias is a set of plain npn13G2 mirrors of the bench reference, built from 24 sg13_hv MOS and 7 npn13G2. IREF (100 uA sunk) always flows through the diode MREF. MNP copies half of it into the pmos diode MPD, and the pmos copies on the gate line PG feed one beta-helper mirror for each stage and the cascode reference. Each stage mirror has an npn13G2 reference of one emitter at its RF device's current density, with an npn follower that drives the reference base and, through the stage's own feed network, the RF bases. The cascode reference is a Vbe multiplier that regulates VB_CAS through an sg13_hv source follower. Two inverters and two RC nodes sequence the enable, and capacitive kicks from the internal enable edge replace the precharge windows and delay chains of the previous cell.
+pa_bias is a set of plain npn13G2 mirrors of the bench reference, built from 25 sg13_hv MOS and 7 npn13G2. IREF (100 uA sunk) always flows through the diode MREF. MNP copies half of it into the pmos diode MPD, and the pmos copies on the gate line PG feed one beta-helper mirror for each stage and the cascode reference. Each stage mirror has an npn13G2 reference of one emitter at its RF device's current density, with an npn follower that drives the reference base and, through the stage's own feed network, the RF bases. The cascode reference is a Vbe multiplier that regulates VB_CAS through an sg13_hv source follower. Two inverters and two RC nodes sequence the enable, and capacitive kicks from the internal enable edge replace the precharge windows and delay chains of the previous cell.
 
 All figures below are from the schematic netlists with wire loads, simulated in ngspice. The block benches load pa_bias with pa_predriver, pa_driver, pa_interstage, pa_core and pa_match_out, the top level's lines and emitter returns (2 pH for the pre-driver and the driver, 0.33 pH and 31 mohm for the core's plane), and the supplies of the whole-circuit benches.
 
@@ -38,7 +38,7 @@ The two takers on the copies and the new core leave the typical currents at 11.7
 
 ## Cascode reference
 
-QRCAS (Nx=1) carries 75 uA from MPCAS (6.75/0.45 um). R1CAS and R2CAS (rhigh 0.5 x 5.76 um and 0.5 x 13.85 um, about 16 and 38 kohm) set VB_CAS to about 1.4 times its Vbe plus the drop on RECAS (rppd 0.5 x 0.5 um, about 50 mV), 1.155 V at tt. The follower MFCAS (60/0.45 um, 6 fingers) is inside the loop, so VB_CAS tracks Vbe and never VBIAS. MDCAS (pmos, 8/0.45 um in 2 fingers, well on VBIAS) shifts GCAS down to the collector of QRCAS. Its body effect keeps the Vce of QRCAS low in steady state, but a narrow MDCAS saturates QRCAS at VBIAS 3.6 V (see the failures). MGCAS pulls GCAS to VSS while disabled, after which VB_CAS decays through RSKCAS and the divider.
+QRCAS (Nx=1) carries 75 uA from MPCAS (6.75/0.45 um). R1CAS and R2CAS (rhigh 0.5 x 5.76 um and 0.5 x 13.85 um, about 16 and 38 kohm) set VB_CAS to about 1.4 times its Vbe plus the drop on RECAS (rppd 0.5 x 0.5 um, about 50 mV), 1.155 V at tt. The follower MFCAS (60/0.45 um, 6 fingers) is inside the loop, so VB_CAS tracks Vbe and never VBIAS. MDCAS (pmos, 8/0.45 um in 2 fingers, well on VBIAS) shifts GCAS down to the collector of QRCAS. Its body effect keeps the Vce of QRCAS low in steady state, but a narrow MDCAS saturates QRCAS at VBIAS 3.6 V (see the failures). MGCAS pulls GCAS to VSS while disabled, after which VB_CAS decays through RSKCAS and the divider. MKCAS (2/0.45 um, gate on ENB) holds KCAS at VSS while disabled. With GCAS at VSS, MDCAS is off and QRCAS has no base drive, so without MKCAS nothing but leakage would hold KCAS, and a supply ramp lifts it through the drain-to-well junction of MDCAS. When EN rises, ENB releases MKCAS and MGCAS together, and QRCAS starts from the same state as in a bench that starts from its operating point.
 
 VB_CAS also holds the shared cascode base node CASB of pa_core, which sits behind the core's 220 ohm RFEED and carries about 1.2 pF (the four 14 um base MIMs and the cascode bases). The stability bench kicks CASB with 20 fC, which lifts it by 12 to 14 mV, and the kick_decay row wants it back within 10% of that peak in 2 ns. A source follower can only give up its standing current to pull a node down, so the loop must do most of the work, and it must do it in about a nanosecond. Five parts make that possible:
 
@@ -75,7 +75,7 @@ CBCAS at 10.5 um puts the capacitive ratio, CFCAS over CFCAS and CBCAS (about 0.
 | HOLDS | ENB through RDLYS | releases VB_SW (MBDSW) within 0.1 ns | pulls VB_SW within 0.1 ns |
 | HOLDD | ENB through RDLYD and CDLYD | releases CPRE and CDRV (MCDPRE, MCDDRV) about 2.5 ns later | pulls them about 0.4 ns later |
 
-On the rising edge the cascode level comes up first, 0.9 to 3.1 ns ahead of the switch bias (see the head start below), and the driver and pre-driver follow once HOLDD falls below the nmos threshold. The kicks charge each follower base by about one Vbe at the edge, which the copy currents alone would take 5 ns to do for the switch mirror. The asymmetry of HOLDD comes from the low threshold of MCDPRE and MCDDRV, which release at about 1.5 RC and engage at about 0.25 RC.
+On the rising edge the cascode level comes up first, 1.0 to 3.2 ns ahead of the switch bias (see the head start below), and the driver and pre-driver follow once HOLDD falls below the nmos threshold. The kicks charge each follower base by about one Vbe at the edge, which the copy currents alone would take 5 ns to do for the switch mirror. The asymmetry of HOLDD comes from the low threshold of MCDPRE and MCDDRV, which release at about 1.5 RC and engage at about 0.25 RC.
 
 On the falling edge the pre-driver and switch followers are cut at once by the kicks, the driver's C node is pulled about 0.4 ns later, and VB_CAS decays last through RSKCAS and its divider. This is not the strict reverse of the rising order. A kick on the driver's C node as well cut the driver with the others, and its collector then peaked at 1.406 V at tt as its bias fell with drive present (first failure below), so the driver now keeps its bias for the extra 0.4 ns.
 
@@ -124,17 +124,17 @@ Each row comes from `make block-bias_CORNER` (block-bias_fast_hot for fast, 85 C
 | MFSW | 1.553 V | 0.111 V | 1.443 V |
 | MFCAS | 1.755 V | 0.126 V | 1.629 V |
 
-MREF, MPD, MDCAS and the nmos diodes MC are diode-connected and saturated by construction. The switches (MNPS, MCD, MBDSW, MGCAS and the inverters) are meant to be fully on or off and are not in the table.
+MREF, MPD, MDCAS and the nmos diodes MC are diode-connected and saturated by construction. The switches (MNPS, MCD, MBDSW, MGCAS, MKCAS and the inverters) are meant to be fully on or off and are not in the table.
 
 ### Bias power, load shift, disabled current and stress
 
 | Corner | VBIAS power, idle | VBIAS power with the Psat loads | Largest shift, stage nodes | Shift of VB_CAS | Disabled current at 85 C | Peak Vce of the bias HBTs |
 |---|---|---|---|---|---|---|
-| tt | 3.23 mW | 10.83 mW | 1.26 mV | -37.6 mV | 4.8 nA | 1.34 V |
+| tt | 3.23 mW | 10.83 mW | 1.27 mV | -37.6 mV | 4.8 nA | 1.34 V |
 | slow_hot | 3.11 mW | 9.82 mW | 2.16 mV | -49.3 mV | 4.0 nA | 1.18 V |
-| slow_cold | 2.76 mW | 9.65 mW | 3.27 mV | -57.4 mV | 4.0 nA | 1.35 V |
+| slow_cold | 2.76 mW | 9.65 mW | 3.28 mV | -57.4 mV | 4.0 nA | 1.35 V |
 | fast_cold | 3.55 mW | 11.84 mW | 0.89 mV | -26.2 mV | 7.6 nA | 1.48 V |
-| fast, 85 C | 3.70 mW | 11.99 mW | 0.75 mV | -19.5 mV | 7.6 nA | 1.30 V |
+| fast, 85 C | 3.70 mW | 11.99 mW | 0.75 mV | -19.4 mV | 7.6 nA | 1.30 V |
 
 Each row comes from `make block-bias_CORNER`. The shifts are taken between 12 ns and 20 ns of the load-step run. The disabled current counts VPA, VDRV and VBIAS, and IREF (100 uA) is printed apart. `make block-bias_off` holds the tt case disabled for 200 ns and gives the same 4.8 nA. The peak Vce covers both enable edges and the load step.
 
@@ -148,15 +148,15 @@ The idle bias power is 3.23 mW at tt against the 2 mW budget (3.25 mW with the e
 
 | Corner | VB_PRE | VB_DRV | VB_SW | VB_CAS | Overshoot of VB_CAS | Cascode lead on the rise |
 |---|---|---|---|---|---|---|
-| tt | 8.5 ns | 9.6 ns | 9.5 ns | 16.4 ns | 73 mV | 1.88 ns |
-| slow_hot | 8.9 ns | 9.9 ns | 12.0 ns | 16.3 ns | 62 mV | 2.41 ns |
-| slow_cold | 10.0 ns | 11.0 ns | 11.9 ns | 17.0 ns | 47 mV | 3.21 ns |
+| tt | 8.5 ns | 9.6 ns | 9.5 ns | 16.4 ns | 73 mV | 1.87 ns |
+| slow_hot | 8.9 ns | 9.9 ns | 12.0 ns | 16.3 ns | 62 mV | 2.39 ns |
+| slow_cold | 10.0 ns | 11.0 ns | 11.9 ns | 17.0 ns | 47 mV | 3.20 ns |
 | fast_cold | 7.9 ns | 8.7 ns | 9.4 ns | 15.6 ns | 86 mV | 1.36 ns |
-| fast, 85 C | 7.2 ns | 8.1 ns | 10.3 ns | 14.2 ns | 106 mV | 0.99 ns |
+| fast, 85 C | 7.2 ns | 8.1 ns | 10.3 ns | 14.1 ns | 104 mV | 0.98 ns |
 
 Each row comes from the first run of `make block-bias_CORNER`. Each settling time runs from the EN edge to the last moment the node is more than 1.5 mV from its level at 20 ns. The head start is the time from VB_CAS at 90% to VB_SW at 80% of its final level.
 
-VB_CAS overshoots by 47 to 106 mV when the copies run high after the PG kick (0.14 to 0.29 V in the first version). It rings once, down to 18 mV under its level at the slow corners, is 6 to 18 mV above its level 10 ns after EN, and then creeps down. Its settling time to 1.5 mV is that creep, and the level at 20 ns that it is measured against is still 0.8 to 6.1 mV above the level at 40 ns. VB_CAS comes within 5 mV of its level at 40 ns some 11 to 21 ns after EN. The ring and the creep were read in a copy of bias_runs.sp with the first run lengthened to 40 ns. On the same bench at tt the first version gave 17.6 ns for VB_CAS, 183 mV of overshoot and a head start of 1.21 ns.
+VB_CAS overshoots by 47 to 104 mV when the copies run high after the PG kick (0.14 to 0.29 V in the first version). It rings once, down to 18 mV under its level at the slow corners, is 6 to 18 mV above its level 10 ns after EN, and then creeps down. Its settling time to 1.5 mV is that creep, and the level at 20 ns that it is measured against is still 0.8 to 6.1 mV above the level at 40 ns. VB_CAS comes within 5 mV of its level at 40 ns some 11 to 21 ns after EN. The ring and the creep were read in a copy of bias_runs.sp with the first run lengthened to 40 ns. On the same bench at tt the first version gave 17.6 ns for VB_CAS, 183 mV of overshoot and a head start of 1.21 ns.
 
 ### Whole-macro wake-up
 
@@ -172,16 +172,31 @@ The wakeup bench of the whole clean-clone `.ci/run` of dc3fc2b (pa_core extracte
 
 slow_cold keeps 0.12 ns of margin to the 10 ns row, and fast_cold 22 mV to the 1.5 V row, where the bias HBTs and the driver peak together at the enable edge. Before the switching stage the whole run of 5a149e4 gave t_on of 8.99, 7.88, 9.93 and 8.41 ns and peaks of 1.333, 1.279, 1.491 and 1.5003 V at tt, slow_hot, slow_cold and fast_cold.
 
+### Power-up
+
+The powerup bench ramps VPA, VDRV, VBIAS, the IREF rail and IREF itself linearly from zero in 1 us with EN held low, raises EN 100 ns after the ramp ends and runs 30 ns more, with no drive. It starts from zero (uic), so nodes that have no DC path while disabled start where the ramp leaves them and not where an operating point would put them. The peak Vce of every HBT is taken over the whole run.
+
+| Corner | Peak Vce, any HBT | Device | QRCAS | KCAS before EN |
+|---|---|---|---|---|
+| tt | 1.338 V | QRDRV | 1.137 V | 0.0 V |
+| slow_hot | 1.183 V | QRPRE | 1.153 V | 0.0 V |
+| slow_cold | 1.355 V | QRCAS | 1.355 V | 0.0 V |
+| fast_cold | 1.483 V | QRDRV | 1.104 V | 0.0 V |
+
+The figures come from `signoff sim signoff/poppy_vband.toml powerup --corner CORNER`. The bias HBTs peak after the enable edge, as on the wakeup bench, and the RF stages stay at or below their supplies. In copies of the deck at tt and fast_cold that also read the peaks before the edge, no bias HBT exceeded 0.40 V during the ramp and the wait (QRCAS, early in the ramp, before ENB is high enough for MKCAS). Just before EN rises, KCAS is within 10 nV of VSS and the other bias nodes that have no drive while disabled (the follower collectors and the reference collectors) are within 13 mV of it. The maximum time step is 10 ps. At fast_cold, 20 ps read 1.480 V and 5 ps 1.484 V.
+
+Copies of the deck at fast_cold with a 20 ps step, other ramps and the same 100 ns wait gave 1.479 V (1 ns ramp), 1.481 V (10 ns) and 1.482 V (100 ns). A 9 ns wait did not hold. EN raised 9 ns after a 1 ns ramp took QFPRE to 1.582 V (5 ps step), because PG was still 0.56 V below VBIAS, charging through RPU, against 0.32 V after 100 ns.
+
 ### Device count and run time
 
 | | Previous cell | This cell |
 |---|---|---|
-| sg13_hv MOS | 62 | 24 |
+| sg13_hv MOS | 62 | 25 |
 | npn13G2 | 8 | 7 |
 | ngspice analysis time of the wakeup bench at tt, -10 and +6 dBm runs | 324 s and 508 s | 151 s and 277 s |
 | The same at tt, 85 C | 254 s and 489 s | 175 s and 337 s |
 
-The run times come from the run logs of the commands above on a shared machine, so they are an indication only.
+The run times come from the run logs of the commands above on a shared machine, so they are an indication only. They were taken on the cell before MKCAS, with 24 MOS.
 
 ## Failures met
 
@@ -202,8 +217,9 @@ The run times come from the run logs of the commands above on a shared machine, 
 
 ## Open points
 
+- EN must stay low for 100 ns after the supplies are up. Raised 9 ns after a 1 ns ramp it takes QFPRE to 1.582 V at fast_cold (see the power-up), because PG settles through the 1 Mohm RPU. No bench ramps the supplies with EN tied to VBIAS, where ENB keeps MKCAS off through the ramp.
 - The peak Vce of the bias HBTs reaches 1.48 V at fast_cold (`make block-bias_fast_cold`), under the 1.5 V row but above the 1.4 V budget of the plan. The other corners stay at or under 1.35 V. The peak is now at the collector of QRDRV or QRPRE during the rising edge, so CBCAS no longer sets it.
-- VB_CAS overshoots by 47 to 106 mV at enable (15 to 75 mV with the earlier divider), lands 6 to 18 mV high and creeps down, and is within 5 mV of its level only 11 to 21 ns after EN. The whole-macro wake-up still meets the 10 ns row with it, at 9.88 ns at slow_cold (whole run, README).
+- VB_CAS overshoots by 47 to 104 mV at enable (15 to 75 mV with the earlier divider), lands 6 to 18 mV high and creeps down, and is within 5 mV of its level only 11 to 21 ns after EN. The whole-macro wake-up still meets the 10 ns row with it, at 9.88 ns at slow_cold (whole run, README).
 - Under the 0.7 mA load step VB_CAS is 19 to 57 mV low at 20 ns (`make block-bias_CORNER`), against 0.6 to 2.3 mV before RISCAS. It drops by up to 140 mV at the step and recovers with a time constant of about 7 ns, and its DC shift is only 1 to 7 mV. Under drive the cascode base current rises with each level of the psat staircase, and the whole run's settle figure at slow_hot is 0.093 dB with RISCAS against 0.091 dB without it (`signoff sim ... psat --corner slow_hot`, both), with Psat 0.04 dB lower.
 - The idle bias power is 2.76 to 3.70 mW against the 2 mW budget (`make block-bias_CORNER`), so the budget is missed at every corner, and 2.12 mW of it is the three one-emitter references at the RF density. MFCAS carries 84 uA at tt (0.28 mW) and 73 to 110 uA over the kick corners (`make block-kick_CORNER`), a cost paid at idle and at Psat, where pdc is 76.2 mW at tt against its 85 mW row (whole run, README).
 - The switch idles at 18.54 mA at tt (`make block-bias_tt`), 7% under its 20 mA. RPU and RCSW left it at 18.90 mA (see the stage mirrors), and the rest of the loss came with the new core and cascode level.
