@@ -119,11 +119,11 @@ check is not yet built stands in ``signoff/pending``.
 Where the fixes stand
 ---------------------
 
-The whole ``.ci/run`` on a clean clone of dc3fc2b (pa_core extracted, the
+The whole ``.ci/run`` on a clean clone of 545f2ff (pa_core extracted, the
 other blocks on their schematics) shows the following. Every open item
 stands in ``signoff/pending``.
 
-- R1, R7, R8, V1, V2, F4: every HBT stays at or below 1.456 V over the drive
+- R1, R7, R8, V1, V2, F4: every HBT stays at or below 1.457 V over the drive
   sweep at every corner (the driver at fast_cold), and at 1.295 V at fast,
   85 C. Over the enable edges the highest is 1.478 V at fast_cold (a bias
   HBT) and 1.304 V at fast, 85 C. ``make absmax`` is the record of the
@@ -156,7 +156,7 @@ stands in ``signoff/pending``.
   (``doc/notes_bias.md``).
 - F1: with no drive the idle currents hold within 5% of tt.
 - F3: pa_bias draws 3.23 mW idle from VBIAS at tt (open).
-- F6, V5: the whole run took 107 CPU-minutes, the model bench and its fault
+- F6, V5: the whole run took 105 CPU-minutes, the model bench and its fault
   rerun included.
 - W1, W3, W4: not built yet (open).
 

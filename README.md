@@ -28,7 +28,7 @@ carried to SiGe HBTs with lower supplies so that every device stays below
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of dc3fc2b,
+Every figure below is from one whole `.ci/run` on a clean clone of 545f2ff,
 which ran `signoff run` on
 `signoff/pa_core.toml` and `signoff/poppy_vband.toml`. In the macro's runs
 pa_core is its drawn core, extracted by Magic without its shorted dummies
@@ -47,35 +47,39 @@ gain miss at slow_hot, both stand in `signoff/pending` with their reason, and
 no row outside that list fails. Their attempts are in `doc/failures.rst`.
 The model row compares the real-number model, fitted at each corner by the
 model bench, with a whole-macro run at +6 dBm, and both faults of the macro
-(fault A on the off bench, fault B on the model row) were caught. That run
-was made in a clone outside the project's parent folder, so signoff found no
-lock to compare. Three more clean-clone runs, of a82427d, e7bdd53 and 497a75e,
-which changed only documents, record scripts, schematic comments, open items
-and where the psat post finds its staircase (now `rfmeas::staircase`), gave
-the same tables to the last digit, the first two with the lock compared and
-passed.
+(fault A on the off bench, fault B on the model row) were caught. The clone
+sat beside the shared lock, and the lock check passed.
+
+The circuit of 545f2ff differs from that of dc3fc2b, on which the records
+below and in `doc/` were run, by one nmos in pa_bias (MKCAS, which holds the
+cascode reference's collector at VSS while disabled and is off while
+enabled). Against the whole run of dc3fc2b, every figure of the table moved
+by less than 0.01 of its unit except vce_peak_wakeup at slow_cold (1.3599 to
+1.3479 V) and spur (by up to 0.44 dB, -49.2 dBc at worst), and
+vce_peak_powerup is new.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | psat_typical | >= 8 dBm | 9.368 | - | - | - | - | schematic | met |
-| psat | >= 8 dBm | 9.368 | 6.4771 | 8.0562 | 11.173 | - | schematic | pending |
-| settle | <= 0.1 dB | 0.0628 | 0.0927 | 0.0738 | 0.0727 | - | schematic | met |
-| pae_peak | >= 12 % | 12.194 | - | - | - | - | schematic | met |
-| gain | >= 8 dB | 15.77 | 5.0686 | 13.086 | 21.545 | - | schematic | pending |
-| pdc | <= 85 mW | 76.217 | - | - | - | - | schematic | met |
-| vce_peak | <= 1.5 V | 1.2041 | 1.0292 | 1.1364 | 1.4555 | - | schematic | met |
-| vce_peak_wakeup | <= 1.5 V | 1.3353 | 1.1799 | 1.3599 | 1.4782 | - | schematic | met |
-| wakeup | <= 10 ns | 9.0928 | 7.5442 | 9.8772 | 7.8412 | - | schematic | met |
-| off_current | <= 2 uA, at 85 C | 0.0047984 | 0.0040178 | 0.0040178 | - | 0.0075711 | schematic | met |
+| psat | >= 8 dBm | 9.368 | 6.4778 | 8.056 | 11.173 | - | schematic | pending |
+| settle | <= 0.1 dB | 0.0626 | 0.0922 | 0.0733 | 0.0729 | - | schematic | met |
+| pae_peak | >= 12 % | 12.193 | - | - | - | - | schematic | met |
+| gain | >= 8 dB | 15.766 | 5.0654 | 13.087 | 21.545 | - | schematic | pending |
+| pdc | <= 85 mW | 76.221 | - | - | - | - | schematic | met |
+| vce_peak | <= 1.5 V | 1.2044 | 1.0293 | 1.1364 | 1.457 | - | schematic | met |
+| vce_peak_wakeup | <= 1.5 V | 1.3351 | 1.1796 | 1.3479 | 1.4783 | - | schematic | met |
+| wakeup | <= 10 ns | 9.0928 | 7.5442 | 9.8772 | 7.8413 | - | schematic | met |
+| off_current | <= 2 uA, at 85 C | 0.0047985 | 0.0040178 | 0.0040178 | - | 0.0075711 | schematic | met |
 | stability | >= 1 | 1.0161 | 1.0161 | 1.0161 | 1.0161 | - | schematic | met |
 | share | <= 10 % | 7.848 | - | - | - | - | schematic | met |
-| model | <= 0.5 dB | 0.2923 | 0.4385 | 0.2003 | 0.0011 | - | schematic | met |
-| psat_stretch | >= 10 dBm | 9.368 | 6.4771 | 8.0562 | 11.173 | - | schematic | stretch, printed only |
-| pae_sat_stretch | >= 10 % | 6.1201 | 0.8488 | 3.6506 | 8.3074 | - | schematic | stretch, printed only |
+| model | <= 0.5 dB | 0.2929 | 0.4383 | 0.1998 | 0.0012 | - | schematic | met |
+| psat_stretch | >= 10 dBm | 9.368 | 6.4778 | 8.056 | 11.173 | - | schematic | stretch, printed only |
+| pae_sat_stretch | >= 10 % | 6.1198 | 0.8499 | 3.6509 | 8.308 | - | schematic | stretch, printed only |
 | vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2948 | schematic | met |
 | vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.3041 | schematic | met |
-| spur | <= -30 dBc | -50.089 | -47.287 | -49.783 | -49.636 | - | schematic | met |
-| kick_decay | <= 2 ns | 1.3413 | 1.6164 | 1.5773 | 1.1046 | - | schematic | met |
+| vce_peak_powerup | <= 1.5 V | 1.3383 | 1.1825 | 1.3554 | 1.4829 | - | schematic | met |
+| spur | <= -30 dBc | -49.672 | -47.339 | -49.918 | -49.2 | - | schematic | met |
+| kick_decay | <= 2 ns | 1.3419 | 1.6174 | 1.5779 | 1.1049 | - | schematic | met |
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -124,26 +128,26 @@ sits at 1 GHz at every corner, where both ports are nearly shorted.
 
 ### Simulation time
 
-The whole `.ci/run` took 6410 s of user CPU time and 33 s of system time
-(107 CPU-minutes, against a budget of 150) and 23 minutes of wall time on 8
-cores shared with other jobs, measured with `/usr/bin/time`. The runs of
-a82427d, e7bdd53 and 497a75e took 6193, 6154 and 5920 s of user time and
-31 s of system time each (104, 103 and 99 CPU-minutes), in 21, 21 and 20
-minutes. ngspice's
-analysis time from the run logs (`rusage`), summed over each bench's runs:
+The whole `.ci/run` of 545f2ff took 6257 s of user CPU time and 45 s of
+system time (105 CPU-minutes, against a budget of 150) and 20 minutes of wall
+time on 8 cores shared with other jobs, measured with `/usr/bin/time`. The
+earlier clean-clone runs of dc3fc2b, a82427d, e7bdd53 and 497a75e, without
+the powerup bench, took 99 to 107 CPU-minutes. ngspice's analysis time from
+the run logs (`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
 |---|---|---|---|
-| psat | 31 ns | 5 | 2800 s |
-| wakeup | 2 x 15 ns | 5 | 1929 s |
-| model | 25 ns of bias, 8 ns of the RF blocks, 3 ns of the macro | 4, and 4 more for fault B | 454 s and 503 s |
-| share | 12 ns, drawn core alone | 10 | 384 s |
+| psat | 31 ns | 5 | 2421 s |
+| wakeup | 2 x 15 ns | 5 | 1605 s |
+| model | 25 ns of bias, 8 ns of the RF blocks, 3 ns of the macro | 4, and 4 more for fault B | 420 s and 418 s |
+| share | 12 ns, drawn core alone | 10 | 356 s |
+| powerup | 1.13 us from zero at up to 10 ps, no drive | 4 | 350 s |
 | stability | S-parameters and 8 ns | 4 | not printed by the deck |
 | off | 200 ns at 10 ps, no carrier | 4, and 4 more for fault A | not printed by the deck |
 | core (pa_core) | 6 ns | 4 | not printed by the deck |
 
 The rest is the stability, off and core benches, DRC, LVS, extraction,
-netlisting and the tests. On a 2-core machine the same 107 CPU-minutes would
+netlisting and the tests. On a 2-core machine the same 105 CPU-minutes would
 take about 55 minutes of wall time (not run on 2 cores). The whole run of 5a149e4
 took 139 CPU-minutes. A whole run with eight 12 um base MIMs in place of the
 four 14 um ones took 214 CPU-minutes (`doc/failures.rst`, Simulation time).
@@ -197,10 +201,11 @@ Records too long for CI are make targets whose output is copied into `doc/`:
 | `make share-100` | 100 mismatch samples of the share bench | `doc/datasheet.md` |
 | `make block-bias_headroom` | the mirror branches at VBIAS 3.0 V and -20 C | `doc/notes_bias.md` |
 
-Every record in the table was run on the circuits of the Results (dc3fc2b,
-unchanged since): `make classf`, `make absmax`, `make crossings`,
-`make share-100` and `make block-bias_headroom` on dc3fc2b's, and
-`make lineup`, `make loadpull` and `make single-switch` on those of 891e847.
+`make classf`, `make absmax`, `make crossings` and `make share-100` were run
+on the circuits of dc3fc2b, and `make lineup`, `make loadpull` and
+`make single-switch` on those of 891e847, which are the same. The present
+circuit adds MKCAS to pa_bias (see the Results), on which
+`make block-bias_headroom` and the other bias block benches were rerun.
 
 The model's records read the parameter files that the model bench writes:
 `make model-amam` (AM-AM and PAE at every corner in 0.25 dB steps),
@@ -231,7 +236,7 @@ folder, `RUN` the run in their titles).
 | `layout/` | `pa_core.tcl` (Magic) and `devices.py` (the kit's PCells for its devices) |
 | `spice/ind_q15.spice` | coil and line model with Q = 15 at 60 GHz |
 | `spice/poppy_vband.spice` | top level with its lines, buses and emitter returns |
-| `benches/` | psat, wakeup, off, stability, share, core and absmax decks, their post scripts, the line-up's post script (`lineup.tcl`), the stage's load-pull deck and post script (`stage_pull.sp`, `stage_pull.tcl`), the model bench (`model.tcl`, its decks in `benches/model/` and the Icarus runner `model_run.sv`), and block benches in `benches/blocks/` |
+| `benches/` | psat, wakeup, powerup, off, stability, share, core and absmax decks, their post scripts, the line-up's post script (`lineup.tcl`), the stage's load-pull deck and post script (`stage_pull.sp`, `stage_pull.tcl`), the model bench (`model.tcl`, its decks in `benches/model/` and the Icarus runner `model_run.sv`), and block benches in `benches/blocks/` |
 | `rtl/` | the real-number SystemVerilog model |
 | `tcl/rfmeas/` | waveform measurement package |
 | `tcl/pamodel/` | the model's AM-AM and current laws, their fit and the parameter files |

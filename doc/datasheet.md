@@ -50,13 +50,19 @@ devices and supplies at 85 C.
 | Item | Rating | Run |
 |---|---|---|
 | Input power at RFIN | +6 dBm | `make absmax` on the circuit of dc3fc2b, extracted core, steady drive: every HBT at or below 1.451 V at fast_cold and 1.290 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V). +8 dBm takes the driver to 1.484 V and +10 dBm to 1.516 V at fast_cold, above the 1.5 V limit. At the fast_cold enable edge with +6 dBm present a bias HBT reaches 1.478 V and the driver 1.477 V (wakeup bench, whole run of dc3fc2b) |
-| VPA | 0.80 V | top of the specification's range. The psat bench at fast_cold (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V, -20 C) keeps every HBT at or below 1.456 V up to +6 dBm, and 1.295 V at 85 C (whole run of dc3fc2b). No run goes above these supplies |
-| VDRV | 0.68 V | as VPA, the driver reaching 1.456 V at fast_cold |
+| VPA | 0.80 V | top of the specification's range. The psat bench at fast_cold (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V, -20 C) keeps every HBT at or below 1.457 V up to +6 dBm, and 1.295 V at 85 C (whole run of 545f2ff). No run goes above these supplies |
+| VDRV | 0.68 V | as VPA, the driver reaching 1.457 V at fast_cold |
 | VBIAS | 3.6 V | as VPA. Over the drive sweep the bias HBTs stay at or below 0.94 V at every corner (1.08 V at the ff_passives_cold crossing), and at the enable edges at or below 1.478 V (fast_cold) |
 
 ## Performance
 
-The figures below are from the whole `.ci/run` on a clean clone of dc3fc2b
+The records of this datasheet that name dc3fc2b (absolute maximum input
+power, Class-F terminations, crossings, current sharing over 100 samples, the
+curves and the model's parameters) were run on the circuit of that commit.
+The present circuit differs from it by MKCAS in pa_bias, which holds the
+cascode reference's collector at VSS while disabled and is off while enabled.
+
+The figures below are from the whole `.ci/run` on a clean clone of 545f2ff
 (`signoff run` on signoff/poppy_vband.toml and signoff/pa_core.toml). pa_core
 is extracted from its drawing, the top level carries the buses estimated from
 the drawing (SWB 6.3 pH, TOP 5.5 pH, and 0.33 pH with 31 mohm for the emitter
@@ -69,8 +75,9 @@ plan's.
 | Gain at Psat - 1 dB | 15.77 dB | 5.07 dB (slow_hot) | at least 8 dB |
 | Peak PAE | 12.19 % | | at least 12 % at tt |
 | DC power at Psat | 76.2 mW | | at most 85 mW at tt |
-| Peak Vce, drive sweep | 1.20 V | 1.456 V (fast_cold) | at most 1.5 V |
+| Peak Vce, drive sweep | 1.20 V | 1.457 V (fast_cold) | at most 1.5 V |
 | Peak Vce, enable edges | 1.34 V | 1.478 V (fast_cold) | at most 1.5 V |
+| Peak Vce, first enable after a 1 us supply ramp | 1.34 V | 1.483 V (fast_cold) | at most 1.5 V |
 | Wake-up to 1 dB of final | 9.09 ns | 9.88 ns (slow_cold) | at most 10 ns |
 | Disabled current at 85 C | 4.8 nA | 7.6 nA (fast_cold) | at most 2 uA |
 | Worst unit current over 10 samples | 7.85 % | | at most 10 % |
@@ -103,24 +110,25 @@ worst of 10 mismatch samples.
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | psat_typical | >= 8 dBm | 9.368 | - | - | - | - | schematic | met |
-| psat | >= 8 dBm | 9.368 | 6.4771 | 8.0562 | 11.173 | - | schematic | pending |
-| settle | <= 0.1 dB | 0.0628 | 0.0927 | 0.0738 | 0.0727 | - | schematic | met |
-| pae_peak | >= 12 % | 12.194 | - | - | - | - | schematic | met |
-| gain | >= 8 dB | 15.77 | 5.0686 | 13.086 | 21.545 | - | schematic | pending |
-| pdc | <= 85 mW | 76.217 | - | - | - | - | schematic | met |
-| vce_peak | <= 1.5 V | 1.2041 | 1.0292 | 1.1364 | 1.4555 | - | schematic | met |
-| vce_peak_wakeup | <= 1.5 V | 1.3353 | 1.1799 | 1.3599 | 1.4782 | - | schematic | met |
-| wakeup | <= 10 ns | 9.0928 | 7.5442 | 9.8772 | 7.8412 | - | schematic | met |
-| off_current | <= 2 uA, at 85 C | 0.0047984 | 0.0040178 | 0.0040178 | - | 0.0075711 | schematic | met |
+| psat | >= 8 dBm | 9.368 | 6.4778 | 8.056 | 11.173 | - | schematic | pending |
+| settle | <= 0.1 dB | 0.0626 | 0.0922 | 0.0733 | 0.0729 | - | schematic | met |
+| pae_peak | >= 12 % | 12.193 | - | - | - | - | schematic | met |
+| gain | >= 8 dB | 15.766 | 5.0654 | 13.087 | 21.545 | - | schematic | pending |
+| pdc | <= 85 mW | 76.221 | - | - | - | - | schematic | met |
+| vce_peak | <= 1.5 V | 1.2044 | 1.0293 | 1.1364 | 1.457 | - | schematic | met |
+| vce_peak_wakeup | <= 1.5 V | 1.3351 | 1.1796 | 1.3479 | 1.4783 | - | schematic | met |
+| wakeup | <= 10 ns | 9.0928 | 7.5442 | 9.8772 | 7.8413 | - | schematic | met |
+| off_current | <= 2 uA, at 85 C | 0.0047985 | 0.0040178 | 0.0040178 | - | 0.0075711 | schematic | met |
 | stability | >= 1 | 1.0161 | 1.0161 | 1.0161 | 1.0161 | - | schematic | met |
 | share | <= 10 % | 7.848 | - | - | - | - | schematic | met |
-| model | <= 0.5 dB | 0.2923 | 0.4385 | 0.2003 | 0.0011 | - | schematic | met |
-| psat_stretch | >= 10 dBm | 9.368 | 6.4771 | 8.0562 | 11.173 | - | schematic | stretch, printed only |
-| pae_sat_stretch | >= 10 % | 6.1201 | 0.8488 | 3.6506 | 8.3074 | - | schematic | stretch, printed only |
+| model | <= 0.5 dB | 0.2929 | 0.4383 | 0.1998 | 0.0012 | - | schematic | met |
+| psat_stretch | >= 10 dBm | 9.368 | 6.4778 | 8.056 | 11.173 | - | schematic | stretch, printed only |
+| pae_sat_stretch | >= 10 % | 6.1198 | 0.8499 | 3.6509 | 8.308 | - | schematic | stretch, printed only |
 | vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2948 | schematic | met |
 | vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.3041 | schematic | met |
-| spur | <= -30 dBc | -50.089 | -47.287 | -49.783 | -49.636 | - | schematic | met |
-| kick_decay | <= 2 ns | 1.3413 | 1.6164 | 1.5773 | 1.1046 | - | schematic | met |
+| vce_peak_powerup | <= 1.5 V | 1.3383 | 1.1825 | 1.3554 | 1.4829 | - | schematic | met |
+| spur | <= -30 dBc | -49.672 | -47.339 | -49.918 | -49.2 | - | schematic | met |
+| kick_decay | <= 2 ns | 1.3419 | 1.6174 | 1.5779 | 1.1049 | - | schematic | met |
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -484,6 +492,6 @@ the last two windows of 60 carrier periods, and its settle_db figure shows the
 change between them. Harmonics are DFTs over whole periods of a grid of 64
 samples a period.
 
-The whole `.ci/run` on a clean clone of dc3fc2b took 6410 s of user CPU time
-and 33 s of system time (107 CPU-minutes) and 1370 s of wall time on 8 cores,
+The whole `.ci/run` on a clean clone of 545f2ff took 6257 s of user CPU time
+and 45 s of system time (105 CPU-minutes) and 1192 s of wall time on 8 cores,
 measured with `/usr/bin/time` while other jobs shared the machine.

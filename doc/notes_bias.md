@@ -160,15 +160,15 @@ VB_CAS overshoots by 47 to 104 mV when the copies run high after the PG kick (0.
 
 ### Whole-macro wake-up
 
-The wakeup bench of the whole clean-clone `.ci/run` of dc3fc2b (pa_core extracted, the other cells schematic). EN rises at 1 ns and falls at 12 ns, with -10 and +6 dBm available at RFIN. The fast corner also runs at 85 C.
+The wakeup bench of the whole clean-clone `.ci/run` of 545f2ff (pa_core extracted, the other cells schematic). EN rises at 1 ns and falls at 12 ns, with -10 and +6 dBm available at RFIN. The fast corner also runs at 85 C.
 
 | Condition | t_on | Peak Vce, any HBT | Driver | Pre-driver | Cascode | Switch | Bias HBTs |
 |---|---|---|---|---|---|---|---|
-| tt | 9.09 ns | 1.335 V | 1.202 V | 1.147 V | 0.871 V | 0.621 V | 1.335 V |
-| slow_hot | 7.54 ns | 1.180 V | 1.022 V | 0.891 V | 0.772 V | 0.613 V | 1.180 V |
-| slow_cold | 9.88 ns | 1.360 V | 1.126 V | 1.006 V | 0.801 V | 0.674 V | 1.360 V |
-| fast_cold | 7.84 ns | 1.478 V | 1.477 V | 1.278 V | 1.087 V | 0.618 V | 1.478 V |
-| fast_cold, 85 C | 8.04 ns | 1.304 V | 1.304 V | 1.161 V | 0.920 V | 0.542 V | 1.299 V |
+| tt | 9.09 ns | 1.335 V | 1.202 V | 1.147 V | 0.873 V | 0.620 V | 1.335 V |
+| slow_hot | 7.54 ns | 1.180 V | 1.022 V | 0.891 V | 0.772 V | 0.611 V | 1.180 V |
+| slow_cold | 9.88 ns | 1.348 V | 1.126 V | 1.006 V | 0.802 V | 0.674 V | 1.348 V |
+| fast_cold | 7.84 ns | 1.478 V | 1.477 V | 1.278 V | 1.086 V | 0.617 V | 1.478 V |
+| fast_cold, 85 C | 8.04 ns | 1.304 V | 1.304 V | 1.161 V | 0.920 V | 0.539 V | 1.299 V |
 
 slow_cold keeps 0.12 ns of margin to the 10 ns row, and fast_cold 22 mV to the 1.5 V row, where the bias HBTs and the driver peak together at the enable edge. Before the switching stage the whole run of 5a149e4 gave t_on of 8.99, 7.88, 9.93 and 8.41 ns and peaks of 1.333, 1.279, 1.491 and 1.5003 V at tt, slow_hot, slow_cold and fast_cold.
 
@@ -183,7 +183,7 @@ The powerup bench ramps VPA, VDRV, VBIAS, the IREF rail and IREF itself linearly
 | slow_cold | 1.355 V | QRCAS | 1.355 V | 0.0 V |
 | fast_cold | 1.483 V | QRDRV | 1.104 V | 0.0 V |
 
-The figures come from `signoff sim signoff/poppy_vband.toml powerup --corner CORNER`. The bias HBTs peak after the enable edge, as on the wakeup bench, and the RF stages stay at or below their supplies. In copies of the deck at tt and fast_cold that also read the peaks before the edge, no bias HBT exceeded 0.40 V during the ramp and the wait (QRCAS, early in the ramp, before ENB is high enough for MKCAS). Just before EN rises, KCAS is within 10 nV of VSS and the other bias nodes that have no drive while disabled (the follower collectors and the reference collectors) are within 13 mV of it. The maximum time step is 10 ps. At fast_cold, 20 ps read 1.480 V and 5 ps 1.484 V.
+The figures come from the powerup bench of the whole clean-clone `.ci/run` of 545f2ff, and `signoff sim signoff/poppy_vband.toml powerup --corner CORNER` gives the same. The bias HBTs peak after the enable edge, as on the wakeup bench, and the RF stages stay at or below their supplies. In copies of the deck at tt and fast_cold that also read the peaks before the edge, no bias HBT exceeded 0.40 V during the ramp and the wait (QRCAS, early in the ramp, before ENB is high enough for MKCAS). Just before EN rises, KCAS is within 10 nV of VSS and the other bias nodes that have no drive while disabled (the follower collectors and the reference collectors) are within 13 mV of it. The maximum time step is 10 ps. At fast_cold, 20 ps read 1.480 V and 5 ps 1.484 V.
 
 Copies of the deck at fast_cold with a 20 ps step, other ramps and the same 100 ns wait gave 1.479 V (1 ns ramp), 1.481 V (10 ns) and 1.482 V (100 ns). A 9 ns wait did not hold. EN raised 9 ns after a 1 ns ramp took QFPRE to 1.582 V (5 ps step), because PG was still 0.56 V below VBIAS, charging through RPU, against 0.32 V after 100 ns.
 
