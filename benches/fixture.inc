@@ -1,7 +1,7 @@
 * SUPPLIES
 * 0.3 nH and 0.1 ohm for each stage supply, 2 ohm for VBIAS
-* Every source holds its level unless the deck sets supply_zero=1, which ramps it from zero over
-* supply_ramp; the default ramp ends at 1 s, outside every run, so it adds no breakpoint.
+* Each source holds its level unless the deck sets supply_zero=1, which ramps it from zero over
+* supply_ramp. The default ramp ends at 1 s, outside every run, so it adds no breakpoint.
 .param supply_zero=0 supply_ramp=1
 vpa_src vpa_src 0 pwl(0 {(1-supply_zero)*vdd} {supply_ramp} {vdd})
 rpa_src vpa_src vpa_l 0.1

@@ -246,8 +246,9 @@ Bias
   1.72 to 2.13 V, and QRCAS conducted with that across it when EN rose. A
   2/0.45 um nmos MKCAS on ENB now holds KCAS at VSS while disabled. The
   bench then gives 1.338, 1.183, 1.355 and 1.483 V (QRDRV, QRPRE, QRCAS and
-  QRDRV, 10 ps step), and KCAS sits within 10 nV of VSS before EN rises. The other bias nodes without drive
-  while disabled were within 15 mV of VSS before and after the change.
+  QRDRV, 10 ps step), and KCAS sits within 10 nV of VSS before EN rises.
+  The other bias nodes without drive while disabled were within 15 mV of VSS
+  before and after the change.
 
 Drawn core
 ----------
