@@ -48,7 +48,10 @@ no row outside that list fails. Their attempts are in `doc/failures.rst`.
 The model row compares the real-number model, fitted at each corner by the
 model bench, with a whole-macro run at +6 dBm, and both faults of the macro
 (fault A on the off bench, fault B on the model row) were caught. The clone
-sat beside the shared lock, and the lock check passed.
+sat beside the shared lock, and the lock check passed. A second clean-clone
+run, of 7837e0a (the powerup bench's time limit and wording only), gave the
+same tables to the last digit in 6480 s of user and 43 s of system time
+(109 CPU-minutes) and 20 minutes of wall time.
 
 The circuit of 545f2ff differs from that of dc3fc2b, on which the records
 below and in `doc/` were run, by one nmos in pa_bias (MKCAS, which holds the
