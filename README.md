@@ -205,9 +205,9 @@ Records too long for CI are make targets whose output is copied into `doc/`:
 | `make block-bias_headroom` | the mirror branches at VBIAS 3.0 V and -20 C | `doc/notes_bias.md` |
 
 `make classf`, `make absmax`, `make crossings` and `make share-100` were run
-on the circuits of dc3fc2b, and `make lineup`, `make loadpull` and
-`make single-switch` on those of 891e847, which are the same. The present
-circuit adds MKCAS to pa_bias (see the Results), on which
+on the circuits of dc3fc2b, and `make loadpull` and `make single-switch` on
+those of 891e847, which are the same. The present circuit adds MKCAS to
+pa_bias (see the Results), on which `make lineup` (tt and slow_hot),
 `make block-bias_headroom` and the other bias block benches were rerun.
 
 The model's records read the parameter files that the model bench writes:

@@ -138,7 +138,7 @@ MREF, MPD, MDCAS and the nmos diodes MC are diode-connected and saturated by con
 
 Each row comes from `make block-bias_CORNER`. The shifts are taken between 12 ns and 20 ns of the load-step run. The disabled current counts VPA, VDRV and VBIAS, and IREF (100 uA) is printed apart. `make block-bias_off` holds the tt case disabled for 200 ns and gives the same 4.8 nA. The peak Vce covers both enable edges and the load step.
 
-The highest bias HBT is now a stage reference at the rising edge, about 3 to 5.5 ns after EN. It is QRDRV at tt and at both fast corners and QRPRE at the two slow ones, while QRCAS peaks at 0.93 to 1.33 V. The bench prints only the largest Vce, so the split by device was read in a copy of bias_runs.sp that prints each one.
+The highest bias HBT is now a stage reference at the rising edge, about 3 to 5.5 ns after EN. It is QRDRV at tt and at both fast corners and QRPRE at the two slow ones, while QRCAS peaks at 0.89 to 1.32 V. The bench prints only the largest Vce, so the split by device was read in a copy of bias_runs.sp that prints each one, run on the present cell.
 
 VB_CAS is still recovering when its shift is read at 20 ns. The 0.7 mA step pulls it down by 118 to 140 mV within 0.3 ns, and the loop restores it through the divider with a time constant of about 7 ns. In a copy of bias_runs.sp with the load held to 60 ns, VB_CAS ended 1 to 7 mV under its unloaded level at 40 ns. Before RISCAS the shift read at 20 ns was 0.6 to 2.3 mV.
 

@@ -4,7 +4,7 @@ The line-up (`make lineup`, `scripts/lineup.tcl`) measures every block of the ma
 
 ## After the switching stage
 
-The core now sits on its ground plane with the smaller cascode, the harder cascode base and the new output network, interstage and driver base resistor. Both runs are `make lineup` on commit 891e847, whose circuits are those of the whole run in the README (pa_bias with RISCAS), pa_core extracted and every other block schematic. The same runs on c9f7a1d, before RISCAS, gave the same small-signal gains and moved no figure at +6 dBm by more than 0.04 dB or 0.3 mW.
+The core now sits on its ground plane with the smaller cascode, the harder cascode base and the new output network, interstage and driver base resistor. Both runs are `make lineup` on commit a5612dd, whose circuits are those of the whole run in the README (pa_bias with RISCAS and MKCAS), pa_core extracted and every other block schematic. The same runs on 891e847, before MKCAS, differed from these by at most 0.02 in any cell. The same runs on c9f7a1d, before RISCAS, gave the same small-signal gains and moved no figure at +6 dBm by more than 0.04 dB or 0.3 mW.
 
 Small-signal gain of each block at 60 GHz (dB):
 
@@ -29,7 +29,7 @@ At +6 dBm, the Psat level at both corners, beside the plan's budgets:
 | Driver DC power | 21 mW | 12.52 mW | 10.37 mW | 17.15 mW |
 | Pre-driver DC power | 8 mW | 16.36 mW | 11.30 mW | 16.47 mW |
 | Bias DC power (VBIAS) | 5.6 mW | 8.18 mW | 5.42 mW | 5.44 mW |
-| Stage DC power (VPA) | 34 mW | 39.13 mW | 27.37 mW | 46.35 mW |
+| Stage DC power (VPA) | 34 mW | 39.13 mW | 27.38 mW | 46.35 mW |
 | Power into the load | | 9.37 dBm | 6.48 dBm | 9.18 dBm |
 
 - The stage now has gain: 10.5 dB in small signal at tt and 5.5 dB at Psat, against 3.6 and 2.3 dB before, and 3.7 dB at slow_hot, within its budget there. It draws 39.1 mW at Psat instead of 46.4 mW.
@@ -240,11 +240,11 @@ Loss of each line and bus in dB, at the same windows:
 
 ### Line-up of poppy_vband at tt
 
-Made by `make lineup CORNER=tt` (scripts/lineup.tcl, tables by benches/lineup.tcl), ngspice-45 runs from 2026-12-21 23:12 UTC to 2026-12-21 23:22 UTC.
+Made by `make lineup CORNER=tt` (scripts/lineup.tcl, tables by benches/lineup.tcl), ngspice-45 runs from 2026-12-22 17:12 UTC to 2026-12-22 17:24 UTC.
 Corner tt: mos tt, hbt typ, res typ, cap typ, 27 C, VPA 0.76 V, VDRV 0.65 V, VBIAS 3.3 V.
 Netlist: pa_core extracted (build/extracted/pa_core_active.spice), other blocks schematic (build/xschem), top level spice/poppy_vband.spice with a 0 V sense at every boundary (build/lineup/tt/poppy_vband_lineup.spice).
-Sources when the runs started: commit 891e847.
-CPU: 8 s for the AC deck (build/lineup/tt/ac.sp), 596 s for the staircase (build/lineup/tt/staircase.sp).
+Sources when the runs started: commit a5612dd.
+CPU: 7 s for the AC deck (build/lineup/tt/ac.sp), 735 s for the staircase (build/lineup/tt/staircase.sp).
 
 #### Small signal at 60 GHz
 
@@ -286,12 +286,12 @@ Fundamental power that crosses each block's input towards RFOUT, each stage's DC
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | -20.0 | -20.01 | -21.40 | -13.35 | -7.61 | -9.98 | 0.61 | -1.05 | 8.05 | 5.74 | 10.59 | 7.60 | 7.84 | 16.25 | 3.26 | 1.38 | 2.37 | 1.66 |
 | -10.0 | -10.01 | -11.42 | -3.70 | 1.59 | -0.85 | 9.32 | 7.67 | 7.71 | 5.29 | 10.17 | 7.98 | 9.53 | 29.37 | 3.85 | 1.40 | 2.44 | 1.65 |
-| -6.0 | -6.03 | -7.49 | -0.37 | 4.54 | 2.13 | 10.40 | 8.75 | 7.12 | 4.91 | 8.27 | 8.64 | 11.34 | 34.48 | 4.93 | 1.46 | 2.41 | 1.65 |
+| -6.0 | -6.03 | -7.49 | -0.37 | 4.54 | 2.13 | 10.40 | 8.75 | 7.12 | 4.91 | 8.27 | 8.64 | 11.34 | 34.46 | 4.94 | 1.46 | 2.41 | 1.65 |
 | -4.0 | -4.05 | -5.56 | 1.08 | 5.75 | 3.36 | 10.65 | 9.00 | 6.65 | 4.67 | 7.30 | 9.29 | 12.40 | 36.11 | 5.71 | 1.52 | 2.40 | 1.65 |
 | -2.0 | -2.07 | -3.67 | 2.37 | 6.59 | 4.20 | 10.82 | 9.17 | 6.04 | 4.22 | 6.62 | 10.21 | 12.99 | 37.45 | 6.42 | 1.60 | 2.39 | 1.65 |
-| 0.0 | -0.11 | -1.81 | 3.56 | 7.10 | 4.72 | 10.91 | 9.26 | 5.37 | 3.55 | 6.19 | 11.46 | 13.06 | 38.25 | 6.99 | 1.70 | 2.39 | 1.65 |
+| 0.0 | -0.11 | -1.81 | 3.56 | 7.10 | 4.72 | 10.91 | 9.26 | 5.37 | 3.55 | 6.19 | 11.46 | 13.06 | 38.26 | 6.98 | 1.70 | 2.39 | 1.65 |
 | 2.0 | 1.85 | 0.04 | 4.72 | 7.47 | 5.08 | 10.97 | 9.32 | 4.68 | 2.75 | 5.88 | 13.04 | 12.91 | 38.76 | 7.47 | 1.81 | 2.38 | 1.65 |
-| 4.0 | 3.81 | 1.90 | 5.81 | 7.73 | 5.34 | 11.00 | 9.35 | 3.91 | 1.92 | 5.66 | 14.83 | 12.71 | 39.04 | 7.87 | 1.91 | 2.38 | 1.65 |
+| 4.0 | 3.81 | 1.90 | 5.81 | 7.72 | 5.34 | 11.00 | 9.35 | 3.91 | 1.92 | 5.66 | 14.83 | 12.71 | 39.04 | 7.87 | 1.91 | 2.38 | 1.65 |
 | 6.0 | 5.77 | 3.75 | 6.66 | 7.89 | 5.50 | 11.02 | 9.37 | 2.91 | 1.23 | 5.51 | 16.36 | 12.52 | 39.13 | 8.18 | 2.02 | 2.38 | 1.65 |
 
 Loss of each line and bus in dB, at the same windows:
@@ -299,7 +299,7 @@ Loss of each line and bus in dB, at the same windows:
 | Pav (dBm) | xlin (pa_match_in) | xlpd (pa_driver) | xlis (pa_interstage) | xlbb (pa_interstage) | xlcb (pa_match_out) | xlout (pa_match_out) |
 |---|---|---|---|---|---|---|
 | -20.0 | 0.03 | 0.22 | 0.35 | 0.94 | 0.23 | 0.03 |
-| -10.0 | 0.03 | 0.21 | 0.35 | 0.98 | 0.23 | 0.03 |
+| -10.0 | 0.03 | 0.21 | 0.34 | 0.98 | 0.23 | 0.03 |
 | -6.0 | 0.03 | 0.20 | 0.34 | 0.97 | 0.23 | 0.03 |
 | -4.0 | 0.03 | 0.20 | 0.34 | 0.96 | 0.23 | 0.03 |
 | -2.0 | 0.03 | 0.19 | 0.34 | 0.96 | 0.23 | 0.03 |
@@ -310,11 +310,11 @@ Loss of each line and bus in dB, at the same windows:
 
 ### Line-up of poppy_vband at slow_hot
 
-Made by `make lineup CORNER=slow_hot` (scripts/lineup.tcl, tables by benches/lineup.tcl), ngspice-45 runs from 2026-12-21 23:12 UTC to 2026-12-21 23:17 UTC.
+Made by `make lineup CORNER=slow_hot` (scripts/lineup.tcl, tables by benches/lineup.tcl), ngspice-45 runs from 2026-12-22 17:12 UTC to 2026-12-22 17:18 UTC.
 Corner slow_hot: mos ss, hbt wcs, res wcs, cap wcs, 85 C, VPA 0.72 V, VDRV 0.62 V, VBIAS 3.0 V.
 Netlist: pa_core extracted (build/extracted/pa_core_active.spice), other blocks schematic (build/xschem), top level spice/poppy_vband.spice with a 0 V sense at every boundary (build/lineup/slow_hot/poppy_vband_lineup.spice).
-Sources when the runs started: commit 891e847.
-CPU: 7 s for the AC deck (build/lineup/slow_hot/ac.sp), 307 s for the staircase (build/lineup/slow_hot/staircase.sp).
+Sources when the runs started: commit a5612dd.
+CPU: 6 s for the AC deck (build/lineup/slow_hot/ac.sp), 326 s for the staircase (build/lineup/slow_hot/staircase.sp).
 
 #### Small signal at 60 GHz
 
@@ -360,9 +360,9 @@ Fundamental power that crosses each block's input towards RFOUT, each stage's DC
 | -4.0 | -4.26 | -5.59 | -1.52 | 1.25 | -0.71 | 5.38 | 3.64 | 4.07 | 2.77 | 6.10 | 7.51 | 7.97 | 20.52 | 3.48 | 1.33 | 1.97 | 1.74 |
 | -2.0 | -2.30 | -3.64 | -0.07 | 2.53 | 0.56 | 6.40 | 4.67 | 3.57 | 2.61 | 5.85 | 7.90 | 8.35 | 22.36 | 3.68 | 1.35 | 1.98 | 1.74 |
 | 0.0 | -0.34 | -1.72 | 1.25 | 3.69 | 1.70 | 7.11 | 5.37 | 2.97 | 2.44 | 5.41 | 8.47 | 8.82 | 23.97 | 3.97 | 1.38 | 1.98 | 1.74 |
-| 2.0 | 1.61 | 0.19 | 2.53 | 4.77 | 2.78 | 7.61 | 5.88 | 2.33 | 2.24 | 4.83 | 9.22 | 9.39 | 25.34 | 4.38 | 1.41 | 1.99 | 1.73 |
+| 2.0 | 1.61 | 0.20 | 2.53 | 4.77 | 2.78 | 7.61 | 5.88 | 2.33 | 2.24 | 4.83 | 9.22 | 9.39 | 25.34 | 4.38 | 1.42 | 1.99 | 1.74 |
 | 4.0 | 3.57 | 2.11 | 3.81 | 5.76 | 3.77 | 7.98 | 6.24 | 1.70 | 1.95 | 4.21 | 10.18 | 9.98 | 26.51 | 4.88 | 1.46 | 1.99 | 1.74 |
-| 6.0 | 5.52 | 4.02 | 5.04 | 6.52 | 4.53 | 8.21 | 6.48 | 1.02 | 1.48 | 3.68 | 11.30 | 10.37 | 27.37 | 5.42 | 1.50 | 1.99 | 1.73 |
+| 6.0 | 5.52 | 4.02 | 5.04 | 6.52 | 4.53 | 8.21 | 6.48 | 1.02 | 1.48 | 3.68 | 11.30 | 10.37 | 27.38 | 5.42 | 1.50 | 1.99 | 1.73 |
 
 Loss of each line and bus in dB, at the same windows:
 
