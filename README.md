@@ -51,7 +51,9 @@ model bench, with a whole-macro run at +6 dBm, and both faults of the macro
 sat beside the shared lock, and the lock check passed. A second clean-clone
 run, of 7837e0a (the powerup bench's time limit and wording only), gave the
 same tables to the last digit in 6480 s of user and 43 s of system time
-(109 CPU-minutes) and 20 minutes of wall time.
+(109 CPU-minutes) and 20 minutes of wall time, and so did a third, of
+9fd19bd (the line-up and bias notes), in 115 CPU-minutes and 24 minutes
+while `make psat` ran beside it on another fresh clone.
 
 The circuit of 545f2ff differs from that of dc3fc2b, on which the records
 below and in `doc/` were run, by one nmos in pa_bias (MKCAS, which holds the
