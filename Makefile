@@ -93,7 +93,7 @@ curve-amam:
 	$(TCLSH) scripts/plot_amam.tcl $(SPEC) doc/amam_corners.png "poppy_vband AM-AM, psat bench (points) and model (lines) at four corners\n$(RUN), pa_core extracted, other blocks schematic" build/model
 
 curve-wakeup:
-	$(TCLSH) scripts/plot_wakeup.tcl $(SPEC)/wakeup/tt/wakeup_lo.txt $(SPEC)/wakeup/tt/wakeup_hi.txt doc/wakeup_tt.png "poppy_vband wake-up, wakeup bench at tt\n$(RUN), pa_core extracted, other blocks schematic"
+	$(TCLSH) scripts/plot_wakeup.tcl $(SPEC)/wakeup/tt/wakeup_lo.txt $(SPEC)/wakeup/tt/wakeup_mid.txt $(SPEC)/wakeup/tt/wakeup_hi.txt doc/wakeup_tt.png "poppy_vband wake-up, wakeup bench at tt\n$(RUN), pa_core extracted, other blocks schematic"
 
 curve-sparam: block-sparam_tt
 	$(TCLSH) scripts/plot_sparam.tcl build/blocks/sparam_tt.txt doc/sparam_tt.png

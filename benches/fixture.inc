@@ -18,8 +18,11 @@ vref_src vref_src 0 pwl(0 {(1-supply_zero)*vbias} {supply_ramp} {vbias})
 iref_src vref_src iref pwl(0 {(1-supply_zero)*100u} {supply_ramp} 100u)
 
 * ENABLE
-* VBIAS-level drive through 1 kohm with 100 ps edges, timing from the deck's params
-ven_src en_src 0 pwl(0 {en0*vbias} {ten1} {en0*vbias} {ten1+100p} {en1*vbias} {ten2} {en1*vbias} {ten2+100p} {en2*vbias})
+* VBIAS-level drive through 1 kohm with 100 ps edges, timing from the deck's params. A third
+* edge at ten3 (default 1 s, outside every run) goes to en3.
+.param en3=0 ten3=1
+ven_src en_src 0 pwl(0 {en0*vbias} {ten1} {en0*vbias} {ten1+100p} {en1*vbias} {ten2} {en1*vbias} {ten2+100p} {en2*vbias}
++ {ten3} {en2*vbias} {ten3+100p} {en3*vbias})
 ren_src en_src en 1k
 
 * LOAD

@@ -1,7 +1,8 @@
-* wakeup: EN rises and falls with drive present, at -10 and +6 dBm
+* wakeup: EN rises with drive present at -20, -10 and +6 dBm, and at +6 dBm falls for 2 ns and rises again
 .include spice/poppy_vband.spice
-.param f0=60g pdrive=-10
-.param en0=0 en1=1 en2=0 ten1=1n ten2=12n
+.param f0=60g pdrive=-20
+* EN falls after the end of the 16 ns runs
+.param en0=0 en1=1 en2=0 ten1=1n ten2=20n
 .include benches/fixture.inc
 
 * RF SOURCE
@@ -16,14 +17,27 @@ save rfout en xdut.xdrv.col xdut.drv_vee xdut.top xdut.core_vee xdut.xpre.col xd
 set wr_singlescale
 set wr_vecnames
 
-* BACKED-OFF, THEN SATURATED DRIVE
-set runs = 0
-foreach level lo hi
-  if $runs > 0
-    alterparam pdrive=6
+* BACKED-OFF, MID AND SATURATED DRIVE
+set stop = 16n
+foreach run 1 2 3
+  if $run = 1
+    set level = lo
+  end
+  if $run = 2
+    set level = mid
+    alterparam pdrive=-10
     reset
   end
-  tran 0.2604166667p 15n 0 0.2604166667p
+  if $run = 3
+    set level = hi
+    set stop = 28n
+    alterparam pdrive=6
+    alterparam ten2=16n
+    alterparam ten3=18n
+    alterparam en3=1
+    reset
+  end
+  tran 0.2604166667p $stop 0 0.2604166667p
   rusage time
   linearize
   let vout = v(rfout)
@@ -53,7 +67,6 @@ foreach level lo hi
   let vce_cas3 = v(xdut.top) - v(xdut.xcore.mid3)
   let vce_cas4 = v(xdut.top) - v(xdut.xcore.mid4)
   wrdata wakeup_{$level}.txt en vout vce_pre vce_drv vce_bias vce_sw1 vce_sw2 vce_sw3 vce_sw4 vce_cas1 vce_cas2 vce_cas3 vce_cas4
-  set runs = 1
 end
 .endc
 .end

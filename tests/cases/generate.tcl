@@ -148,48 +148,103 @@ write_table psat_novout.txt [lreplace $psat_names 2 2] [psat_rows $past 3 2]
 
 # WAKEUP
 
-# en rises over period 3 and falls over period 34, vout follows a per-period amplitude
-proc wakeup_rows {shape peak_period peak_group} {
+# EN ramps over one period at each edge {period rising|falling}, starting low unless the first
+# edge falls. vout follows a per-period amplitude, and each spike {column period step} lifts the
+# first sample of one period.
+proc wakeup_rows {periods edges shape spikes {skip ""}} {
     global pi samples step
     set amplitude [amplitude_of 0.0]
     set rows {}
-    for {set row 0} {$row < 40 * $samples} {incr row} {
+    for {set row 0} {$row < $periods * $samples} {incr row} {
         set period [expr {$row / $samples}]
         set theta [expr {2.0 * $pi * ($row % $samples) / $samples}]
-        if {$row <= 48} {
-            set en 0.0
-        } elseif {$row < 64} {
-            set en [expr {3.3 * ($row - 48) / 16.0}]
-        } elseif {$row <= 544} {
-            set en 3.3
-        } elseif {$row < 560} {
-            set en [expr {3.3 * (560 - $row) / 16.0}]
-        } else {
-            set en 0.0
+
+        # enable
+        set en [expr {[lindex $edges 0 1] eq "falling" ? 3.3 : 0.0}]
+        foreach edge $edges {
+            lassign $edge edge_period direction
+            set fraction [expr {min(($row - $edge_period * $samples) / double($samples), 1.0)}]
+            if {$fraction > 0.0} {
+                set en [expr {3.3 * ($direction eq "rising" ? $fraction : 1.0 - $fraction)}]
+            }
         }
-        set scale [apply $shape $period]
-        set vce_drv [expr {0.6 + 0.5 * cos($theta)}]
-        set vce_sw1 [expr {0.5 + 0.6 * cos($theta)}]
-        set vce_cas1 [expr {0.6 + 0.6 * cos($theta)}]
-        if {$period == $peak_period && $row % $samples == 0} {
-            set $peak_group [expr {[set $peak_group] + 0.22}]
+
+        # stress
+        set column(vce_drv) [expr {0.6 + 0.5 * cos($theta)}]
+        set column(vce_sw1) [expr {0.5 + 0.6 * cos($theta)}]
+        set column(vce_cas1) [expr {0.6 + 0.6 * cos($theta)}]
+        foreach spike $spikes {
+            lassign $spike name spike_period lift
+            if {$period == $spike_period && $row % $samples == 0} {
+                set column($name) [expr {$column($name) + $lift}]
+            }
         }
-        lappend rows [list [expr {$row * $step}] $en [expr {$scale * $amplitude * cos($theta)}] \
-            $vce_drv $vce_sw1 $vce_cas1]
+
+        set values [list [expr {$row * $step}] $en [expr {[apply $shape $period] * $amplitude * cos($theta)}] \
+            $column(vce_drv) $column(vce_sw1) $column(vce_cas1)]
+        if {$skip ne ""} {
+            set values [lreplace $values $skip $skip]
+        }
+        lappend rows $values
     }
     return $rows
 }
 
 set wakeup_names {time en vout vce_drv vce_sw1 vce_cas1}
-write_table wakeup_lo.txt $wakeup_names [wakeup_rows {{period} {
-    expr {$period < 4 ? 0.01 : $period < 7 ? 0.5 : $period < 9 ? 0.85 : $period < 11 ? 0.9 : $period < 35 ? 1.0 : 0.01}
-}} 20 vce_cas1]
-write_table wakeup_hi.txt $wakeup_names [wakeup_rows {{period} {
-    expr {$period < 4 ? 0.01 : $period < 9 ? 0.5 : $period < 14 ? 1.15 : $period < 35 ? 1.0 : 0.01}
-}} 36 vce_sw1]
-write_table wakeup_drift.txt $wakeup_names [wakeup_rows {{period} {
-    expr {$period < 4 ? 0.01 : $period < 11 ? 0.5 : $period < 35 ? pow(10.0, ($period % 2 ? 1.2 : -1.2) / 20.0) : 0.01}
-}} 20 vce_drv]
+proc wakeup_table {name periods edges shape spikes {skip ""}} {
+    set names $::wakeup_names
+    if {$skip ne ""} {
+        set names [lreplace $names $skip $skip]
+    }
+    write_table $name $names [wakeup_rows $periods $edges $shape $spikes $skip]
+}
+
+# Settling ends with period 8 (lo), 10 (mid), 13 (hi) and 47 (re-enable after EN rises over
+# period 44). Power steps by +0.3 dB at period 32 (mid), -0.1 dB at period 30 (hi) and -0.2 dB
+# at period 72 (re-enable), so each drift is one step.
+set lo_shape {{period} {
+    expr {$period < 4 ? 0.01 : $period < 7 ? 0.5 : $period < 9 ? 0.85 : $period < 11 ? 0.9 : 1.0}
+}}
+set mid_shape {{period} {
+    expr {$period < 4 ? 0.01 : $period < 8 ? 0.6 : $period < 11 ? 0.8 : $period < 32 ? 1.0 : pow(10.0, 0.3 / 20.0)}
+}}
+set hi_shape {{period} {
+    expr {$period < 4 ? 0.01 : $period < 9 ? 0.5 : $period < 14 ? 1.15 : $period < 30 ? 1.0
+        : $period < 34 ? pow(10.0, -0.1 / 20.0) : $period < 45 ? 0.01 : $period < 48 ? 0.7
+        : $period < 72 ? 1.0 : pow(10.0, -0.2 / 20.0)}
+}}
+set rise {{3 rising}}
+wakeup_table wakeup_lo.txt 40 $rise $lo_shape {{vce_cas1 20 0.22}}
+wakeup_table wakeup_mid.txt 40 $rise $mid_shape {{vce_sw1 25 0.22}}
+wakeup_table wakeup_hi.txt 80 {{3 rising} {34 falling} {44 rising}} $hi_shape \
+    {{vce_cas1 40 0.28} {vce_drv 60 0.25}}
+
+# slower than every edge above, settled after period 16
+wakeup_table wakeup_slow.txt 40 $rise {{period} {
+    expr {$period < 4 ? 0.01 : $period < 17 ? 0.6 : 1.0}
+}} {}
+
+# alternates by 2.4 dB up to the end
+wakeup_table wakeup_unsettled.txt 40 $rise {{period} {
+    expr {$period < 4 ? 0.01 : $period < 11 ? 0.5 : pow(10.0, ($period % 2 ? 1.2 : -1.2) / 20.0)}
+}} {}
+
+# EN high from the start and falls once
+wakeup_table wakeup_noedge.txt 40 {{34 falling}} {{period} {expr {1.0}}} {}
+
+# broken tables
+wakeup_table wakeup_novout.txt 40 $rise $mid_shape {} 2
+wakeup_table wakeup_nosw1.txt 40 $rise $mid_shape {} 4
+set channel [open [file join $folder wakeup_lo.txt]]
+set lines [split [string trimright [read $channel] \n] \n]
+close $channel
+foreach {name edited} [list \
+        wakeup_garbled.txt [lreplace $lines 200 200 [regsub {^(\s*\S+\s+\S+\s+)\S+} [lindex $lines 200] {\10.1.2}]] \
+        wakeup_truncated.txt [lreplace $lines end end [string range [lindex $lines end] 0 40]]] {
+    set channel [open [file join $folder $name] w]
+    puts $channel [join $edited \n]
+    close $channel
+}
 
 # SHARE
 

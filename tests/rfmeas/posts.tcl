@@ -90,34 +90,104 @@ test psat_post_bad_arguments_fail {
 
 # WAKEUP
 
-test wakeup_post_both_drives {
+test wakeup_post_three_runs {
     lassign [post wakeup.tcl 60e9 4] code figures lines
     same $code 0 "exit code"
     set period [expr {1e9 / 60e9}]
-    near [dict get $figures t_on_lo_ns] [expr {5.5 * $period}] 0.0001 t_on_lo_ns
-    near [dict get $figures t_on_hi_ns] [expr {10.5 * $period}] 0.0001 t_on_hi_ns
-    near [dict get $figures t_on_ns] [expr {10.5 * $period}] 0.0001 t_on_ns
-    near [dict get $figures vce_peak_v] 1.42 0.0001 vce_peak_v
-    near [dict get $figures vce_peak_drv_v] 1.1 0.0001 vce_peak_drv_v
-    near [dict get $figures vce_peak_sw1_v] 1.32 0.0001 vce_peak_sw1_v
-    near [dict get $figures vce_peak_cas1_v] 1.42 0.0001 vce_peak_cas1_v
+    foreach {name expected tolerance} [list \
+            t_on_lo_ns [expr {5.5 * $period}] 0.0001 t_on_mid_ns [expr {7.5 * $period}] 0.0001 \
+            t_on_hi_ns [expr {10.5 * $period}] 0.0001 t_on_re_ns [expr {3.5 * $period}] 0.0001 \
+            t_on_ns [expr {10.5 * $period}] 0.0001 \
+            drift_lo_db 0.0 0.001 drift_mid_db 0.3 0.001 drift_hi_db -0.1 0.001 drift_re_db -0.2 0.001 \
+            vce_peak_v 1.48 0.0001 vce_peak_re_v 1.35 0.0001 vce_peak_drv_v 1.35 0.0001 \
+            vce_peak_sw1_v 1.32 0.0001 vce_peak_cas1_v 1.48 0.0001] {
+        if {![dict exists $figures $name]} {
+            error "wakeup printed no $name"
+        }
+        near [dict get $figures $name] $expected $tolerance $name
+    }
+    same [dict size $figures] 14 "figure count"
 }
 
 test wakeup_post_worst_in_both_orders {
-    lassign [post wakeup.tcl wakeup_hi.txt wakeup_lo.txt 60e9 4] code figures lines
-    same $code 0 "exit code"
-    near [dict get $figures t_on_ns] [expr {10.5 / 60.0}] 0.0001 t_on_ns
+    set slow [expr {13.5 / 60.0}]
+    lassign [post wakeup.tcl wakeup_slow.txt wakeup_mid.txt wakeup_hi.txt 60e9 4] code figures lines
+    same $code 0 "exit code, slowest first"
+    near [dict get $figures t_on_lo_ns] $slow 0.0001 t_on_lo_ns
+    near [dict get $figures t_on_ns] $slow 0.0001 "t_on_ns, slowest first"
+    lassign [post wakeup.tcl wakeup_lo.txt wakeup_slow.txt wakeup_hi.txt 60e9 4] code figures lines
+    same $code 0 "exit code, slowest second"
+    near [dict get $figures t_on_mid_ns] $slow 0.0001 t_on_mid_ns
+    near [dict get $figures t_on_ns] $slow 0.0001 "t_on_ns, slowest second"
 }
 
 test wakeup_post_never_settles_fails {
-    set line [post_fails wakeup.tcl wakeup_drift.txt wakeup_hi.txt 60e9 4]
+    set line [post_fails wakeup.tcl wakeup_unsettled.txt wakeup_mid.txt wakeup_hi.txt 60e9 4]
     if {![string match "*never settles*" $line]} {
         error "unexpected message: $line"
     }
 }
 
 test wakeup_post_missing_file_fails {
-    post_fails wakeup.tcl wakeup_lo.txt no_such_run.txt 60e9 4
+    set line [post_fails wakeup.tcl wakeup_lo.txt no_such_run.txt wakeup_hi.txt 60e9 4]
+    if {![string match "*no such file*no_such_run.txt" $line]} {
+        error "unexpected message: $line"
+    }
+}
+
+test wakeup_post_missing_column_fails {
+    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_novout.txt wakeup_hi.txt 60e9 4]
+    if {![string match "*no column vout*" $line]} {
+        error "unexpected message: $line"
+    }
+    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_nosw1.txt wakeup_hi.txt 60e9 4]
+    if {![string match "*wakeup_nosw1.txt has no column vce_sw1*" $line]} {
+        error "unexpected message: $line"
+    }
+}
+
+test wakeup_post_garbled_fails {
+    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_garbled.txt wakeup_hi.txt 60e9 4]
+    if {![string match "*wakeup_garbled.txt line 201*not a finite number*" $line]} {
+        error "unexpected message: $line"
+    }
+    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_mid.txt wakeup_truncated.txt 60e9 4]
+    if {![string match "*wakeup_truncated.txt line*truncated*" $line]} {
+        error "unexpected message: $line"
+    }
+}
+
+test wakeup_post_edge_count_fails {
+    set line [post_fails wakeup.tcl wakeup_noedge.txt wakeup_mid.txt wakeup_hi.txt 60e9 4]
+    if {![string match "*no rising EN edge*" $line]} {
+        error "unexpected message: $line"
+    }
+    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_mid.txt wakeup_lo.txt 60e9 4]
+    if {![string match "*1 rising EN edges, 2 expected*" $line]} {
+        error "unexpected message: $line"
+    }
+    set line [post_fails wakeup.tcl wakeup_hi.txt wakeup_mid.txt wakeup_hi.txt 60e9 4]
+    if {![string match "*2 rising EN edges, 1 expected*" $line]} {
+        error "unexpected message: $line"
+    }
+}
+
+test wakeup_post_too_few_periods_fails {
+    set line [post_fails wakeup.tcl 60e9 8]
+    if {![string match "*wakeup_hi.txt*too few*drift*" $line]} {
+        error "unexpected message: $line"
+    }
+    set line [post_fails wakeup.tcl 60e9 37]
+    if {![string match "*wakeup_lo.txt*too few*final window*" $line]} {
+        error "unexpected message: $line"
+    }
+}
+
+test wakeup_post_two_files_fail {
+    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_hi.txt 60e9 4]
+    if {![string match "*usage*" $line]} {
+        error "unexpected message: $line"
+    }
 }
 
 # SHARE
