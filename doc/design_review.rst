@@ -418,6 +418,12 @@ stand in ``signoff/pending``.
      - blocks vce_peak_powerup
      - MKCAS holds KCAS at VSS while disabled.
      - ``powerup.vce_peak_v`` at every corner
+   * - G9
+     - The wakeup bench read final power while the slow_cold output still
+       rose, hiding 11.98 ns at -20 dBm.
+     - blocks wakeup
+     - Earlier HOLDD release, smaller CKPG, short RESW.
+     - ``wakeup.t_on_ns`` at -20, -10, +6 dBm and re-enable, every corner
    * - W1
      - Front stages near 1 mA per emitter cannot give the driver's saturated
        power at slow_hot within its DC line.

@@ -250,6 +250,33 @@ Bias
   The other bias nodes without drive while disabled were within 15 mV of VSS
   before and after the change.
 
+- **Wake-up read against a rising output.** The wakeup bench took its final
+  power over the 60 periods before EN fell, 10 to 11 ns after EN, where the
+  output at slow_cold was still rising, and it ran no drive below -10 dBm.
+  With EN held high to 16 ns and -20 dBm added, the same circuit gives
+  11.98 ns at slow_cold (11.61 ns at -10 dBm) (``signoff sim
+  signoff/poppy_vband.toml wakeup --corner slow_cold``). The output followed
+  the driver and pre-driver feeds. HOLDD held their C nodes until 3 to 4 ns
+  after EN at slow_cold, and after release each loop lifted VB by about 0.5 V
+  for half a nanosecond, which left the feed (1.6 kohm and 0.6 pF for the pre-
+  driver, 1 kohm and 1.2 pF for the driver) a tail with a time constant of 1.5
+  to 2.5 ns. The switch follower charged VB_SW through about 140 ohm of RESW
+  at 0.15 V/ns, so the switch current overshot three times at 7.6 ns and then
+  sagged 18% below its level until about 14 ns. The trials, on copies of
+  bias_runs.sp and whole-macro copies of the wakeup deck at -20 dBm: 10 and
+  15 fF on the reference bases, to copy the feed's time constant into the
+  loop, gave 11.36 ns at slow_cold but took QRPRE to 1.56 V there, and at half
+  that size with the next trial's changes took QRDRV to 1.84 V at fast_cold. A
+  20 um CKSW with a 2 um RESW overshot the switch current nine times at
+  fast_cold. RDLYD at 1.5 um with the 8 um CKPG and the switch changes gave
+  8.76 ns but took QRDRV to 1.56 V at fast_cold, and a sweep of CKPG showed
+  that peak falling with it (1.41 V at 4 um). RDLYD is now 1.5 um, CKPG 6 um,
+  RESW 2 um and CMSW 16 um. On the whole-macro copies at -20 dBm the wake-up
+  is then 8.83 ns at slow_cold, and 7.5 to 8.3 ns at tt, at tt with VBIAS
+  3.0 V, at -20 C and at 85 C with tt devices, VPA 0.72 V, VDRV 0.62 V and
+  VBIAS 3.0 V, and at slow_cold with VPA 0.80 V, VDRV 0.68 V and VBIAS 3.6 V.
+  The same copy of the circuit before gave 11.79 ns at slow_cold.
+
 Drawn core
 ----------
 

@@ -14,7 +14,7 @@ C {iopin.sym} -400 -280 0 0 {name=p7 lab=VB_CAS}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=VSS}
 T {ENABLE} -160 -700 0 0 0.2 0.2 {}
 T {ENP kicks CSW and GCAS by about one Vbe through CKSW and CKCAS, in place of a precharge window} -160 -680 0 0 0.2 0.2 {}
-T {HOLDD releases the driver and pre-driver C nodes about 2.5 ns after EN rises, so the switch bias settles first} -160 -660 0 0 0.2 0.2 {}
+T {HOLDD releases the driver and pre-driver C nodes about 1 ns after EN rises, and their feed RCs keep both stages about 2 ns behind the switch} -160 -660 0 0 0.2 0.2 {}
 T {HOLDS follows ENB within 0.1 ns} -160 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -160 -580 0 0 {name=MENN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06
@@ -47,7 +47,7 @@ C {lab_pin.sym} 340 -580 0 1 {name=l16 sig_type=std_logic lab=VBIAS}
 C {sg13g2_pr/rhigh.sym} 480 -580 0 0 {name=RDLYS w=0.5e-6 l=1.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -610 0 0 {name=l17 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 480 -550 0 0 {name=l18 sig_type=std_logic lab=HOLDS}
-C {sg13g2_pr/rhigh.sym} -160 -440 0 0 {name=RDLYD w=0.5e-6 l=6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -160 -440 0 0 {name=RDLYD w=0.5e-6 l=1.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -160 -470 0 0 {name=l19 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -160 -410 0 0 {name=l20 sig_type=std_logic lab=HOLDD}
 C {sg13g2_pr/cap_rfcmim.sym} 0 -440 0 0 {name=CDLYD model=cap_rfcmim w=8e-6 l=8e-6 wfeed=5e-6 spiceprefix=X}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 340 -180 0 1 {name=l39 sig_type=std_logic lab=VBIAS}
 C {sg13g2_pr/rhigh.sym} 480 -180 0 0 {name=RPU w=0.5e-6 l=340e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -210 0 0 {name=l40 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 480 -150 0 0 {name=l41 sig_type=std_logic lab=PG}
-C {sg13g2_pr/cap_rfcmim.sym} -160 -40 0 0 {name=CKPG model=cap_rfcmim w=8e-6 l=8e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} -160 -40 0 0 {name=CKPG model=cap_rfcmim w=6e-6 l=6e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} -160 -70 0 0 {name=l42 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -160 -10 0 0 {name=l43 sig_type=std_logic lab=PG}
 C {lab_pin.sym} -190 -40 0 0 {name=l44 sig_type=std_logic lab=VSS}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 700 530 0 0 {name=l117 sig_type=std_logic lab=VSS}
 T {SW MIRROR} 1560 100 0 0 0.2 0.2 {}
 T {QRSW at 132 uA, the density of 144 emitters at 20 mA} 1560 120 0 0 0.2 0.2 {}
 T {RBSW is 144 x the 20 ohm feed of pa_interstage} 1560 140 0 0 0.2 0.2 {}
-T {RESW limits the follower current at wake-up, RSKSW keeps the follower on after the overshoot} 1560 160 0 0 0.2 0.2 {}
+T {RESW is only about 30 ohm, so the follower can charge the switch bases quickly at wake-up. RSKSW keeps the follower on after the overshoot} 1560 160 0 0 0.2 0.2 {}
 T {RCSW returns CSW to VSS while disabled, so the kick starts from a known level} 1560 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 220 0 0 {name=MPSW l=0.45u w=11.92u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 ad=2.265e-12 as=3.159e-12 pd=1.344e-05 ps=2e-05
@@ -240,7 +240,7 @@ C {lab_pin.sym} 2060 190 0 1 {name=l128 sig_type=std_logic lab=FSW}
 C {lab_pin.sym} 2020 220 0 0 {name=l129 sig_type=std_logic lab=CSW}
 C {lab_pin.sym} 2060 250 0 1 {name=l130 sig_type=std_logic lab=ESW}
 C {lab_pin.sym} 2060 220 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rsil.sym} 2200 220 0 0 {name=RESW w=0.5e-6 l=10e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2200 220 0 0 {name=RESW w=0.5e-6 l=2e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 190 0 0 {name=l132 sig_type=std_logic lab=ESW}
 C {lab_pin.sym} 2200 250 0 0 {name=l133 sig_type=std_logic lab=VB_SW}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 360 0 0 {name=MCSW l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -258,7 +258,7 @@ C {lab_pin.sym} 1740 360 0 1 {name=l141 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=RBSW w=0.5e-6 l=5.39e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 330 0 0 {name=l142 sig_type=std_logic lab=VB_SW}
 C {lab_pin.sym} 1880 390 0 0 {name=l143 sig_type=std_logic lab=RSW}
-C {sg13g2_pr/cap_rfcmim.sym} 2040 360 0 0 {name=CMSW model=cap_rfcmim w=24e-6 l=24e-6 wfeed=5e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2040 360 0 0 {name=CMSW model=cap_rfcmim w=16e-6 l=16e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 2040 330 0 0 {name=l144 sig_type=std_logic lab=CSW}
 C {lab_pin.sym} 2040 390 0 0 {name=l145 sig_type=std_logic lab=VB_SW}
 C {lab_pin.sym} 2010 360 0 0 {name=l146 sig_type=std_logic lab=VSS}

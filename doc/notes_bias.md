@@ -25,14 +25,14 @@ A pmos copy MP feeds node P. RS drops about 0.75 V from P to the follower base C
 |---|---|---|---|---|---|---|
 | PRE | 283 uA (300 uA per emitter) | MPPRE 25.43/0.45 um, 8 fingers | RBPRE rppd 0.5 x 125.7 um, about 64 kohm | 0.5 x 4.5 um | rfcmim 13 um | QFPRE Nx=1, MFPRE 40/0.45 um |
 | DRV | 228 uA (240 uA per emitter) | MPDRV 20.56/0.45 um, 6 fingers | RBDRV 0.5 x 98.2 um, about 50 kohm | 0.5 x 5.7 um | rfcmim 13 um | QFDRV Nx=1, MFDRV 40/0.45 um |
-| SW | 132 uA (139 uA per emitter) | MPSW 11.92/0.45 um, 4 fingers | RBSW 0.5 x 5.39 um, 2.88 kohm | 0.5 x 10.1 um | rfcmim 24 um | QFSW Nx=2, MFSW 100/0.45 um |
+| SW | 132 uA (139 uA per emitter) | MPSW 11.92/0.45 um, 4 fingers | RBSW 0.5 x 5.39 um, 2.88 kohm | 0.5 x 10.1 um | rfcmim 16 um | QFSW Nx=2, MFSW 100/0.45 um |
 
 The copies are scaled from MPD (4.5/0.45 um at 50 uA). A few resistors give each stage a defined state while disabled:
 
 - RPU (rhigh 0.5 x 340 um, about 1 Mohm) holds PG at VBIAS while MNPS is open. It takes about 2% of the line current.
 - RDPRE and RDDRV (rhigh 0.5 x 34 um, about 100 kohm) discharge VB_PRE and VB_DRV.
 - RCSW (rhigh 0.5 x 100 um) returns CSW to VSS, so the kick at enable starts from a known level. It takes about 4% of the switch copy.
-- RSKSW (rhigh 0.5 x 6.8 um) sinks about 40 uA from VB_SW, so the switch follower keeps conducting after its wake-up overshoot, and RESW (rsil 0.5 x 10 um) in the follower's emitter limits the charging current.
+- RSKSW (rhigh 0.5 x 6.8 um) sinks about 40 uA from VB_SW, so the switch follower keeps conducting after its wake-up overshoot. RESW (rsil 0.5 x 2 um, about 30 ohm) in the follower's emitter is short, so the follower can charge VB_SW, CBYP and the 144 switch bases within about 3 ns of EN.
 
 The two takers on the copies and the new core leave the typical currents at 11.73, 11.78 and 18.54 mA (`make block-bias_tt`), so the switch runs about 7% under its 20 mA. A wider MPSW would restore it, but at Psat the stage is short of drive and not of idle current (`doc/failures.rst`, switch idle current), so the width is unchanged.
 
@@ -71,13 +71,15 @@ CBCAS at 10.5 um puts the capacitive ratio, CFCAS over CFCAS and CBCAS (about 0.
 |---|---|---|---|
 | ENB | inverter on EN (MENN, MENP) | falls at once, releases GCAS (MGCAS) | rises at once, pulls GCAS |
 | ENP | inverter on ENB (MEPN, MEPP) | closes MNPS, kicks CSW (CKSW, 14 um) and GCAS (CKCAS, 7 um) up | opens MNPS, kicks CSW, GCAS and CPRE (CKPRE, 7 um) down |
-| PG | MPD and MNPS, kicked by CKPG (8 um) from ENB | drops below its level, so every copy runs high for about 1 ns | rises to VBIAS, every copy stops |
+| PG | MPD and MNPS, kicked by CKPG (6 um) from ENB | drops below its level, so every copy runs high for about 1 ns | rises to VBIAS, every copy stops |
 | HOLDS | ENB through RDLYS | releases VB_SW (MBDSW) within 0.1 ns | pulls VB_SW within 0.1 ns |
-| HOLDD | ENB through RDLYD and CDLYD | releases CPRE and CDRV (MCDPRE, MCDDRV) about 2.5 ns later | pulls them about 0.4 ns later |
+| HOLDD | ENB through RDLYD (rhigh 0.5 x 1.5 um) and CDLYD | releases CPRE and CDRV (MCDPRE, MCDDRV) about 1 ns later | pulls CDRV 0.1 to 0.4 ns after CPRE |
 
-On the rising edge the cascode level comes up first, 1.0 to 3.2 ns ahead of the switch bias (see the head start below), and the driver and pre-driver follow once HOLDD falls below the nmos threshold. The kicks charge each follower base by about one Vbe at the edge, which the copy currents alone would take 5 ns to do for the switch mirror. The asymmetry of HOLDD comes from the low threshold of MCDPRE and MCDDRV, which release at about 1.5 RC and engage at about 0.25 RC.
+On the rising edge the cascode level comes up first, 0.2 to 0.3 ns ahead of the switch bias (see the head start below), and the driver and pre-driver follow once HOLDD falls below the nmos threshold, 0.9 to 1.3 ns after EN. Their feed networks keep them behind the switch, whose current reaches 10% of its idle value about 2.4 ns before the pre-driver's and 3.8 ns before the driver's (a copy of bias_runs.sp at slow_cold). The kicks charge each follower base by about one Vbe at the edge, which the copy currents alone would take 5 ns to do for the switch mirror. The asymmetry of HOLDD comes from the low threshold of MCDPRE and MCDDRV, which release at about 1.5 RC and engage at about 0.25 RC.
 
-On the falling edge the pre-driver and switch followers are cut at once by the kicks, the driver's C node is pulled about 0.4 ns later, and VB_CAS decays last through RSKCAS and its divider. This is not the strict reverse of the rising order. A kick on the driver's C node as well cut the driver with the others, and its collector then peaked at 1.406 V at tt as its bias fell with drive present (first failure below), so the driver now keeps its bias for the extra 0.4 ns.
+The driver and pre-driver feeds set the wake-up time. VB_PRE and VB_DRV reach the RF bases through each stage's own feed resistor and bypass MIMs, and 0.5 mV at the feed is 2% of collector current. The reference bases follow VB faster than the feeds do, so after release each loop lifts its VB by 0.36 to 0.55 V for about half a nanosecond (the VB overshoot of `make block-bias_CORNER`), which charges the feed most of the way. The last millivolts settle with the feed's own time constant, about 1.5 ns for the pre-driver and 2 ns for the driver. HOLDD therefore releases both stages early, and their feeds, not HOLDD, keep their currents behind the switch's.
+
+On the falling edge the pre-driver and switch followers are cut at once by the kicks, the driver's C node is pulled 0.1 to 0.4 ns later, and VB_CAS decays last through RSKCAS and its divider. This is not the strict reverse of the rising order. A kick on the driver's C node as well cut the driver with the others, and its collector then peaked at 1.406 V at tt as its bias fell with drive present (first failure below), so the driver keeps its bias a little longer than the others.
 
 ## Results
 
@@ -130,15 +132,15 @@ MREF, MPD, MDCAS and the nmos diodes MC are diode-connected and saturated by con
 
 | Corner | VBIAS power, idle | VBIAS power with the Psat loads | Largest shift, stage nodes | Shift of VB_CAS | Disabled current at 85 C | Peak Vce of the bias HBTs |
 |---|---|---|---|---|---|---|
-| tt | 3.23 mW | 10.83 mW | 1.27 mV | -37.6 mV | 4.8 nA | 1.34 V |
-| slow_hot | 3.11 mW | 9.82 mW | 2.16 mV | -49.3 mV | 4.0 nA | 1.18 V |
-| slow_cold | 2.76 mW | 9.65 mW | 3.28 mV | -57.4 mV | 4.0 nA | 1.35 V |
-| fast_cold | 3.55 mW | 11.84 mW | 0.89 mV | -26.2 mV | 7.6 nA | 1.48 V |
-| fast, 85 C | 3.70 mW | 11.99 mW | 0.75 mV | -19.4 mV | 7.6 nA | 1.30 V |
+| tt | 3.23 mW | 10.81 mW | 0.86 mV | -38.0 mV | 4.8 nA | 1.29 V |
+| slow_hot | 3.11 mW | 9.96 mW | 2.51 mV | -46.8 mV | 4.0 nA | 1.13 V |
+| slow_cold | 2.77 mW | 9.62 mW | 1.68 mV | -55.8 mV | 4.0 nA | 1.32 V |
+| fast_cold | 3.55 mW | 11.84 mW | 0.91 mV | -26.0 mV | 7.6 nA | 1.44 V |
+| fast, 85 C | 3.70 mW | 11.98 mW | 0.67 mV | -18.8 mV | 7.6 nA | 1.24 V |
 
 Each row comes from `make block-bias_CORNER`. The shifts are taken between 12 ns and 20 ns of the load-step run. The disabled current counts VPA, VDRV and VBIAS, and IREF (100 uA) is printed apart. `make block-bias_off` holds the tt case disabled for 200 ns and gives the same 4.8 nA. The peak Vce covers both enable edges and the load step.
 
-The highest bias HBT is now a stage reference at the rising edge, about 3 to 5.5 ns after EN. It is QRDRV at tt and at both fast corners and QRPRE at the two slow ones, while QRCAS peaks at 0.89 to 1.32 V. The bench prints only the largest Vce, so the split by device was read in a copy of bias_runs.sp that prints each one, run on the present cell.
+The highest bias HBT is a stage reference at the rising edge, about 2.3 to 3.5 ns after EN, while its base still lags VB and its collector follows the C node up. It is QRDRV at fast_cold (1.439 V, QRPRE 1.434 V) and QRPRE at slow_cold (1.319 V, QRDRV 1.310 V), in a copy of bias_runs.sp that prints each device. QRCAS peaks at 0.87 to 1.27 V on copies of the wakeup deck at the four corners and at fast, 85 C.
 
 VB_CAS is still recovering when its shift is read at 20 ns. The 0.7 mA step pulls it down by 118 to 140 mV within 0.3 ns, and the loop restores it through the divider with a time constant of about 7 ns. In a copy of bias_runs.sp with the load held to 60 ns, VB_CAS ended 1 to 7 mV under its unloaded level at 40 ns. Before RISCAS the shift read at 20 ns was 0.6 to 2.3 mV.
 
@@ -148,15 +150,15 @@ The idle bias power is 3.23 mW at tt against the 2 mW budget (3.25 mW with the e
 
 | Corner | VB_PRE | VB_DRV | VB_SW | VB_CAS | Overshoot of VB_CAS | Cascode lead on the rise |
 |---|---|---|---|---|---|---|
-| tt | 8.5 ns | 9.6 ns | 9.5 ns | 16.4 ns | 73 mV | 1.87 ns |
-| slow_hot | 8.9 ns | 9.9 ns | 12.0 ns | 16.3 ns | 62 mV | 2.39 ns |
-| slow_cold | 10.0 ns | 11.0 ns | 11.9 ns | 17.0 ns | 47 mV | 3.20 ns |
-| fast_cold | 7.9 ns | 8.7 ns | 9.4 ns | 15.6 ns | 86 mV | 1.36 ns |
-| fast, 85 C | 7.2 ns | 8.1 ns | 10.3 ns | 14.1 ns | 104 mV | 0.98 ns |
+| tt | 6.5 ns | 8.1 ns | 8.8 ns | 16.5 ns | 29 mV | 0.27 ns |
+| slow_hot | 6.3 ns | 8.5 ns | 8.0 ns | 16.3 ns | 19 mV | 0.30 ns |
+| slow_cold | 7.5 ns | 9.2 ns | 7.4 ns | 17.0 ns | 21 mV | 0.25 ns |
+| fast_cold | 6.2 ns | 7.3 ns | 7.9 ns | 15.7 ns | 37 mV | 0.22 ns |
+| fast, 85 C | 5.7 ns | 7.0 ns | 8.5 ns | 14.4 ns | 43 mV | 0.28 ns |
 
 Each row comes from the first run of `make block-bias_CORNER`. Each settling time runs from the EN edge to the last moment the node is more than 1.5 mV from its level at 20 ns. The head start is the time from VB_CAS at 90% to VB_SW at 80% of its final level.
 
-VB_CAS overshoots by 47 to 104 mV when the copies run high after the PG kick (0.14 to 0.29 V in the first version). It rings once, down to 18 mV under its level at the slow corners, is 6 to 18 mV above its level 10 ns after EN, and then creeps down. Its settling time to 1.5 mV is that creep, and the level at 20 ns that it is measured against is still 0.8 to 6.1 mV above the level at 40 ns. VB_CAS comes within 5 mV of its level at 40 ns some 11 to 21 ns after EN. The ring and the creep were read in a copy of bias_runs.sp with the first run lengthened to 40 ns. On the same bench at tt the first version gave 17.6 ns for VB_CAS, 183 mV of overshoot and a head start of 1.21 ns.
+VB_CAS overshoots by 19 to 43 mV when the copies run high after the PG kick (0.14 to 0.29 V in the first version). At the slow corners it rings once, down to 21 to 22 mV under its level at 40 ns. It is 7 to 15 mV above that level 10 ns after EN and then creeps down. Its settling time to 1.5 mV is that creep, and the level at 20 ns that it is measured against is still 0.8 to 6.2 mV above the level at 40 ns. VB_CAS comes within 5 mV of its level at 40 ns some 11 to 21 ns after EN. The ring and the creep were read in a copy of bias_runs.sp with the first run lengthened to 40 ns. On the same bench at tt the first version gave 17.6 ns for VB_CAS, 183 mV of overshoot and a head start of 1.21 ns.
 
 ### Whole-macro wake-up
 
@@ -196,7 +198,7 @@ Copies of the deck at fast_cold with a 20 ps step, other ramps and the same 100 
 | ngspice analysis time of the wakeup bench at tt, -10 and +6 dBm runs | 324 s and 508 s | 151 s and 277 s |
 | The same at tt, 85 C | 254 s and 489 s | 175 s and 337 s |
 
-The run times come from the run logs of the commands above on a shared machine, so they are an indication only. They were taken on the cell before MKCAS, with 24 MOS.
+The run times come from the run logs of the commands above on a shared machine, so they are an indication only. They were taken on the cell before MKCAS, with 24 MOS, and on the earlier wakeup bench of two 15 ns runs.
 
 ## Failures met
 
@@ -218,11 +220,11 @@ The run times come from the run logs of the commands above on a shared machine, 
 ## Open points
 
 - EN must stay low for 100 ns after the supplies are up. Raised 9 ns after a 1 ns ramp it takes QFPRE to 1.582 V at fast_cold (see the power-up), because PG settles through the 1 Mohm RPU. No bench ramps the supplies with EN tied to VBIAS, where ENB keeps MKCAS off through the ramp.
-- The peak Vce of the bias HBTs reaches 1.48 V at fast_cold (`make block-bias_fast_cold`), under the 1.5 V row but above the 1.4 V budget of the plan. The other corners stay at or under 1.35 V. The peak is now at the collector of QRDRV or QRPRE during the rising edge, so CBCAS no longer sets it.
-- VB_CAS overshoots by 47 to 104 mV at enable (15 to 75 mV with the earlier divider), lands 6 to 18 mV high and creeps down, and is within 5 mV of its level only 11 to 21 ns after EN. The whole-macro wake-up still meets the 10 ns row with it, at 9.88 ns at slow_cold (whole run, README).
+- The peak Vce of the bias HBTs reaches 1.44 V at fast_cold (`make block-bias_fast_cold`), under the 1.5 V row but above the 1.4 V budget of the plan. The other corners stay at or under 1.32 V. The peak is at the collector of QRDRV or QRPRE during the rising edge, and it rises with the speed of their C nodes, so a stronger PG kick or an earlier HOLDD release costs stress here.
+- VB_CAS overshoots by 19 to 43 mV at enable, lands 7 to 15 mV high and creeps down, and is within 5 mV of its level only 11 to 21 ns after EN. The whole-macro wake-up meets the 10 ns row with it (whole run, README).
 - Under the 0.7 mA load step VB_CAS is 19 to 57 mV low at 20 ns (`make block-bias_CORNER`), against 0.6 to 2.3 mV before RISCAS. It drops by up to 140 mV at the step and recovers with a time constant of about 7 ns, and its DC shift is only 1 to 7 mV. Under drive the cascode base current rises with each level of the psat staircase, and the whole run's settle figure at slow_hot is 0.093 dB with RISCAS against 0.091 dB without it (`signoff sim ... psat --corner slow_hot`, both), with Psat 0.04 dB lower.
 - The idle bias power is 2.76 to 3.70 mW against the 2 mW budget (`make block-bias_CORNER`), so the budget is missed at every corner, and 2.12 mW of it is the three one-emitter references at the RF density. MFCAS carries 84 uA at tt (0.28 mW) and 73 to 110 uA over the kick corners (`make block-kick_CORNER`), a cost paid at idle and at Psat, where pdc is 76.2 mW at tt against its 85 mW row (whole run, README).
 - The switch idles at 18.54 mA at tt (`make block-bias_tt`), 7% under its 20 mA. RPU and RCSW left it at 18.90 mA (see the stage mirrors), and the rest of the loss came with the new core and cascode level.
-- The falling edge cuts the pre-driver and the switch together and the driver 0.4 ns later, which is not the strict reverse of the rising order. It meets the 1.4 V row at tt (wakeup bench).
+- The falling edge cuts the pre-driver and the switch together and the driver 0.1 to 0.4 ns later, which is not the strict reverse of the rising order.
 - RBPRE and RBDRV copy the stage feeds at 40 and 50 times: the pre-driver's feed is now 1.6 kohm (RBPRE 64 kohm, rppd 0.5 x 125.7 um) and the driver's about 1 kohm (RBDRV 50 kohm, 0.5 x 98.2 um), so that the drop under the rectified base current holds both stages' DC current down when the input is overdriven.
 - Fault A with the cascode reference's off switch MGCAS on EN is not caught by the off bench (5.0 nA at 85 C, the same as the clean cell), because the released GCAS stays at VSS in simulation. Fault A is therefore the copy line's enable switch MNPS on ENB (tests/faults/copy_switch_on_enb.patch), which runs the whole copy line while the macro is disabled.
