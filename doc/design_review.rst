@@ -41,7 +41,8 @@ check is not yet built stands in ``signoff/pending``.
      - blocks wakeup
      - sg13_hv source followers from VBIAS charge every bias node through a
        few hundred ohms.
-     - ``wakeup.t_on_ns`` at -10 and +6 dBm, every corner
+     - ``wakeup.t_on_ns`` at -20, -10 and +6 dBm and after a re-enable,
+       every corner
    * - R4
      - Emitter ballast costs 1.5 dB of Psat, and the worst unit over about
        40 draws is near 18% with the planned spread.
@@ -119,30 +120,32 @@ check is not yet built stands in ``signoff/pending``.
 Where the fixes stand
 ---------------------
 
-The whole ``.ci/run`` on a clean clone of 545f2ff (pa_core extracted, the
+The whole ``.ci/run`` on a clean clone of cc0f5b0 (pa_core extracted, the
 other blocks on their schematics) shows the following. Every open item
 stands in ``signoff/pending``.
 
-- R1, R7, R8, V1, V2, F4: every HBT stays at or below 1.457 V over the drive
-  sweep at every corner (the driver at fast_cold), and at 1.295 V at fast,
-  85 C. Over the enable edges the highest is 1.478 V at fast_cold (a bias
-  HBT) and 1.304 V at fast, 85 C. ``make absmax`` is the record of the
-  absolute maximum input power (``doc/datasheet.md``).
+- R1, R7, R8, V1, V2, F4: every HBT stays at or below 1.454 V over the drive
+  sweep at every corner (the driver at fast_cold), and at 1.293 V at fast,
+  85 C. Over the enable edges and a 2 ns re-enable the highest is 1.452 V
+  at fast_cold (the driver at its steady peak) and 1.289 V at fast, 85 C.
+  ``make absmax`` is the record of the absolute maximum input power
+  (``doc/datasheet.md``).
 - R2, V3, G1, G6: the stage's efficiency at TOP is 32.3% at tt and 24.2% at
   slow_hot against the 40% budget, the stack's low point 0.24 to 0.30 V and
-  I1/IDC 1.08 to 1.18 (open). ``make single-switch`` gives a single switch
+  I1/IDC 1.08 to 1.17 (open). ``make single-switch`` gives a single switch
   54% where the stack reaches 36% at the same drive (``doc/notes_stage.md``).
 - G2, G3, G5: the stage gives 5.5 dB at tt and 3.7 dB at slow_hot. psat and
   gain are met at tt, slow_cold (8.06 dBm, 13.1 dB) and fast_cold, and miss at
-  slow_hot (6.48 dBm, 5.07 dB, open).
+  slow_hot (6.53 dBm, 5.21 dB, open).
 - G4: the output network loses 1.62 to 1.73 dB against 1.5 dB (open).
-- pae_peak is 12.19% and pdc 76.2 mW at tt, both met (W5: pdc at +6 dBm).
-- R3: wake-up takes at most 9.88 ns (slow_cold).
+- pae_peak is 12.20% and pdc 76.2 mW at tt, both met (W5: pdc at +6 dBm).
+- R3, G9: wake-up takes at most 8.86 ns (slow_cold) at -20, -10 and +6 dBm,
+  and 3.08 ns after a 2 ns re-enable.
 - R4, V4: the worst unit departs 7.85% from the mean over 10 samples, and
   ``make share-100`` gives 9.73% as the worst of 100 (median 3.84%, all
   100 ran).
-- R6: no tone off the harmonics comes within 47 dB of the carrier, and the
-  kicked cascode base rings down in 1.10 to 1.62 ns, with RISCAS isolating
+- R6: no tone off the harmonics comes within 48 dB of the carrier, and the
+  kicked cascode base rings down in 1.11 to 1.64 ns, with RISCAS isolating
   the cascode reference's follower from the base MIMs (``doc/failures.rst``).
 - R9, F5, W2: h3 at the driver collector is -16.7 dB at tt and the driver's
   collector efficiency 59.4%. ``make classf`` is the record of the 2f0
@@ -151,7 +154,7 @@ stands in ``signoff/pending``.
   mu's minimum, 1.0161, sits at 1 GHz at every corner.
 - R12: VPA at the pin is 0.755 V at tt.
 - R13: from the lowest level to Psat the stage bias nodes move at most
-  3.7 mV, and VB_CAS 11.6 mV at slow_cold, where it is still recovering
+  1.0 mV, and VB_CAS 11.3 mV at slow_cold, where it is still recovering
   through its divider after each level's rise in base current
   (``doc/notes_bias.md``).
 - F1: with no drive the idle currents hold within 5% of tt.

@@ -91,6 +91,14 @@ proc post_fails {script args} {
     return [lindex $lines end]
 }
 
+# A post that must fail with a message matching the pattern
+proc post_fails_with {pattern script args} {
+    set line [post_fails $script {*}$args]
+    if {![string match $pattern $line]} {
+        error "unexpected message: $line"
+    }
+}
+
 # RUN
 
 foreach folder {rfmeas tools pamodel model} {

@@ -122,72 +122,36 @@ test wakeup_post_worst_in_both_orders {
 }
 
 test wakeup_post_never_settles_fails {
-    set line [post_fails wakeup.tcl wakeup_unsettled.txt wakeup_mid.txt wakeup_hi.txt 60e9 4]
-    if {![string match "*never settles*" $line]} {
-        error "unexpected message: $line"
-    }
+    post_fails_with "*never settles*" wakeup.tcl wakeup_unsettled.txt wakeup_mid.txt wakeup_hi.txt 60e9 4
 }
 
 test wakeup_post_missing_file_fails {
-    set line [post_fails wakeup.tcl wakeup_lo.txt no_such_run.txt wakeup_hi.txt 60e9 4]
-    if {![string match "*no such file*no_such_run.txt" $line]} {
-        error "unexpected message: $line"
-    }
+    post_fails_with "*no such file*no_such_run.txt" wakeup.tcl wakeup_lo.txt no_such_run.txt wakeup_hi.txt 60e9 4
 }
 
 test wakeup_post_missing_column_fails {
-    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_novout.txt wakeup_hi.txt 60e9 4]
-    if {![string match "*no column vout*" $line]} {
-        error "unexpected message: $line"
-    }
-    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_nosw1.txt wakeup_hi.txt 60e9 4]
-    if {![string match "*wakeup_nosw1.txt has no column vce_sw1*" $line]} {
-        error "unexpected message: $line"
-    }
+    post_fails_with "*no column vout*" wakeup.tcl wakeup_lo.txt wakeup_novout.txt wakeup_hi.txt 60e9 4
+    post_fails_with "*wakeup_nosw1.txt has no column vce_sw1*" wakeup.tcl wakeup_lo.txt wakeup_nosw1.txt wakeup_hi.txt 60e9 4
 }
 
 test wakeup_post_garbled_fails {
-    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_garbled.txt wakeup_hi.txt 60e9 4]
-    if {![string match "*wakeup_garbled.txt line 201*not a finite number*" $line]} {
-        error "unexpected message: $line"
-    }
-    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_mid.txt wakeup_truncated.txt 60e9 4]
-    if {![string match "*wakeup_truncated.txt line*truncated*" $line]} {
-        error "unexpected message: $line"
-    }
+    post_fails_with "*wakeup_garbled.txt line 201*not a finite number*" wakeup.tcl wakeup_lo.txt wakeup_garbled.txt wakeup_hi.txt 60e9 4
+    post_fails_with "*wakeup_truncated.txt line*truncated*" wakeup.tcl wakeup_lo.txt wakeup_mid.txt wakeup_truncated.txt 60e9 4
 }
 
 test wakeup_post_edge_count_fails {
-    set line [post_fails wakeup.tcl wakeup_noedge.txt wakeup_mid.txt wakeup_hi.txt 60e9 4]
-    if {![string match "*no rising EN edge*" $line]} {
-        error "unexpected message: $line"
-    }
-    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_mid.txt wakeup_lo.txt 60e9 4]
-    if {![string match "*1 rising EN edges, 2 expected*" $line]} {
-        error "unexpected message: $line"
-    }
-    set line [post_fails wakeup.tcl wakeup_hi.txt wakeup_mid.txt wakeup_hi.txt 60e9 4]
-    if {![string match "*2 rising EN edges, 1 expected*" $line]} {
-        error "unexpected message: $line"
-    }
+    post_fails_with "*no rising EN edge*" wakeup.tcl wakeup_noedge.txt wakeup_mid.txt wakeup_hi.txt 60e9 4
+    post_fails_with "*1 rising EN edges, 2 expected*" wakeup.tcl wakeup_lo.txt wakeup_mid.txt wakeup_lo.txt 60e9 4
+    post_fails_with "*2 rising EN edges, 1 expected*" wakeup.tcl wakeup_hi.txt wakeup_mid.txt wakeup_hi.txt 60e9 4
 }
 
 test wakeup_post_too_few_periods_fails {
-    set line [post_fails wakeup.tcl 60e9 8]
-    if {![string match "*wakeup_hi.txt*too few*drift*" $line]} {
-        error "unexpected message: $line"
-    }
-    set line [post_fails wakeup.tcl 60e9 37]
-    if {![string match "*wakeup_lo.txt*too few*final window*" $line]} {
-        error "unexpected message: $line"
-    }
+    post_fails_with "*wakeup_hi.txt*too few*drift*" wakeup.tcl 60e9 8
+    post_fails_with "*wakeup_lo.txt*too few*final window*" wakeup.tcl 60e9 37
 }
 
 test wakeup_post_two_files_fail {
-    set line [post_fails wakeup.tcl wakeup_lo.txt wakeup_hi.txt 60e9 4]
-    if {![string match "*usage*" $line]} {
-        error "unexpected message: $line"
-    }
+    post_fails_with "*usage*" wakeup.tcl wakeup_lo.txt wakeup_hi.txt 60e9 4
 }
 
 # SHARE

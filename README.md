@@ -28,7 +28,7 @@ carried to SiGe HBTs with lower supplies so that every device stays below
 
 ## Results
 
-Every figure below is from one whole `.ci/run` on a clean clone of 545f2ff,
+Every figure below is from one whole `.ci/run` on a clean clone of cc0f5b0,
 which ran `signoff run` on
 `signoff/pa_core.toml` and `signoff/poppy_vband.toml`. In the macro's runs
 pa_core is its drawn core, extracted by Magic without its shorted dummies
@@ -48,43 +48,45 @@ no row outside that list fails. Their attempts are in `doc/failures.rst`.
 The model row compares the real-number model, fitted at each corner by the
 model bench, with a whole-macro run at +6 dBm, and both faults of the macro
 (fault A on the off bench, fault B on the model row) were caught. The clone
-sat beside the shared lock, and the lock check passed. A second clean-clone
-run, of 7837e0a (the powerup bench's time limit and wording only), gave the
-same tables to the last digit in 6480 s of user and 43 s of system time
-(109 CPU-minutes) and 20 minutes of wall time, and so did a third, of
-9fd19bd (the line-up and bias notes), in 115 CPU-minutes and 24 minutes
-while `make psat` ran beside it on another fresh clone.
+sat beside the shared lock, and the lock check passed.
 
-The circuit of 545f2ff differs from that of dc3fc2b, on which the records
-below and in `doc/` were run, by one nmos in pa_bias (MKCAS, which holds the
-cascode reference's collector at VSS while disabled and is off while
-enabled). Against the whole run of dc3fc2b, every figure of the table moved
-by less than 0.01 of its unit except vce_peak_wakeup at slow_cold (1.3599 to
-1.3479 V) and spur (by up to 0.44 dB, -49.2 dBc at worst), and
-vce_peak_powerup is new.
+The circuit of cc0f5b0 differs from that of dc3fc2b, on which some records
+below and in `doc/` were run, in pa_bias alone: MKCAS holds the cascode
+reference's collector at VSS while disabled, and the enable releases the
+driver and pre-driver earlier (RDLYD, CKPG) behind a stiffer switch follower
+(RESW, CMSW). The wakeup bench itself changed with it (three drive levels,
+EN held until the output settles, a 2 ns re-enable), so its rows are not
+comparable with earlier runs. Against the whole run of 545f2ff, which had
+MKCAS, psat and gain rose at slow_hot (6.48 to 6.53 dBm, 5.07 to 5.21 dB) and
+settle fell there from 0.092 to 0.056 dB, the model row fell from 0.29 to
+0.05 dB at tt and from 0.44 to 0.16 dB at slow_hot, vce_peak_powerup fell by
+0.04 to 0.05 V at every corner (1.441 V at fast_cold), pae_sat_stretch rose
+from 0.85 to 0.94% at slow_hot, spur moved by up to 4 dB (-48.9 dBc at
+worst), and every other figure outside the wakeup rows moved by less than
+0.03 of its unit.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| psat_typical | >= 8 dBm | 9.368 | - | - | - | - | schematic | met |
-| psat | >= 8 dBm | 9.368 | 6.4778 | 8.056 | 11.173 | - | schematic | pending |
-| settle | <= 0.1 dB | 0.0626 | 0.0922 | 0.0733 | 0.0729 | - | schematic | met |
-| pae_peak | >= 12 % | 12.193 | - | - | - | - | schematic | met |
-| gain | >= 8 dB | 15.766 | 5.0654 | 13.087 | 21.545 | - | schematic | pending |
-| pdc | <= 85 mW | 76.221 | - | - | - | - | schematic | met |
-| vce_peak | <= 1.5 V | 1.2044 | 1.0293 | 1.1364 | 1.457 | - | schematic | met |
-| vce_peak_wakeup | <= 1.5 V | 1.3351 | 1.1796 | 1.3479 | 1.4783 | - | schematic | met |
-| wakeup | <= 10 ns | 9.0928 | 7.5442 | 9.8772 | 7.8413 | - | schematic | met |
-| off_current | <= 2 uA, at 85 C | 0.0047985 | 0.0040178 | 0.0040178 | - | 0.0075711 | schematic | met |
+| psat_typical | >= 8 dBm | 9.3684 | - | - | - | - | schematic | met |
+| psat | >= 8 dBm | 9.3684 | 6.5309 | 8.059 | 11.174 | - | schematic | pending |
+| settle | <= 0.1 dB | 0.0511 | 0.0557 | 0.0269 | 0.0221 | - | schematic | met |
+| pae_peak | >= 12 % | 12.197 | - | - | - | - | schematic | met |
+| gain | >= 8 dB | 15.792 | 5.2112 | 13.075 | 21.538 | - | schematic | pending |
+| pdc | <= 85 mW | 76.248 | - | - | - | - | schematic | met |
+| vce_peak | <= 1.5 V | 1.2056 | 1.0323 | 1.1389 | 1.4542 | - | schematic | met |
+| vce_peak_wakeup | <= 1.5 V | 1.2985 | 1.1195 | 1.3196 | 1.4524 | - | schematic | met |
+| wakeup | <= 10 ns | 7.5261 | 8.3442 | 8.8605 | 7.6412 | - | schematic | met |
+| off_current | <= 2 uA, at 85 C | 0.0047986 | 0.0040179 | 0.0040179 | - | 0.0075711 | schematic | met |
 | stability | >= 1 | 1.0161 | 1.0161 | 1.0161 | 1.0161 | - | schematic | met |
 | share | <= 10 % | 7.848 | - | - | - | - | schematic | met |
-| model | <= 0.5 dB | 0.2929 | 0.4383 | 0.1998 | 0.0012 | - | schematic | met |
-| psat_stretch | >= 10 dBm | 9.368 | 6.4778 | 8.056 | 11.173 | - | schematic | stretch, printed only |
-| pae_sat_stretch | >= 10 % | 6.1198 | 0.8499 | 3.6509 | 8.308 | - | schematic | stretch, printed only |
-| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2948 | schematic | met |
-| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.3041 | schematic | met |
-| vce_peak_powerup | <= 1.5 V | 1.3383 | 1.1825 | 1.3554 | 1.4829 | - | schematic | met |
-| spur | <= -30 dBc | -49.672 | -47.339 | -49.918 | -49.2 | - | schematic | met |
-| kick_decay | <= 2 ns | 1.3419 | 1.6174 | 1.5779 | 1.1049 | - | schematic | met |
+| model | <= 0.5 dB | 0.0521 | 0.1555 | 0.0023 | 0.0339 | - | schematic | met |
+| psat_stretch | >= 10 dBm | 9.3684 | 6.5309 | 8.059 | 11.174 | - | schematic | stretch, printed only |
+| pae_sat_stretch | >= 10 % | 6.1188 | 0.9419 | 3.6525 | 8.3064 | - | schematic | stretch, printed only |
+| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2929 | schematic | met |
+| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.2893 | schematic | met |
+| vce_peak_powerup | <= 1.5 V | 1.2968 | 1.1319 | 1.3152 | 1.441 | - | schematic | met |
+| spur | <= -30 dBc | -48.865 | -51.328 | -49.946 | -49.399 | - | schematic | met |
+| kick_decay | <= 2 ns | 1.3427 | 1.6442 | 1.5799 | 1.1052 | - | schematic | met |
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -104,10 +106,10 @@ value.
 |---|---|---|---|---|---|---|
 | Pre-driver (mA) | stability | 11.69 | 11.19 | 11.04 | 12.08 | - |
 | Driver (mA) | stability | 11.76 | 11.33 | 11.13 | 12.12 | - |
-| Switch (mA) | stability | 18.45 | 17.84 | 17.60 | 18.80 | - |
+| Switch (mA) | stability | 18.47 | 17.88 | 17.63 | 18.81 | - |
 | Pre-driver (mA) | psat | 11.75 | 11.21 | 11.08 | 12.28 | 12.16 |
-| Driver (mA) | psat | 12.12 | 11.39 | 11.25 | 14.37 | 12.78 |
-| Switch (mA) | psat | 21.50 | 18.26 | 19.14 | 33.76 | 21.61 |
+| Driver (mA) | psat | 12.11 | 11.39 | 11.25 | 14.37 | 12.78 |
+| Switch (mA) | psat | 21.62 | 18.35 | 19.23 | 33.67 | 21.71 |
 
 ### Stage figures
 
@@ -117,11 +119,11 @@ each corner (same run). The budgets are the plan's.
 | Figure | tt | slow_hot | slow_cold | fast_cold | fast_cold, 85 C | Budget |
 |---|---|---|---|---|---|---|
 | Efficiency at TOP (%) | 32.3 | 24.2 | 28.3 | 31.4 | 33.2 | 40 |
-| Stage gain, SWB to TOP (dB) | 5.51 | 3.68 | 4.22 | 6.73 | 6.14 | 6 at tt, 3 at slow_hot |
-| Stack's lowest voltage (V) | 0.261 | 0.298 | 0.241 | 0.256 | 0.277 | 0.25 |
-| I1/IDC of the switches | 1.16 | 1.18 | 1.17 | 1.08 | 1.15 | 1.35 |
+| Stage gain, SWB to TOP (dB) | 5.51 | 3.73 | 4.22 | 6.73 | 6.13 | 6 at tt, 3 at slow_hot |
+| Stack's lowest voltage (V) | 0.261 | 0.296 | 0.241 | 0.256 | 0.277 | 0.25 |
+| I1/IDC of the switches | 1.16 | 1.17 | 1.17 | 1.08 | 1.15 | 1.35 |
 | Output network loss, TOP to RFOUT (dB) | 1.65 | 1.73 | 1.73 | 1.62 | 1.63 | 1.5 |
-| Driver collector efficiency (%) | 59.4 | 48.1 | 61.7 | 52.0 | 47.1 | 50 |
+| Driver collector efficiency (%) | 59.4 | 48.1 | 61.7 | 52.1 | 47.1 | 50 |
 
 ### Small signal
 
@@ -208,9 +210,10 @@ Records too long for CI are make targets whose output is copied into `doc/`:
 
 `make classf`, `make absmax`, `make crossings` and `make share-100` were run
 on the circuits of dc3fc2b, and `make loadpull` and `make single-switch` on
-those of 891e847, which are the same. The present circuit adds MKCAS to
-pa_bias (see the Results), on which `make lineup` (tt and slow_hot),
-`make block-bias_headroom` and the other bias block benches were rerun.
+those of 891e847, which are the same. The present circuit adds MKCAS and the
+faster enable to pa_bias (see the Results), on which `make lineup` (tt and
+slow_hot), `make block-bias_headroom` and the other bias block benches were
+rerun.
 
 The model's records read the parameter files that the model bench writes:
 `make model-amam` (AM-AM and PAE at every corner in 0.25 dB steps),

@@ -49,20 +49,21 @@ devices and supplies at 85 C.
 
 | Item | Rating | Run |
 |---|---|---|
-| Input power at RFIN | +6 dBm | `make absmax` on the circuit of dc3fc2b, extracted core, steady drive: every HBT at or below 1.451 V at fast_cold and 1.290 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V). +8 dBm takes the driver to 1.484 V and +10 dBm to 1.516 V at fast_cold, above the 1.5 V limit. At the fast_cold enable edge with +6 dBm present a bias HBT reaches 1.478 V and the driver 1.477 V (wakeup bench, whole run of dc3fc2b) |
-| VPA | 0.80 V | top of the specification's range. The psat bench at fast_cold (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V, -20 C) keeps every HBT at or below 1.457 V up to +6 dBm, and 1.295 V at 85 C (whole run of 545f2ff). No run goes above these supplies |
-| VDRV | 0.68 V | as VPA, the driver reaching 1.457 V at fast_cold |
-| VBIAS | 3.6 V | as VPA. Over the drive sweep the bias HBTs stay at or below 0.94 V at every corner (1.08 V at the ff_passives_cold crossing), and at the enable edges at or below 1.478 V (fast_cold) |
+| Input power at RFIN | +6 dBm | `make absmax` on the circuit of dc3fc2b, extracted core, steady drive: every HBT at or below 1.451 V at fast_cold and 1.290 V at fast, 85 C (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V). +8 dBm takes the driver to 1.484 V and +10 dBm to 1.516 V at fast_cold, above the 1.5 V limit. With +6 dBm present over both fast_cold enable edges and a 2 ns re-enable, the driver reaches its steady 1.452 V and a bias HBT 1.434 V (wakeup bench, whole run of cc0f5b0) |
+| VPA | 0.80 V | top of the specification's range. The psat bench at fast_cold (VPA 0.80 V, VDRV 0.68 V, VBIAS 3.6 V, -20 C) keeps every HBT at or below 1.454 V up to +6 dBm, and 1.293 V at 85 C (whole run of cc0f5b0). No run goes above these supplies |
+| VDRV | 0.68 V | as VPA, the driver reaching 1.454 V at fast_cold |
+| VBIAS | 3.6 V | as VPA. Over the drive sweep the bias HBTs stay at or below 0.94 V at every corner (1.08 V at the ff_passives_cold crossing), and at the enable edges at or below 1.434 V (fast_cold) |
 
 ## Performance
 
 The records of this datasheet that name dc3fc2b (absolute maximum input
-power, Class-F terminations, crossings, current sharing over 100 samples, the
-curves and the model's parameters) were run on the circuit of that commit.
-The present circuit differs from it by MKCAS in pa_bias, which holds the
-cascode reference's collector at VSS while disabled and is off while enabled.
+power, Class-F terminations, crossings and current sharing over 100 samples)
+were run on the circuit of that commit. The present circuit differs from it
+in pa_bias alone: MKCAS holds the cascode reference's collector at VSS while
+disabled, and the enable releases the driver and pre-driver earlier (RDLYD,
+CKPG) behind a stiffer switch follower (RESW, CMSW).
 
-The figures below are from the whole `.ci/run` on a clean clone of 545f2ff
+The figures below are from the whole `.ci/run` on a clean clone of cc0f5b0
 (`signoff run` on signoff/poppy_vband.toml and signoff/pa_core.toml). pa_core
 is extracted from its drawing, the top level carries the buses estimated from
 the drawing (SWB 6.3 pH, TOP 5.5 pH, and 0.33 pH with 31 mohm for the emitter
@@ -71,23 +72,23 @@ plan's.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Psat | 9.37 dBm | 6.48 dBm (slow_hot) | at least 8 dBm |
-| Gain at Psat - 1 dB | 15.77 dB | 5.07 dB (slow_hot) | at least 8 dB |
-| Peak PAE | 12.19 % | | at least 12 % at tt |
+| Psat | 9.37 dBm | 6.53 dBm (slow_hot) | at least 8 dBm |
+| Gain at Psat - 1 dB | 15.79 dB | 5.21 dB (slow_hot) | at least 8 dB |
+| Peak PAE | 12.20 % | | at least 12 % at tt |
 | DC power at Psat | 76.2 mW | | at most 85 mW at tt |
-| Peak Vce, drive sweep | 1.20 V | 1.457 V (fast_cold) | at most 1.5 V |
-| Peak Vce, enable edges | 1.34 V | 1.478 V (fast_cold) | at most 1.5 V |
-| Peak Vce, first enable after a 1 us supply ramp | 1.34 V | 1.483 V (fast_cold) | at most 1.5 V |
-| Wake-up to 1 dB of final | 9.09 ns | 9.88 ns (slow_cold) | at most 10 ns |
+| Peak Vce, drive sweep | 1.21 V | 1.454 V (fast_cold) | at most 1.5 V |
+| Peak Vce, enable edges and a 2 ns re-enable | 1.30 V | 1.452 V (fast_cold) | at most 1.5 V |
+| Peak Vce, first enable after a 1 us supply ramp | 1.30 V | 1.441 V (fast_cold) | at most 1.5 V |
+| Wake-up to 1 dB of final, -20 to +6 dBm | 7.53 ns | 8.86 ns (slow_cold) | at most 10 ns |
 | Disabled current at 85 C | 4.8 nA | 7.6 nA (fast_cold) | at most 2 uA |
 | Worst unit current over 10 samples | 7.85 % | | at most 10 % |
-| Cascode base kick, ring-down to 10 % | 1.34 ns | 1.62 ns (slow_hot) | at most 2 ns |
+| Cascode base kick, ring-down to 10 % | 1.34 ns | 1.64 ns (slow_hot) | at most 2 ns |
 | Small-signal S21 at 60 GHz | 19.1 dB | 9.3 dB (slow_hot) | |
 | Stage collector efficiency at Psat | 32.3 % | 24.2 % (slow_hot) | budget 40 % |
 | Driver collector efficiency at Psat | 59.4 % | 47.1 % (fast_cold, 85 C) | budget 50 % |
 | Output network loss | 1.65 dB | 1.73 dB (slow_hot) | budget 1.5 dB |
 | Driver collector h3 at Psat | -16.7 dB | | |
-| Psat of the model against the whole run | 0.29 dB | 0.44 dB (slow_hot) | at most 0.5 dB |
+| Psat of the model against the whole run | 0.05 dB | 0.16 dB (slow_hot) | at most 0.5 dB |
 
 Psat and gain are not met at slow_hot and stand in `signoff/pending`, so
 the macro's run ends SIGNOFF OPEN. pa_core's run ends SIGNOFF PASS (DRC, LVS,
@@ -109,26 +110,26 @@ worst of 10 mismatch samples.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| psat_typical | >= 8 dBm | 9.368 | - | - | - | - | schematic | met |
-| psat | >= 8 dBm | 9.368 | 6.4778 | 8.056 | 11.173 | - | schematic | pending |
-| settle | <= 0.1 dB | 0.0626 | 0.0922 | 0.0733 | 0.0729 | - | schematic | met |
-| pae_peak | >= 12 % | 12.193 | - | - | - | - | schematic | met |
-| gain | >= 8 dB | 15.766 | 5.0654 | 13.087 | 21.545 | - | schematic | pending |
-| pdc | <= 85 mW | 76.221 | - | - | - | - | schematic | met |
-| vce_peak | <= 1.5 V | 1.2044 | 1.0293 | 1.1364 | 1.457 | - | schematic | met |
-| vce_peak_wakeup | <= 1.5 V | 1.3351 | 1.1796 | 1.3479 | 1.4783 | - | schematic | met |
-| wakeup | <= 10 ns | 9.0928 | 7.5442 | 9.8772 | 7.8413 | - | schematic | met |
-| off_current | <= 2 uA, at 85 C | 0.0047985 | 0.0040178 | 0.0040178 | - | 0.0075711 | schematic | met |
+| psat_typical | >= 8 dBm | 9.3684 | - | - | - | - | schematic | met |
+| psat | >= 8 dBm | 9.3684 | 6.5309 | 8.059 | 11.174 | - | schematic | pending |
+| settle | <= 0.1 dB | 0.0511 | 0.0557 | 0.0269 | 0.0221 | - | schematic | met |
+| pae_peak | >= 12 % | 12.197 | - | - | - | - | schematic | met |
+| gain | >= 8 dB | 15.792 | 5.2112 | 13.075 | 21.538 | - | schematic | pending |
+| pdc | <= 85 mW | 76.248 | - | - | - | - | schematic | met |
+| vce_peak | <= 1.5 V | 1.2056 | 1.0323 | 1.1389 | 1.4542 | - | schematic | met |
+| vce_peak_wakeup | <= 1.5 V | 1.2985 | 1.1195 | 1.3196 | 1.4524 | - | schematic | met |
+| wakeup | <= 10 ns | 7.5261 | 8.3442 | 8.8605 | 7.6412 | - | schematic | met |
+| off_current | <= 2 uA, at 85 C | 0.0047986 | 0.0040179 | 0.0040179 | - | 0.0075711 | schematic | met |
 | stability | >= 1 | 1.0161 | 1.0161 | 1.0161 | 1.0161 | - | schematic | met |
 | share | <= 10 % | 7.848 | - | - | - | - | schematic | met |
-| model | <= 0.5 dB | 0.2929 | 0.4383 | 0.1998 | 0.0012 | - | schematic | met |
-| psat_stretch | >= 10 dBm | 9.368 | 6.4778 | 8.056 | 11.173 | - | schematic | stretch, printed only |
-| pae_sat_stretch | >= 10 % | 6.1198 | 0.8499 | 3.6509 | 8.308 | - | schematic | stretch, printed only |
-| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2948 | schematic | met |
-| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.3041 | schematic | met |
-| vce_peak_powerup | <= 1.5 V | 1.3383 | 1.1825 | 1.3554 | 1.4829 | - | schematic | met |
-| spur | <= -30 dBc | -49.672 | -47.339 | -49.918 | -49.2 | - | schematic | met |
-| kick_decay | <= 2 ns | 1.3419 | 1.6174 | 1.5779 | 1.1049 | - | schematic | met |
+| model | <= 0.5 dB | 0.0521 | 0.1555 | 0.0023 | 0.0339 | - | schematic | met |
+| psat_stretch | >= 10 dBm | 9.3684 | 6.5309 | 8.059 | 11.174 | - | schematic | stretch, printed only |
+| pae_sat_stretch | >= 10 % | 6.1188 | 0.9419 | 3.6525 | 8.3064 | - | schematic | stretch, printed only |
+| vce_peak_fast_hot | <= 1.5 V | - | - | - | - | 1.2929 | schematic | met |
+| vce_peak_wakeup_fast_hot | <= 1.5 V | - | - | - | - | 1.2893 | schematic | met |
+| vce_peak_powerup | <= 1.5 V | 1.2968 | 1.1319 | 1.3152 | 1.441 | - | schematic | met |
+| spur | <= -30 dBc | -48.865 | -51.328 | -49.946 | -49.399 | - | schematic | met |
+| kick_decay | <= 2 ns | 1.3427 | 1.6442 | 1.5799 | 1.1052 | - | schematic | met |
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | fast_cold temp=85 | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -140,16 +141,16 @@ of each corner.
 | Figure | tt | slow_hot | slow_cold | fast_cold | fast_cold, 85 C | Budget |
 |---|---|---|---|---|---|---|
 | Stage collector efficiency at TOP (%) | 32.3 | 24.2 | 28.3 | 31.4 | 33.2 | 40 |
-| Stage gain, SWB to TOP (dB) | 5.51 | 3.68 | 4.22 | 6.73 | 6.14 | 6 at tt, 3 at slow_hot |
+| Stage gain, SWB to TOP (dB) | 5.51 | 3.73 | 4.22 | 6.73 | 6.13 | 6 at tt, 3 at slow_hot |
 | Output network loss, TOP to RFOUT (dB) | 1.65 | 1.73 | 1.73 | 1.62 | 1.63 | 1.5 |
-| Driver collector efficiency (%) | 59.4 | 48.1 | 61.7 | 52.0 | 47.1 | 50 |
-| Driver collector h3 (dB) | -16.7 | -36.3 | -25.8 | -11.8 | -13.9 | |
+| Driver collector efficiency (%) | 59.4 | 48.1 | 61.7 | 52.1 | 47.1 | 50 |
+| Driver collector h3 (dB) | -16.7 | -36.4 | -25.8 | -11.8 | -13.9 | |
 
 ![AM-AM at tt](psat_tt.png)
 
 The plot is written by `scripts/plot_psat.tcl` from the AM-AM table of the
 psat run at tt of the same whole run (pa_core extracted), here
-`build/signoff_ci_dc3fc2b/poppy_vband/spec/psat/tt/post.log`. `make psat`
+`build/signoff_ci_cc0f5b0/poppy_vband/spec/psat/tt/post.log`. `make psat`
 remakes it from `signoff sim signoff/poppy_vband.toml psat --corner tt`.
 
 ## Idle currents
@@ -165,19 +166,19 @@ rectified currents and not idle ones.
 |---|---|---|---|---|---|---|
 | Pre-driver (mA) | stability | 11.69 | 11.19 | 11.04 | 12.08 | - |
 | Driver (mA) | stability | 11.76 | 11.33 | 11.13 | 12.12 | - |
-| Switch (mA) | stability | 18.45 | 17.84 | 17.60 | 18.80 | - |
+| Switch (mA) | stability | 18.47 | 17.88 | 17.63 | 18.81 | - |
 | Pre-driver (mA) | psat | 11.75 | 11.21 | 11.08 | 12.28 | 12.16 |
-| Driver (mA) | psat | 12.12 | 11.39 | 11.25 | 14.37 | 12.78 |
-| Switch (mA) | psat | 21.50 | 18.26 | 19.14 | 33.76 | 21.61 |
+| Driver (mA) | psat | 12.11 | 11.39 | 11.25 | 14.37 | 12.78 |
+| Switch (mA) | psat | 21.62 | 18.35 | 19.23 | 33.67 | 21.71 |
 
 ## Typical curves
 
 The AM-AM and wake-up curves come from the whole `.ci/run` on a clean clone
-of dc3fc2b, which gave the figures of the performance table, with pa_core
+of cc0f5b0, which gave the figures of the performance table, with pa_core
 extracted and every other block on its schematic. The S-parameter and unit
 curves come from two block decks on the same circuit at tt with the extracted
 core. All four were drawn by `make curves
-SPEC=build/signoff_ci_dc3fc2b/poppy_vband/spec RUN="whole run of dc3fc2b"`,
+SPEC=build/signoff_ci_cc0f5b0/poppy_vband/spec RUN="whole run of cc0f5b0"`,
 which also reran both decks. Without SPEC the target reads the last whole run
 under `build/signoff/poppy_vband/spec`, and RUN gives the run's name for the
 titles.
@@ -187,11 +188,11 @@ titles.
 Pout, gain and PAE against available input power, from the AM-AM tables of
 the psat bench at each corner (points) and from the real-number model fitted
 by the model bench of the same run (lines, `make model-amam`), drawn by
-`scripts/plot_amam.tcl`. At +6 dBm the output is 9.37 dBm at tt, 6.48 dBm at
+`scripts/plot_amam.tcl`. At +6 dBm the output is 9.37 dBm at tt, 6.53 dBm at
 slow_hot, 8.06 dBm at slow_cold and 11.17 dBm at fast_cold. PAE peaks at
--6 dBm of drive at tt (12.19 %) and slow_cold (10.24 %), at -2 dBm at slow_hot
-(5.43 %) and at -10 dBm at fast_cold (14.40 %). At -20 dBm the gain is
-18.9 dB at tt and 9.1 dB at slow_hot. The Model section gives the model's
+-6 dBm of drive at tt (12.20 %) and slow_cold (10.23 %), at -2 dBm at slow_hot
+(5.53 %) and at -10 dBm at fast_cold (14.40 %). At -20 dBm the gain is
+19.0 dB at tt and 9.1 dB at slow_hot. The Model section gives the model's
 agreement.
 
 ![S21 and S11 at tt](sparam_tt.png)
@@ -204,13 +205,17 @@ within 3 dB of its peak from 57 to 64 GHz. S11 is -28.7 dB at 60 GHz. Both
 
 ![Wake-up at tt](wakeup_tt.png)
 
-Fundamental output power of every carrier period after EN rises, at -10 and
-+6 dBm of drive, from the tables of the wakeup bench at tt in the whole run
-(`scripts/plot_wakeup.tcl`). The dashed lines are the 1 dB band around the
-final power over the 60 periods before EN falls (7.5 and 9.3 dBm), and the
-dots are the bench's own t_on figures (9.09 and 5.91 ns). While disabled the
-output is 58 dB below the drive, and it stays there for about 3.6 ns after EN
-rises.
+Fundamental output power of every carrier period after EN rises, at -20,
+-10 and +6 dBm of drive, from the tables of the wakeup bench at tt in the
+whole run (`scripts/plot_wakeup.tcl`). EN stays high to the end of the -20
+and -10 dBm runs, 15 ns after the edge, and falls 15 ns after the edge at
++6 dBm. The dashed lines are the 1 dB band around the final power over the
+last 60 periods before EN falls or the run ends (-0.92, 7.68 and 9.38 dBm),
+and the dots are the bench's own t_on figures (7.53, 7.38 and 4.53 ns). Over
+the last three nanoseconds the output moves by 0.05 dB or less. While
+disabled the output is 58 dB below the drive, and it stays there for about
+2.4 ns after EN rises. After EN returns from 2 ns low at +6 dBm, the output
+settles in 2.63 ns at tt and at most 3.08 ns at every corner.
 
 ![Unit waveforms at tt](unit_waves_tt.png)
 
@@ -407,21 +412,21 @@ transistors' Psat.
 
 | Parameter | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| gain_db | 18.89 | 9.18 | 16.59 | 27.37 |
-| expansion_db | 12.13 | 7.11 | 1.94 | 20.00 |
+| gain_db | 18.91 | 9.19 | 16.59 | 27.36 |
+| expansion_db | 12.33 | 7.05 | 1.86 | 20.00 |
 | sat_dbm | 9.41 | 6.89 | 8.08 | 11.19 |
-| knee | 0.80 | 0.83 | 1.21 | 0.55 |
-| ipa_idle_ma, ipa_rise_ma, ipa_power | 18.5, 33.5, 1.12 | 17.8, 22.8, 0.96 | 17.6, 30.1, 1.28 | 18.9, 57.1, 1.33 |
-| idrv_idle_ma, idrv_rise_ma, idrv_power | 23.5, 19.3, 3.00 | 22.5, 17.1, 3.00 | 22.2, 17.6, 3.00 | 24.3, 30.7, 3.00 |
+| knee | 0.79 | 0.84 | 1.21 | 0.56 |
+| ipa_idle_ma, ipa_rise_ma, ipa_power | 18.5, 33.5, 1.12 | 17.8, 22.8, 0.96 | 17.7, 30.1, 1.28 | 18.9, 57.1, 1.33 |
+| idrv_idle_ma, idrv_rise_ma, idrv_power | 23.5, 19.4, 3.00 | 22.5, 17.1, 3.00 | 22.2, 17.6, 3.00 | 24.3, 30.6, 3.00 |
 | ibias_idle_ma, ibias_rise_ma, ibias_power | 0.98, 1.32, 3.00 | 1.04, 1.03, 3.00 | 0.92, 1.38, 3.00 | 0.99, 1.22, 3.00 |
 | disabled VPA, VDRV, VBIAS current (nA) | 0.03, 0.67, 3.3 | 0.12, 0.75, 3.1 | 0.03, 0.64, 3.0 | 0.03, 0.70, 3.8 |
-| wake_ns | 10.39 | 11.43 | 12.83 | 9.29 |
+| wake_ns | 8.37 | 8.96 | 10.83 | 7.69 |
 
 The parameters are from the model bench of the whole `.ci/run` on a clean
-clone of dc3fc2b (pa_core extracted, every other block on its schematic),
+clone of cc0f5b0 (pa_core extracted, every other block on its schematic),
 and `signoff sim signoff/poppy_vband.toml model --corner CORNER` gives the
 same files. The disabled currents are at each corner's own temperature. The
-fitted expansion is positive at every corner with a soft knee (0.55 to
+fitted expansion is positive at every corner with a soft knee (0.56 to
 1.21), and at fast_cold it lies on the fit's bound of 20 dB. The VDRV and
 VBIAS current laws take the highest power that the search allows (3) at every
 corner. The law still follows the chain run within 0.03 dB at the fitted
@@ -429,34 +434,33 @@ levels. The agreement below is from the same run.
 
 | Figure | tt | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
-| Psat of the model at +6 dBm | 9.370 dBm | 6.579 dBm | 8.044 dBm | 11.158 dBm | |
-| Psat of the whole run at +6 dBm | 9.077 dBm | 6.141 dBm | 7.844 dBm | 11.157 dBm | |
-| psat_error_db | 0.292 | 0.439 | 0.200 | 0.001 | at most 0.5 |
-| Whole run, change between its two windows | 0.26 dB | 0.30 dB | 0.22 dB | 0.16 dB | |
+| Psat of the model at +6 dBm | 9.370 dBm | 6.581 dBm | 8.043 dBm | 11.157 dBm | |
+| Psat of the whole run at +6 dBm | 9.318 dBm | 6.425 dBm | 8.046 dBm | 11.191 dBm | |
+| psat_error_db | 0.052 | 0.156 | 0.002 | 0.034 | at most 0.5 |
+| Whole run, change between its two windows | 0.03 dB | 0.05 dB | 0.02 dB | 0.01 dB | |
 | Worst fit error at the fitted levels | 0.002 dB | 0.027 dB | 0.002 dB | 0.009 dB | |
-| DC power at +6 dBm, model and whole run | 74.3, 72.7 mW | 56.2, 52.2 mW | 65.4, 62.3 mW | 105.1, 108.4 mW | |
+| DC power at +6 dBm, model and whole run | 74.3, 75.8 mW | 56.2, 54.4 mW | 65.4, 65.3 mW | 105.0, 109.0 mW | |
 
 The 3 ns whole run starts from the operating point with the drive on, and
-its output still rises 0.16 to 0.30 dB between its two windows of 45
-periods. It therefore reads below the psat bench's Psat, whose +6 dBm level
-comes after 28 ns of staircase (9.08 against 9.37 dBm at tt), and that
-shortfall is most of the model row's figure at tt, slow_hot and slow_cold.
-At slow_hot the row stands 0.06 dB inside its limit. Against the psat bench of
-the same run (`make model-amam` and `make model-agreement`, both pointed at
-that run), the model's Pout lies within 0.08 dB of the bench at tt, slow_cold
-and fast_cold over the nine levels and reads up to 0.26 dB high at slow_hot,
-and its Psat differs from the psat bench's by -0.015 to +0.10 dB. The
-wake-up time of the bias run is the last time that the chain's small-signal
-gain, estimated from the three stages' idle currents, lies outside 1 dB of
-its final value. It is 1.3 to 3.9 ns longer than the wakeup bench's, so the
-model's ready flag is late, on the safe side.
+its output changes by 0.01 to 0.05 dB between its two windows of 45 periods.
+It reads 0.05 dB under the psat bench's Psat at tt (9.32 against 9.37 dBm),
+whose +6 dBm level comes after 28 ns of staircase, and 0.11 dB under at
+slow_hot. Against the psat bench of the same run (`make model-amam` and
+`make model-agreement`, both pointed at that run), the model's Pout lies
+within 0.08 dB of the bench at tt, slow_cold and fast_cold over the nine
+levels and reads up to 0.18 dB high at slow_hot, and its Psat differs from
+the psat bench's by -0.017 to +0.050 dB. The wake-up time of the bias run is
+the last time that the chain's small-signal gain, estimated from the three
+stages' idle currents, lies outside 1 dB of its final value. It is 0.05 to
+1.97 ns longer than the wakeup bench's, so the model's ready flag is late, on
+the safe side.
 
 The bus-swap fault (tests/faults/bus_sections_swapped.patch) exchanges the
 values of the core's collector bus and emitter return in the top level. The
 bench's own bus copies do not see it, so the model keeps its Psat while the
-whole run moves by 1.3 to 1.7 dB, up at tt, slow_cold and fast_cold and down
+whole run moves by 1.2 to 1.7 dB, up at tt, slow_cold and fast_cold and down
 at slow_hot. In the fault check of the same whole run the patched copy gave
-psat_error_db of 1.04 dB at tt, 1.88 dB at slow_hot, 1.24 dB at slow_cold and
+psat_error_db of 1.13 dB at tt, 1.50 dB at slow_hot, 1.32 dB at slow_cold and
 1.73 dB at fast_cold, and the model row failed.
 
 ### Records through the model
@@ -465,7 +469,7 @@ psat_error_db of 1.04 dB at tt, 1.88 dB at slow_hot, 1.24 dB at slow_cold and
 0.25 dB steps and writes build/model/amam_CORNER.txt. `make model-bursts`
 runs 200 EN bursts of 100 ns on and 900 ns off with +6 dBm present. Both read
 the parameter files of the model bench, and the figures below used those of
-the whole run above (`MODEL_PARAMS=build/signoff_ci_dc3fc2b/poppy_vband/spec/model`
+the whole run above (`MODEL_PARAMS=build/signoff_ci_cc0f5b0/poppy_vband/spec/model`
 for the bursts).
 
 | Record | tt | slow_hot | slow_cold | fast_cold |
@@ -473,14 +477,14 @@ for the bursts).
 | Psat (+6 dBm) | 9.37 dBm | 6.58 dBm | 8.04 dBm | 11.16 dBm |
 | Gain at Psat - 1 dB | 16.44 dB | 5.76 dB | 12.86 dB | 23.83 dB |
 | Peak PAE | 11.22 % | 5.65 % | 9.14 % | 12.78 % |
-| Burst average VPA, VDRV, VBIAS current | 4.92, 4.04, 0.216 mA | 3.70, 3.44, 0.177 mA | 4.47, 3.71, 0.213 mA | 7.22, 5.20, 0.209 mA |
-| Output while ready | 9.32 dBm | 6.53 dBm | 7.98 dBm | 11.11 dBm |
-| Share of time ready | 8.96 % | 8.86 % | 8.72 % | 9.07 % |
+| Burst average VPA, VDRV, VBIAS current | 4.97, 4.08, 0.218 mA | 3.75, 3.48, 0.180 mA | 4.51, 3.75, 0.215 mA | 7.28, 5.23, 0.210 mA |
+| Output while ready | 9.33 dBm | 6.54 dBm | 7.99 dBm | 11.12 dBm |
+| Share of time ready | 9.16 % | 9.10 % | 8.92 % | 9.23 % |
 
 The model's gain at Psat - 1 dB reads higher than the psat bench's (16.44
-against 15.77 dB at tt), because its curve is smooth where the bench
+against 15.79 dB at tt), because its curve is smooth where the bench
 interpolates between levels 2 to 4 dB apart. Its peak PAE reads lower (11.22
-against 12.19 % at tt), because its DC power lies above the bench's at middle
+against 12.20 % at tt), because its DC power lies above the bench's at middle
 drive, by 6.4 mW at -6 dBm at tt and by 12.4 mW at -10 dBm at fast_cold.
 
 ## Simulation

@@ -59,7 +59,7 @@ RISCAS splits the feedback. At the loop's crossover, CFCAS feeds back the follow
 | slow_cold | 1.225 V | 11.8 mV | 3.0% | 1.58 ns | 1.0161 |
 | fast_cold | 1.211 V | 13.6 mV | 7.6% | 1.10 ns | 1.0161 |
 
-The figures come from `signoff sim signoff/poppy_vband.toml stability --corner CORNER --out build/st2_CORNER` with the extracted pa_core and the other cells as schematics; the undershoot is read from CASB's waveform in a copy of the same deck with the S-parameter analyses left out and the waveform written out. `make block-kick_CORNER` repeats the stability bench's kick with the same measure and writes the waveforms of CASB, VB_CAS, GCAS and KCAS to build/blocks/kick_wave_CORNER.txt.
+The figures come from `signoff sim signoff/poppy_vband.toml stability --corner CORNER --out build/st2_CORNER` with the extracted pa_core and the other cells as schematics; the undershoot is read from CASB's waveform in a copy of the same deck with the S-parameter analyses left out and the waveform written out. `make block-kick_CORNER` repeats the stability bench's kick with the same measure and writes the waveforms of CASB, VB_CAS, GCAS and KCAS to build/blocks/kick_wave_CORNER.txt. The cascode reference is the same in the present cell, and the whole clean-clone run of cc0f5b0 gives kick_decay of 1.34, 1.64, 1.58 and 1.11 ns at these corners.
 
 RSKCAS and the lower divider cost about 58 uA from VBIAS through MFCAS, 0.19 mW at tt. A smaller sink is not enough: RSKCAS at 13 um (about 36 kohm) gave 1.91 ns at fast_cold in a trial netlist, because the follower then sits at 70 uA and the loop rings.
 
@@ -162,17 +162,17 @@ VB_CAS overshoots by 19 to 43 mV when the copies run high after the PG kick (0.1
 
 ### Whole-macro wake-up
 
-The wakeup bench of the whole clean-clone `.ci/run` of 545f2ff (pa_core extracted, the other cells schematic). EN rises at 1 ns and falls at 12 ns, with -10 and +6 dBm available at RFIN. The fast corner also runs at 85 C.
+The wakeup bench of the whole clean-clone `.ci/run` of cc0f5b0 (pa_core extracted, the other cells schematic). EN rises at 1 ns with -20, -10 and +6 dBm available at RFIN. At -20 and -10 dBm it stays high to the end of the run at 16 ns, and at +6 dBm it falls at 16 ns and rises again at 18 ns, and the run ends at 28 ns. t_on is the worst of the four rising edges, each against the last 60 periods before EN falls or the run ends. The fast corner also runs at 85 C.
 
-| Condition | t_on | Peak Vce, any HBT | Driver | Pre-driver | Cascode | Switch | Bias HBTs |
-|---|---|---|---|---|---|---|---|
-| tt | 9.09 ns | 1.335 V | 1.202 V | 1.147 V | 0.873 V | 0.620 V | 1.335 V |
-| slow_hot | 7.54 ns | 1.180 V | 1.022 V | 0.891 V | 0.772 V | 0.611 V | 1.180 V |
-| slow_cold | 9.88 ns | 1.348 V | 1.126 V | 1.006 V | 0.802 V | 0.674 V | 1.348 V |
-| fast_cold | 7.84 ns | 1.478 V | 1.477 V | 1.278 V | 1.086 V | 0.617 V | 1.478 V |
-| fast_cold, 85 C | 8.04 ns | 1.304 V | 1.304 V | 1.161 V | 0.920 V | 0.539 V | 1.299 V |
+| Condition | t_on | After the re-enable | Peak Vce, any HBT | Driver | Pre-driver | Cascode | Switch | Bias HBTs |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.53 ns | 2.63 ns | 1.299 V | 1.204 V | 1.139 V | 0.892 V | 0.660 V | 1.299 V |
+| slow_hot | 8.34 ns | 2.96 ns | 1.120 V | 1.024 V | 0.891 V | 0.810 V | 0.650 V | 1.120 V |
+| slow_cold | 8.86 ns | 3.08 ns | 1.320 V | 1.133 V | 0.993 V | 0.838 V | 0.651 V | 1.320 V |
+| fast_cold | 7.64 ns | 2.77 ns | 1.452 V | 1.452 V | 1.279 V | 1.089 V | 0.685 V | 1.434 V |
+| fast_cold, 85 C | 6.89 ns | 2.53 ns | 1.289 V | 1.289 V | 1.160 V | 0.919 V | 0.653 V | 1.240 V |
 
-slow_cold keeps 0.12 ns of margin to the 10 ns row, and fast_cold 22 mV to the 1.5 V row, where the bias HBTs and the driver peak together at the enable edge. Before the switching stage the whole run of 5a149e4 gave t_on of 8.99, 7.88, 9.93 and 8.41 ns and peaks of 1.333, 1.279, 1.491 and 1.5003 V at tt, slow_hot, slow_cold and fast_cold.
+slow_cold keeps 1.14 ns of margin to the 10 ns row. At fast_cold the driver's peak is its steady one under +6 dBm (1.452 V, the psat bench gives 1.454 V), reached after both rising edges, and the bias HBTs peak at 1.434 V at the first edge. The drift of the output over the last three windows of each edge is at most 0.09 dB (slow_cold, -20 dBm).
 
 ### Power-up
 
@@ -180,14 +180,14 @@ The powerup bench ramps VPA, VDRV, VBIAS, the IREF rail and IREF itself linearly
 
 | Corner | Peak Vce, any HBT | Device | QRCAS | KCAS before EN |
 |---|---|---|---|---|
-| tt | 1.338 V | QRDRV | 1.137 V | 0.0 V |
-| slow_hot | 1.183 V | QRPRE | 1.153 V | 0.0 V |
-| slow_cold | 1.355 V | QRCAS | 1.355 V | 0.0 V |
-| fast_cold | 1.483 V | QRDRV | 1.104 V | 0.0 V |
+| tt | 1.297 V | QRDRV | 1.088 V | 0.0 V |
+| slow_hot | 1.132 V | QRDRV | 1.090 V | 0.0 V |
+| slow_cold | 1.315 V | QRPRE | 1.283 V | 0.0 V |
+| fast_cold | 1.441 V | QRDRV | 1.073 V | 0.0 V |
 
-The figures come from the powerup bench of the whole clean-clone `.ci/run` of 545f2ff, and `signoff sim signoff/poppy_vband.toml powerup --corner CORNER` gives the same. The bias HBTs peak after the enable edge, as on the wakeup bench, and the RF stages stay at or below their supplies. In copies of the deck at tt and fast_cold that also read the peaks before the edge, no bias HBT exceeded 0.40 V during the ramp and the wait (QRCAS, early in the ramp, before ENB is high enough for MKCAS). Just before EN rises, KCAS is within 10 nV of VSS and the other bias nodes that have no drive while disabled (the follower collectors and the reference collectors) are within 13 mV of it. The maximum time step is 10 ps. At fast_cold, 20 ps read 1.480 V and 5 ps 1.484 V.
+The figures come from the powerup bench of the whole clean-clone `.ci/run` of cc0f5b0. The bias HBTs peak after the enable edge, as on the wakeup bench, and the RF stages stay at or below their supplies. In copies of the deck at tt and fast_cold on the cell before the enable change (RDLYD, CKPG, RESW and CMSW), which also read the peaks before the edge, no bias HBT exceeded 0.40 V during the ramp and the wait (QRCAS, early in the ramp, before ENB is high enough for MKCAS). Just before EN rises, KCAS is within 10 nV of VSS and the other bias nodes that have no drive while disabled (the follower collectors and the reference collectors) are within 13 mV of it. The maximum time step is 10 ps. On that cell at fast_cold, 20 ps read 1.480 V and 5 ps 1.484 V.
 
-Copies of the deck at fast_cold with a 20 ps step, other ramps and the same 100 ns wait gave 1.479 V (1 ns ramp), 1.481 V (10 ns) and 1.482 V (100 ns). A 9 ns wait did not hold. EN raised 9 ns after a 1 ns ramp took QFPRE to 1.582 V (5 ps step), because PG was still 0.56 V below VBIAS, charging through RPU, against 0.32 V after 100 ns.
+Copies of the deck on that cell at fast_cold with a 20 ps step, other ramps and the same 100 ns wait gave 1.479 V (1 ns ramp), 1.481 V (10 ns) and 1.482 V (100 ns). A 9 ns wait did not hold. EN raised 9 ns after a 1 ns ramp took QFPRE to 1.582 V (5 ps step), because PG was still 0.56 V below VBIAS, charging through RPU, against 0.32 V after 100 ns.
 
 ### Device count and run time
 
@@ -219,7 +219,7 @@ The run times come from the run logs of the commands above on a shared machine, 
 
 ## Open points
 
-- EN must stay low for 100 ns after the supplies are up. Raised 9 ns after a 1 ns ramp it takes QFPRE to 1.582 V at fast_cold (see the power-up), because PG settles through the 1 Mohm RPU. No bench ramps the supplies with EN tied to VBIAS, where ENB keeps MKCAS off through the ramp.
+- EN must stay low for 100 ns after the supplies are up. Raised 9 ns after a 1 ns ramp it took QFPRE to 1.582 V at fast_cold on the cell before the enable change (see the power-up), because PG settles through the 1 Mohm RPU. No bench ramps the supplies with EN tied to VBIAS, where ENB keeps MKCAS off through the ramp.
 - The peak Vce of the bias HBTs reaches 1.44 V at fast_cold (`make block-bias_fast_cold`), under the 1.5 V row but above the 1.4 V budget of the plan. The other corners stay at or under 1.32 V. The peak is at the collector of QRDRV or QRPRE during the rising edge, and it rises with the speed of their C nodes, so a stronger PG kick or an earlier HOLDD release costs stress here.
 - VB_CAS overshoots by 19 to 43 mV at enable, lands 7 to 15 mV high and creeps down, and is within 5 mV of its level only 11 to 21 ns after EN. The whole-macro wake-up meets the 10 ns row with it (whole run, README).
 - Under the 0.7 mA load step VB_CAS is 19 to 57 mV low at 20 ns (`make block-bias_CORNER`), against 0.6 to 2.3 mV before RISCAS. It drops by up to 140 mV at the step and recovers with a time constant of about 7 ns, and its DC shift is only 1 to 7 mV. Under drive the cascode base current rises with each level of the psat staircase, and the whole run's settle figure at slow_hot is 0.093 dB with RISCAS against 0.091 dB without it (`signoff sim ... psat --corner slow_hot`, both), with Psat 0.04 dB lower.

@@ -4,7 +4,7 @@ The line-up (`make lineup`, `scripts/lineup.tcl`) measures every block of the ma
 
 ## After the switching stage
 
-The core now sits on its ground plane with the smaller cascode, the harder cascode base and the new output network, interstage and driver base resistor. Both runs are `make lineup` on commit a5612dd, whose circuits are those of the whole run in the README (pa_bias with RISCAS and MKCAS), pa_core extracted and every other block schematic. The same runs on 891e847, before MKCAS, differed from these by at most 0.02 in any cell. The same runs on c9f7a1d, before RISCAS, gave the same small-signal gains and moved no figure at +6 dBm by more than 0.04 dB or 0.3 mW.
+The core now sits on its ground plane with the smaller cascode, the harder cascode base and the new output network, interstage and driver base resistor. Both runs are `make lineup` on commit cc0f5b0, whose circuits are those of the whole run in the README (pa_bias with RISCAS, MKCAS and the faster enable), pa_core extracted and every other block schematic. The same runs on a5612dd, before the enable change (RDLYD, CKPG, RESW and CMSW), gave the same small-signal gains within 0.01 dB. At slow_hot they gave 0.05 dB less power into the load and a stage that drew up to 0.37 mW less over the staircase. We have not traced that small shift to a part of the change. At tt no cell moved by more than 0.21 mW or 0.05 dB. The same runs on 891e847, before MKCAS, differed from those of a5612dd by at most 0.02 in any cell. The same runs on c9f7a1d, before RISCAS, gave the same small-signal gains and moved no figure at +6 dBm by more than 0.04 dB or 0.3 mW.
 
 Small-signal gain of each block at 60 GHz (dB):
 
@@ -14,23 +14,23 @@ Small-signal gain of each block at 60 GHz (dB):
 | pa_predriver | 8.13 | 5.13 | 8.09 |
 | pa_driver (+line) | 5.85 | 3.39 | 7.43 |
 | pa_interstage (+line, SWB bus) | -2.32 | -1.84 | -0.94 |
-| pa_core | 10.49 | 5.80 | 3.57 |
+| pa_core | 10.50 | 5.81 | 3.57 |
 | pa_match_out (+TOP bus, line) | -1.65 | -1.72 | -2.15 |
-| transducer gain | 19.12 | 9.28 | 14.64 |
+| transducer gain | 19.12 | 9.29 | 14.64 |
 
 At +6 dBm, the Psat level at both corners, beside the plan's budgets:
 
 | Item | Budget | tt | slow_hot | tt before |
 |---|---|---|---|---|
-| Drive at the switch bases | 3 mW | 3.5 mW (5.50 dBm) | 2.8 mW (4.53 dBm) | 8.0 mW |
-| Stage power gain | 6 dB tt, 3 dB slow_hot | 5.51 dB (10.49) | 3.68 dB (5.80) | 2.31 dB |
+| Drive at the switch bases | 3 mW | 3.5 mW (5.50 dBm) | 2.8 mW (4.54 dBm) | 8.0 mW |
+| Stage power gain | 6 dB tt, 3 dB slow_hot | 5.52 dB (10.50) | 3.73 dB (5.81) | 2.31 dB |
 | Interstage loss | 1.0 dB | 2.38 dB (2.32) | 1.99 dB (1.84) | 0.92 dB |
 | Output network loss | 1.5 dB | 1.65 dB (1.65) | 1.73 dB (1.72) | 2.17 dB |
-| Driver DC power | 21 mW | 12.52 mW | 10.37 mW | 17.15 mW |
-| Pre-driver DC power | 8 mW | 16.36 mW | 11.30 mW | 16.47 mW |
-| Bias DC power (VBIAS) | 5.6 mW | 8.18 mW | 5.42 mW | 5.44 mW |
-| Stage DC power (VPA) | 34 mW | 39.13 mW | 27.38 mW | 46.35 mW |
-| Power into the load | | 9.37 dBm | 6.48 dBm | 9.18 dBm |
+| Driver DC power | 21 mW | 12.51 mW | 10.37 mW | 17.15 mW |
+| Pre-driver DC power | 8 mW | 16.37 mW | 11.31 mW | 16.47 mW |
+| Bias DC power (VBIAS) | 5.6 mW | 8.20 mW | 5.55 mW | 5.44 mW |
+| Stage DC power (VPA) | 34 mW | 39.14 mW | 27.73 mW | 46.35 mW |
+| Power into the load | | 9.37 dBm | 6.53 dBm | 9.18 dBm |
 
 - The stage now has gain: 10.5 dB in small signal at tt and 5.5 dB at Psat, against 3.6 and 2.3 dB before, and 3.7 dB at slow_hot, within its budget there. It draws 39.1 mW at Psat instead of 46.4 mW.
 - The interstage is now the chain's largest loss. The switch bases present 0.68 - j1.57 ohm, so the SWB bus and the 40 um line ahead of the interstage cost more than they did at the old 1.0 - j2.4 ohm.
@@ -238,17 +238,17 @@ Loss of each line and bus in dB, at the same windows:
 
 ## Full tables after the switching stage
 
-### Line-up of poppy_vband at tt
+## Line-up of poppy_vband at tt
 
-Made by `make lineup CORNER=tt` (scripts/lineup.tcl, tables by benches/lineup.tcl), ngspice-45 runs from 2026-12-22 17:12 UTC to 2026-12-22 17:24 UTC.
+Made by `make lineup CORNER=tt` (scripts/lineup.tcl, tables by benches/lineup.tcl), ngspice-45 runs from 2026-12-22 22:05 UTC to 2026-12-22 22:23 UTC.
 Corner tt: mos tt, hbt typ, res typ, cap typ, 27 C, VPA 0.76 V, VDRV 0.65 V, VBIAS 3.3 V.
 Netlist: pa_core extracted (build/extracted/pa_core_active.spice), other blocks schematic (build/xschem), top level spice/poppy_vband.spice with a 0 V sense at every boundary (build/lineup/tt/poppy_vband_lineup.spice).
-Sources when the runs started: commit a5612dd.
-CPU: 7 s for the AC deck (build/lineup/tt/ac.sp), 735 s for the staircase (build/lineup/tt/staircase.sp).
+Sources when the runs started: commit cc0f5b0.
+CPU: 7 s for the AC deck (build/lineup/tt/ac.sp), 933 s for the staircase (build/lineup/tt/staircase.sp).
 
-#### Small signal at 60 GHz
+### Small signal at 60 GHz
 
-Power that each block delivers into the next over the power it takes from the one before, from an AC analysis of the enabled macro with pa_bias at its operating point (no drive): pre-driver 11.67 mA from VDRV, driver 11.74 mA from VDRV, stage 18.41 mA from VPA, bias 0.98 mA from VBIAS. A transient of 2 ns from that point moves no supply current by more than 0.000% (pre).
+Power that each block delivers into the next over the power it takes from the one before, from an AC analysis of the enabled macro with pa_bias at its operating point (no drive): pre-driver 11.67 mA from VDRV, driver 11.74 mA from VDRV, stage 18.42 mA from VPA, bias 0.98 mA from VBIAS. A transient of 2 ns from that point moves no supply current by more than 0.000% (pre).
 
 | Block | Elements | Gain (dB) |
 |---|---|---|
@@ -256,9 +256,9 @@ Power that each block delivers into the next over the power it takes from the on
 | pa_predriver | xpre | 8.13 |
 | pa_driver | xlpd, xdrv | 5.85 |
 | pa_interstage | xlis, xis, xlbb | -2.32 |
-| pa_core | xcore | 10.49 |
+| pa_core | xcore | 10.50 |
 | pa_match_out | xlcb, xout, xlout | -1.65 |
-| macro, operating gain | RFIN to RFOUT | 19.12 |
+| macro, operating gain | RFIN to RFOUT | 19.13 |
 | macro, transducer gain | 50 ohm source to 50 ohm load | 19.12 |
 
 Each element:
@@ -273,52 +273,52 @@ Each element:
 | xlis | line_q15 | pa_interstage | -0.35 |
 | xis | pa_interstage | pa_interstage | -1.05 |
 | xlbb | ind_q15 | pa_interstage | -0.92 |
-| xcore | pa_core | pa_core | 10.49 |
+| xcore | pa_core | pa_core | 10.50 |
 | xlcb | ind_q15 | pa_match_out | -0.23 |
 | xout | pa_match_out | pa_match_out | -1.39 |
 | xlout | line_q15 | pa_match_out | -0.03 |
 
-#### Large signal over the psat staircase
+### Large signal over the psat staircase
 
 Fundamental power that crosses each block's input towards RFOUT, each stage's DC power and each network's loss, over the last window of 60 periods of each level.
 
 | Pav (dBm) | into pa_match_in (dBm) | into pa_predriver (dBm) | into pa_driver (dBm) | into pa_interstage (dBm) | into pa_core (dBm) | into pa_match_out (dBm) | into the load (dBm) | gain pa_predriver (dB) | gain pa_driver (dB) | gain pa_core (dB) | DC pre-driver (mW) | DC driver (mW) | DC stage (mW) | DC bias (mW) | loss pa_match_in (dB) | loss pa_interstage (dB) | loss pa_match_out (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| -20.0 | -20.01 | -21.40 | -13.35 | -7.61 | -9.98 | 0.61 | -1.05 | 8.05 | 5.74 | 10.59 | 7.60 | 7.84 | 16.25 | 3.26 | 1.38 | 2.37 | 1.66 |
-| -10.0 | -10.01 | -11.42 | -3.70 | 1.59 | -0.85 | 9.32 | 7.67 | 7.71 | 5.29 | 10.17 | 7.98 | 9.53 | 29.37 | 3.85 | 1.40 | 2.44 | 1.65 |
-| -6.0 | -6.03 | -7.49 | -0.37 | 4.54 | 2.13 | 10.40 | 8.75 | 7.12 | 4.91 | 8.27 | 8.64 | 11.34 | 34.46 | 4.94 | 1.46 | 2.41 | 1.65 |
-| -4.0 | -4.05 | -5.56 | 1.08 | 5.75 | 3.36 | 10.65 | 9.00 | 6.65 | 4.67 | 7.30 | 9.29 | 12.40 | 36.11 | 5.71 | 1.52 | 2.40 | 1.65 |
-| -2.0 | -2.07 | -3.67 | 2.37 | 6.59 | 4.20 | 10.82 | 9.17 | 6.04 | 4.22 | 6.62 | 10.21 | 12.99 | 37.45 | 6.42 | 1.60 | 2.39 | 1.65 |
-| 0.0 | -0.11 | -1.81 | 3.56 | 7.10 | 4.72 | 10.91 | 9.26 | 5.37 | 3.55 | 6.19 | 11.46 | 13.06 | 38.26 | 6.98 | 1.70 | 2.39 | 1.65 |
-| 2.0 | 1.85 | 0.04 | 4.72 | 7.47 | 5.08 | 10.97 | 9.32 | 4.68 | 2.75 | 5.88 | 13.04 | 12.91 | 38.76 | 7.47 | 1.81 | 2.38 | 1.65 |
-| 4.0 | 3.81 | 1.90 | 5.81 | 7.72 | 5.34 | 11.00 | 9.35 | 3.91 | 1.92 | 5.66 | 14.83 | 12.71 | 39.04 | 7.87 | 1.91 | 2.38 | 1.65 |
-| 6.0 | 5.77 | 3.75 | 6.66 | 7.89 | 5.50 | 11.02 | 9.37 | 2.91 | 1.23 | 5.51 | 16.36 | 12.52 | 39.13 | 8.18 | 2.02 | 2.38 | 1.65 |
+| -20.0 | -20.01 | -21.40 | -13.35 | -7.61 | -9.99 | 0.65 | -1.01 | 8.05 | 5.74 | 10.64 | 7.60 | 7.83 | 16.35 | 3.26 | 1.38 | 2.37 | 1.66 |
+| -10.0 | -10.01 | -11.41 | -3.70 | 1.59 | -0.85 | 9.32 | 7.66 | 7.71 | 5.29 | 10.17 | 7.98 | 9.53 | 29.37 | 3.85 | 1.40 | 2.44 | 1.65 |
+| -6.0 | -6.03 | -7.49 | -0.37 | 4.55 | 2.14 | 10.41 | 8.76 | 7.13 | 4.91 | 8.27 | 8.65 | 11.35 | 34.58 | 4.95 | 1.46 | 2.41 | 1.65 |
+| -4.0 | -4.04 | -5.56 | 1.09 | 5.76 | 3.36 | 10.67 | 9.02 | 6.65 | 4.67 | 7.31 | 9.29 | 12.38 | 36.32 | 5.79 | 1.52 | 2.40 | 1.65 |
+| -2.0 | -2.07 | -3.67 | 2.38 | 6.59 | 4.20 | 10.83 | 9.18 | 6.05 | 4.22 | 6.63 | 10.22 | 12.98 | 37.60 | 6.46 | 1.60 | 2.39 | 1.65 |
+| 0.0 | -0.11 | -1.81 | 3.56 | 7.11 | 4.72 | 10.92 | 9.27 | 5.37 | 3.54 | 6.20 | 11.47 | 13.04 | 38.37 | 7.00 | 1.70 | 2.39 | 1.65 |
+| 2.0 | 1.85 | 0.04 | 4.73 | 7.47 | 5.09 | 10.97 | 9.32 | 4.68 | 2.74 | 5.88 | 13.06 | 12.91 | 38.80 | 7.48 | 1.80 | 2.38 | 1.65 |
+| 4.0 | 3.81 | 1.90 | 5.81 | 7.73 | 5.34 | 11.00 | 9.35 | 3.92 | 1.91 | 5.66 | 14.85 | 12.70 | 39.04 | 7.88 | 1.91 | 2.38 | 1.65 |
+| 6.0 | 5.77 | 3.75 | 6.66 | 7.89 | 5.50 | 11.02 | 9.37 | 2.92 | 1.22 | 5.52 | 16.37 | 12.51 | 39.14 | 8.20 | 2.02 | 2.38 | 1.65 |
 
 Loss of each line and bus in dB, at the same windows:
 
 | Pav (dBm) | xlin (pa_match_in) | xlpd (pa_driver) | xlis (pa_interstage) | xlbb (pa_interstage) | xlcb (pa_match_out) | xlout (pa_match_out) |
 |---|---|---|---|---|---|---|
-| -20.0 | 0.03 | 0.22 | 0.35 | 0.94 | 0.23 | 0.03 |
-| -10.0 | 0.03 | 0.21 | 0.34 | 0.98 | 0.23 | 0.03 |
+| -20.0 | 0.03 | 0.22 | 0.35 | 0.95 | 0.23 | 0.03 |
+| -10.0 | 0.03 | 0.21 | 0.35 | 0.98 | 0.23 | 0.03 |
 | -6.0 | 0.03 | 0.20 | 0.34 | 0.97 | 0.23 | 0.03 |
 | -4.0 | 0.03 | 0.20 | 0.34 | 0.96 | 0.23 | 0.03 |
-| -2.0 | 0.03 | 0.19 | 0.34 | 0.96 | 0.23 | 0.03 |
+| -2.0 | 0.03 | 0.20 | 0.34 | 0.96 | 0.23 | 0.03 |
 | 0.0 | 0.03 | 0.18 | 0.34 | 0.96 | 0.23 | 0.03 |
 | 2.0 | 0.02 | 0.17 | 0.34 | 0.95 | 0.23 | 0.03 |
 | 4.0 | 0.02 | 0.16 | 0.34 | 0.95 | 0.23 | 0.03 |
 | 6.0 | 0.02 | 0.15 | 0.34 | 0.95 | 0.23 | 0.03 |
 
-### Line-up of poppy_vband at slow_hot
+## Line-up of poppy_vband at slow_hot
 
-Made by `make lineup CORNER=slow_hot` (scripts/lineup.tcl, tables by benches/lineup.tcl), ngspice-45 runs from 2026-12-22 17:12 UTC to 2026-12-22 17:18 UTC.
+Made by `make lineup CORNER=slow_hot` (scripts/lineup.tcl, tables by benches/lineup.tcl), ngspice-45 runs from 2026-12-22 22:05 UTC to 2026-12-22 22:13 UTC.
 Corner slow_hot: mos ss, hbt wcs, res wcs, cap wcs, 85 C, VPA 0.72 V, VDRV 0.62 V, VBIAS 3.0 V.
 Netlist: pa_core extracted (build/extracted/pa_core_active.spice), other blocks schematic (build/xschem), top level spice/poppy_vband.spice with a 0 V sense at every boundary (build/lineup/slow_hot/poppy_vband_lineup.spice).
-Sources when the runs started: commit a5612dd.
-CPU: 6 s for the AC deck (build/lineup/slow_hot/ac.sp), 326 s for the staircase (build/lineup/slow_hot/staircase.sp).
+Sources when the runs started: commit cc0f5b0.
+CPU: 6 s for the AC deck (build/lineup/slow_hot/ac.sp), 391 s for the staircase (build/lineup/slow_hot/staircase.sp).
 
-#### Small signal at 60 GHz
+### Small signal at 60 GHz
 
-Power that each block delivers into the next over the power it takes from the one before, from an AC analysis of the enabled macro with pa_bias at its operating point (no drive): pre-driver 11.15 mA from VDRV, driver 11.30 mA from VDRV, stage 17.73 mA from VPA, bias 1.04 mA from VBIAS. A transient of 2 ns from that point moves no supply current by more than 0.003% (stage).
+Power that each block delivers into the next over the power it takes from the one before, from an AC analysis of the enabled macro with pa_bias at its operating point (no drive): pre-driver 11.15 mA from VDRV, driver 11.30 mA from VDRV, stage 17.77 mA from VPA, bias 1.04 mA from VBIAS. A transient of 2 ns from that point moves no supply current by more than 0.000% (pre).
 
 | Block | Elements | Gain (dB) |
 |---|---|---|
@@ -326,10 +326,10 @@ Power that each block delivers into the next over the power it takes from the on
 | pa_predriver | xpre | 5.13 |
 | pa_driver | xlpd, xdrv | 3.39 |
 | pa_interstage | xlis, xis, xlbb | -1.84 |
-| pa_core | xcore | 5.80 |
+| pa_core | xcore | 5.81 |
 | pa_match_out | xlcb, xout, xlout | -1.72 |
-| macro, operating gain | RFIN to RFOUT | 9.44 |
-| macro, transducer gain | 50 ohm source to 50 ohm load | 9.28 |
+| macro, operating gain | RFIN to RFOUT | 9.46 |
+| macro, transducer gain | 50 ohm source to 50 ohm load | 9.29 |
 
 Each element:
 
@@ -343,26 +343,26 @@ Each element:
 | xlis | line_q15 | pa_interstage | -0.23 |
 | xis | pa_interstage | pa_interstage | -0.90 |
 | xlbb | ind_q15 | pa_interstage | -0.71 |
-| xcore | pa_core | pa_core | 5.80 |
+| xcore | pa_core | pa_core | 5.81 |
 | xlcb | ind_q15 | pa_match_out | -0.28 |
 | xout | pa_match_out | pa_match_out | -1.41 |
 | xlout | line_q15 | pa_match_out | -0.03 |
 
-#### Large signal over the psat staircase
+### Large signal over the psat staircase
 
 Fundamental power that crosses each block's input towards RFOUT, each stage's DC power and each network's loss, over the last window of 60 periods of each level.
 
 | Pav (dBm) | into pa_match_in (dBm) | into pa_predriver (dBm) | into pa_driver (dBm) | into pa_interstage (dBm) | into pa_core (dBm) | into pa_match_out (dBm) | into the load (dBm) | gain pa_predriver (dB) | gain pa_driver (dB) | gain pa_core (dB) | DC pre-driver (mW) | DC driver (mW) | DC stage (mW) | DC bias (mW) | loss pa_match_in (dB) | loss pa_interstage (dB) | loss pa_match_out (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| -20.0 | -20.19 | -21.49 | -16.43 | -13.12 | -14.97 | -9.20 | -10.94 | 5.06 | 3.31 | 5.77 | 6.90 | 7.01 | 13.03 | 3.12 | 1.31 | 1.85 | 1.74 |
-| -10.0 | -10.20 | -11.51 | -6.68 | -3.54 | -5.45 | 0.61 | -1.13 | 4.83 | 3.14 | 6.06 | 7.02 | 7.27 | 15.74 | 3.22 | 1.31 | 1.90 | 1.74 |
-| -6.0 | -6.23 | -7.55 | -3.12 | -0.20 | -2.15 | 4.05 | 2.31 | 4.43 | 2.92 | 6.20 | 7.26 | 7.65 | 18.74 | 3.36 | 1.32 | 1.95 | 1.74 |
-| -4.0 | -4.26 | -5.59 | -1.52 | 1.25 | -0.71 | 5.38 | 3.64 | 4.07 | 2.77 | 6.10 | 7.51 | 7.97 | 20.52 | 3.48 | 1.33 | 1.97 | 1.74 |
-| -2.0 | -2.30 | -3.64 | -0.07 | 2.53 | 0.56 | 6.40 | 4.67 | 3.57 | 2.61 | 5.85 | 7.90 | 8.35 | 22.36 | 3.68 | 1.35 | 1.98 | 1.74 |
-| 0.0 | -0.34 | -1.72 | 1.25 | 3.69 | 1.70 | 7.11 | 5.37 | 2.97 | 2.44 | 5.41 | 8.47 | 8.82 | 23.97 | 3.97 | 1.38 | 1.98 | 1.74 |
-| 2.0 | 1.61 | 0.20 | 2.53 | 4.77 | 2.78 | 7.61 | 5.88 | 2.33 | 2.24 | 4.83 | 9.22 | 9.39 | 25.34 | 4.38 | 1.42 | 1.99 | 1.74 |
-| 4.0 | 3.57 | 2.11 | 3.81 | 5.76 | 3.77 | 7.98 | 6.24 | 1.70 | 1.95 | 4.21 | 10.18 | 9.98 | 26.51 | 4.88 | 1.46 | 1.99 | 1.74 |
-| 6.0 | 5.52 | 4.02 | 5.04 | 6.52 | 4.53 | 8.21 | 6.48 | 1.02 | 1.48 | 3.68 | 11.30 | 10.37 | 27.38 | 5.42 | 1.50 | 1.99 | 1.73 |
+| -20.0 | -20.19 | -21.50 | -16.44 | -13.13 | -14.98 | -9.17 | -10.91 | 5.06 | 3.31 | 5.81 | 6.90 | 7.01 | 13.09 | 3.13 | 1.31 | 1.86 | 1.74 |
+| -10.0 | -10.20 | -11.51 | -6.68 | -3.54 | -5.44 | 0.59 | -1.15 | 4.83 | 3.14 | 6.03 | 7.02 | 7.27 | 15.69 | 3.22 | 1.31 | 1.90 | 1.74 |
+| -6.0 | -6.23 | -7.55 | -3.12 | -0.21 | -2.16 | 4.09 | 2.36 | 4.43 | 2.91 | 6.25 | 7.26 | 7.66 | 18.86 | 3.36 | 1.32 | 1.95 | 1.74 |
+| -4.0 | -4.26 | -5.59 | -1.52 | 1.24 | -0.73 | 5.47 | 3.73 | 4.06 | 2.76 | 6.20 | 7.51 | 7.96 | 20.79 | 3.50 | 1.33 | 1.97 | 1.74 |
+| -2.0 | -2.30 | -3.64 | -0.08 | 2.52 | 0.54 | 6.49 | 4.75 | 3.56 | 2.60 | 5.95 | 7.90 | 8.34 | 22.69 | 3.71 | 1.35 | 1.98 | 1.74 |
+| 0.0 | -0.34 | -1.72 | 1.24 | 3.67 | 1.69 | 7.19 | 5.45 | 2.96 | 2.43 | 5.50 | 8.46 | 8.81 | 24.32 | 4.02 | 1.38 | 1.99 | 1.74 |
+| 2.0 | 1.61 | 0.19 | 2.52 | 4.76 | 2.77 | 7.68 | 5.95 | 2.33 | 2.24 | 4.91 | 9.22 | 9.38 | 25.71 | 4.45 | 1.42 | 1.99 | 1.73 |
+| 4.0 | 3.57 | 2.11 | 3.81 | 5.76 | 3.77 | 8.03 | 6.30 | 1.69 | 1.95 | 4.27 | 10.18 | 9.98 | 26.84 | 5.00 | 1.46 | 1.99 | 1.74 |
+| 6.0 | 5.52 | 4.02 | 5.04 | 6.53 | 4.54 | 8.26 | 6.53 | 1.02 | 1.49 | 3.73 | 11.31 | 10.37 | 27.73 | 5.55 | 1.50 | 1.99 | 1.73 |
 
 Loss of each line and bus in dB, at the same windows:
 
@@ -374,6 +374,6 @@ Loss of each line and bus in dB, at the same windows:
 | -4.0 | 0.04 | 0.23 | 0.23 | 0.77 | 0.29 | 0.03 |
 | -2.0 | 0.04 | 0.22 | 0.23 | 0.78 | 0.29 | 0.03 |
 | 0.0 | 0.04 | 0.22 | 0.23 | 0.78 | 0.29 | 0.03 |
-| 2.0 | 0.04 | 0.22 | 0.24 | 0.78 | 0.29 | 0.03 |
+| 2.0 | 0.04 | 0.22 | 0.23 | 0.78 | 0.29 | 0.03 |
 | 4.0 | 0.04 | 0.21 | 0.24 | 0.78 | 0.29 | 0.03 |
 | 6.0 | 0.04 | 0.20 | 0.24 | 0.79 | 0.29 | 0.03 |
