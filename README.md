@@ -135,29 +135,37 @@ sits at 1 GHz at every corner, where both ports are nearly shorted.
 
 ### Simulation time
 
-The whole `.ci/run` of 545f2ff took 6257 s of user CPU time and 45 s of
-system time (105 CPU-minutes, against a budget of 150) and 20 minutes of wall
-time on 8 cores shared with other jobs, measured with `/usr/bin/time`. The
-earlier clean-clone runs of dc3fc2b, a82427d, e7bdd53 and 497a75e, without
-the powerup bench, took 99 to 107 CPU-minutes. ngspice's analysis time from
-the run logs (`rusage`), summed over each bench's runs:
+The whole `.ci/run` of 205b2f4, on a clean clone with nothing else running,
+took 9719 s of user CPU time and 39 s of system time (163 CPU-minutes) and
+35 minutes of wall time on 8 cores, measured with `/usr/bin/time`. That is
+over the budget of 150 CPU-minutes, and the item stands open in
+`signoff/pending` (ci_time). It gave the same tables as the run of cc0f5b0
+above, to the last digit. ngspice's analysis time from the run logs
+(`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
 |---|---|---|---|
-| psat | 31 ns | 5 | 2421 s |
-| wakeup | 2 x 15 ns | 5 | 1605 s |
-| model | 25 ns of bias, 8 ns of the RF blocks, 3 ns of the macro | 4, and 4 more for fault B | 420 s and 418 s |
-| share | 12 ns, drawn core alone | 10 | 356 s |
-| powerup | 1.13 us from zero at up to 10 ps, no drive | 4 | 350 s |
+| psat | 31 ns | 5 | 2780 s |
+| wakeup | 16 ns at -20 dBm, 16 ns at -10 dBm, 28 ns at +6 dBm | 5 | 4255 s |
+| model | 25 ns of bias, 8 ns of the RF blocks, 3 ns of the macro | 4, and 4 more for fault B | 435 s and 501 s |
+| share | 12 ns, drawn core alone | 10 | 497 s |
+| powerup | 1.13 us from zero at up to 10 ps, no drive | 4 | 410 s |
 | stability | S-parameters and 8 ns | 4 | not printed by the deck |
 | off | 200 ns at 10 ps, no carrier | 4, and 4 more for fault A | not printed by the deck |
 | core (pa_core) | 6 ns | 4 | not printed by the deck |
 
 The rest is the stability, off and core benches, DRC, LVS, extraction,
-netlisting and the tests. On a 2-core machine the same 105 CPU-minutes would
-take about 55 minutes of wall time (not run on 2 cores). The whole run of 5a149e4
-took 139 CPU-minutes. A whole run with eight 12 um base MIMs in place of the
-four 14 um ones took 214 CPU-minutes (`doc/failures.rst`, Simulation time).
+netlisting and the tests. The wakeup bench took 1605 s in the run of
+545f2ff, before it gained the -20 dBm run, the held EN and the re-enable.
+The benches that did not change ran slower here than in that run (psat 2780
+against 2421 s, share 497 against 356 s on the same drawn core), and that run
+took 105 CPU-minutes in all. A larger time step does not help the wakeup
+bench: in copies of the deck at tt and slow_cold, its -20 and -10 dBm runs
+took 589 s at a 0.52 ps step against 547 s at 0.26 ps in the whole run. On a 2-core machine the 163
+CPU-minutes would take about 85 minutes of wall time (not run on 2 cores).
+The whole run of 5a149e4 took 139 CPU-minutes, and a whole run with eight
+12 um base MIMs in place of the four 14 um ones 214 CPU-minutes
+(`doc/failures.rst`, Simulation time).
 
 The psat bench's staircase has nine levels; the levels at -3, -1 and +1 dBm
 were dropped to make room for the model bench and its fault (`doc/failures.rst`,

@@ -496,6 +496,11 @@ the last two windows of 60 carrier periods, and its settle_db figure shows the
 change between them. Harmonics are DFTs over whole periods of a grid of 64
 samples a period.
 
-The whole `.ci/run` on a clean clone of 545f2ff took 6257 s of user CPU time
-and 45 s of system time (105 CPU-minutes) and 1192 s of wall time on 8 cores,
-measured with `/usr/bin/time` while other jobs shared the machine.
+The wakeup bench runs three transients at each corner: -20 and -10 dBm with
+EN held high for 15 ns after its edge, and +6 dBm with EN low for 2 ns after
+15 ns and then high for 10 ns more, at the same 64 samples a period. The
+whole `.ci/run` on a clean clone of 205b2f4 took 9719 s of user CPU time and
+39 s of system time (163 CPU-minutes, over the budget of 150 and open in
+signoff/pending) and 2103 s of wall time on 8 cores, measured with
+`/usr/bin/time` with nothing else running. The README's table splits it by
+bench.

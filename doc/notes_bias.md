@@ -77,7 +77,7 @@ CBCAS at 10.5 um puts the capacitive ratio, CFCAS over CFCAS and CBCAS (about 0.
 
 On the rising edge the cascode level comes up first, 0.2 to 0.3 ns ahead of the switch bias (see the head start below), and the driver and pre-driver follow once HOLDD falls below the nmos threshold, 0.9 to 1.3 ns after EN. Their feed networks keep them behind the switch, whose current reaches 10% of its idle value about 2.4 ns before the pre-driver's and 3.8 ns before the driver's (a copy of bias_runs.sp at slow_cold). The kicks charge each follower base by about one Vbe at the edge, which the copy currents alone would take 5 ns to do for the switch mirror. The asymmetry of HOLDD comes from the low threshold of MCDPRE and MCDDRV, which release at about 1.5 RC and engage at about 0.25 RC.
 
-The driver and pre-driver feeds set the wake-up time. VB_PRE and VB_DRV reach the RF bases through each stage's own feed resistor and bypass MIMs, and 0.5 mV at the feed is 2% of collector current. The reference bases follow VB faster than the feeds do, so after release each loop lifts its VB by 0.36 to 0.55 V for about half a nanosecond (the VB overshoot of `make block-bias_CORNER`), which charges the feed most of the way. The last millivolts settle with the feed's own time constant, about 1.5 ns for the pre-driver and 2 ns for the driver. HOLDD therefore releases both stages early, and their feeds, not HOLDD, keep their currents behind the switch's.
+The driver and pre-driver feeds set the wake-up time. VB_PRE and VB_DRV reach the RF bases through each stage's own feed resistor and bypass MIMs, and 0.5 mV at the feed is 2% of collector current. The reference bases follow VB faster than the feeds do, so after release each loop lifts its VB by 0.36 to 0.55 V for about half a nanosecond (the VB overshoot of `make block-bias_CORNER`), which charges the feed most of the way. The last millivolts settle with the feed's own time constant, 1.5 to 2.5 ns (read from the feed node in copies of bias_runs.sp at slow_cold). HOLDD therefore releases both stages early, and their feeds, not HOLDD, keep their currents behind the switch's.
 
 On the falling edge the pre-driver and switch followers are cut at once by the kicks, the driver's C node is pulled 0.1 to 0.4 ns later, and VB_CAS decays last through RSKCAS and its divider. This is not the strict reverse of the rising order. A kick on the driver's C node as well cut the driver with the others, and its collector then peaked at 1.406 V at tt as its bias fell with drive present (first failure below), so the driver keeps its bias a little longer than the others.
 
