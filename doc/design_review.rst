@@ -159,8 +159,8 @@ stands in ``signoff/pending``.
   (``doc/notes_bias.md``).
 - F1: with no drive the idle currents hold within 5% of tt.
 - F3: pa_bias draws 3.23 mW idle from VBIAS at tt (open).
-- F6, V5: the whole run took 105 CPU-minutes, the model bench and its fault
-  rerun included.
+- F6, V5: the whole run of 205b2f4 took 163 CPU-minutes, the model bench
+  and its fault rerun included, over the 150 budget (open, ``ci_time``).
 - W1, W3, W4: not built yet (open).
 
 Second review

@@ -522,6 +522,14 @@ Simulation time
   most 0.0006 dB, the gain at Psat - 1 dB by -0.005 to +0.08 dB and peak PAE
   at tt from 7.751 to 7.765 %, and the whole run with the model bench took
   133 and, in a second clean-clone run, 139 CPU-minutes.
+- **Wakeup bench over the budget (open).** With the -20 dBm run, EN held for
+  15 ns and the 2 ns re-enable at +6 dBm, the wakeup bench took 4255 s of
+  analysis over its five conditions in the clean-clone ``.ci/run`` of
+  205b2f4 (1605 s before), and the whole run 163 CPU-minutes against 150.
+  A 0.52 ps step did not shorten its -20 and -10 dBm runs (589 s against
+  547 s at tt and slow_cold, copies of the deck). At fast, 85 C its row
+  reads only the +6 dBm run's peaks, so the -20 and -10 dBm runs there
+  (368 s) are the first place to save.
 
 DC power at Psat and wake-up
 ----------------------------
