@@ -140,7 +140,11 @@ took 9719 s of user CPU time and 39 s of system time (163 CPU-minutes) and
 35 minutes of wall time on 8 cores, measured with `/usr/bin/time`. That is
 over the budget of 150 CPU-minutes, and the item stands open in
 `signoff/pending` (ci_time). It gave the same tables as the run of cc0f5b0
-above, to the last digit. ngspice's analysis time from the run logs
+above, to the last digit, and so did the clean-clone run of 1a132f2 (notes
+only), which took 11214 s of user and 48 s of system time (188
+CPU-minutes) and 39 minutes. Its psat bench took 3276 s against 2780 s for
+the same work, so the machine's speed moved by about 18% between the two
+runs. ngspice's analysis time from the run logs
 (`rusage`), summed over each bench's runs:
 
 | Bench | Circuit time a run | Runs | Analysis time |
